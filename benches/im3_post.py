@@ -1,0 +1,12 @@
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from measure.data import read_wrdata
+from measure.spectrum import im3
+
+folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+time, (current,) = read_wrdata(folder / "im3_out.txt", 1)
+print(f"im3_dbc = {im3(time, current, 1.9e6, 2.1e6, 2e-6, 12e-6):.3f}")

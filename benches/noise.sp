@@ -1,0 +1,23 @@
+txfilter output noise at 30 MHz
+.include fixture.inc
+xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 txfilter
+.include cells.inc
+
+vctl_bias ctl_bias 0 {vddl}
+vctl_amp ctl_amp 0 {vddl}
+vctl_out ctl_out 0 {vddl}
+
+.include trim.inc
+
+* the mixer port is 25 Ohm in parallel with 2 pF, so i = v / |z|
+.control
+noise v(outp,outn) idac_p lin 3 29.9meg 30.1meg
+setplot noise1
+let zmix = 25 / sqrt(1 + (2 * pi * frequency * 25 * 2p) ^ 2)
+let idiff = onoise_spectrum / zmix
+let out_noise_a2_hz = idiff[1] ^ 2
+let out_dbc_hz = 10 * log10(out_noise_a2_hz / ((2m) ^ 2 / 2))
+print out_noise_a2_hz
+print out_dbc_hz
+.endc
+.end

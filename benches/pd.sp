@@ -1,0 +1,25 @@
+txfilter power-down current with the DAC running, entered with the clock stopped
+.include cells.inc
+.include fixture.inc
+xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 txfilter
+.include sequencer.inc
+.param idc=0.5m clk_pulses=70 supply_start=0
+
+* supplies ramp with en low, awake by 2.5 us, clock stops near 2.7 us, en falls at 3 us;
+* the DAC sources its full-scale peak throughout
+ven en_src 0 pwl(0 0 200n 0 202n {vddl} 3u {vddl} 3.002u 0)
+
+* uic, because the power-down operating point leaves stacks of off devices to leakage
+.control
+option klu
+tran 5n 4.5u 0 20n uic
+meas tran awake_out avg i(vmix_p) from=2.6u to=2.9u
+meas tran idda avg i(vdda) from=4u to=4.5u
+let idd_ua = -idda * 1e6
+print idd_ua
+meas tran node_a_max max v(inp) from=3u to=4.5u
+meas tran node_b_max max v(xdut.bp) from=3u to=4.5u
+meas tran node_b_min min v(xdut.bp) from=3u to=4.5u
+echo trim_code = 6
+.endc
+.end

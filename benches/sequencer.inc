@@ -1,0 +1,17 @@
+* wake sequencer in d_cosim, clocked at 26 MHz from the bench
+
+.param clk_pulses=1e6
+
+vclk clk_src 0 pulse(0 {vddl} 10n 1n 1n 18.23n 38.46n {clk_pulses})
+vrst rst_src 0 pwl(0 0 20n 0 21n {vddl})
+xbuf_clk clk clk_src vddl 0 sg13g2_buf_1
+xbuf_rst rst_n rst_src vddl 0 sg13g2_buf_1
+xbuf_en en en_src vddl 0 sg13g2_buf_1
+
+aseq_in [en rst_n clk] [seq_en seq_rst_n seq_clk] seq_adc
+.model seq_adc adc_bridge in_low=0.4 in_high=0.7
+aseq [seq_en seq_rst_n seq_clk] [seq_ready seq_out seq_amp seq_bias] wake_seq
+.model wake_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/wake_seq"]
+aseq_out [seq_bias seq_amp seq_out seq_ready] [ctl_bias ctl_amp ctl_out ready] seq_dac
+.model seq_dac dac_bridge out_low=0 out_high=1.2 t_rise=0.3n t_fall=0.3n
+rready ready 0 1meg

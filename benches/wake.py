@@ -1,0 +1,37 @@
+"""Wake-up from power-down with a full-scale 2 MHz tone already running.
+
+The final amplitude comes from a second run at the same corner and code with the
+enables held on from the operating point, so a slow tail in the wake record
+cannot pass for the final value.
+"""
+
+from chain import STATIC_ENABLES, deck, folder, run, trim_code
+
+from measure.data import read_wrdata
+from measure.settling import settling_time
+from measure.spectrum import envelope, tone
+
+ENABLE = 0.5e-6
+TONE = 2e6
+
+code = trim_code()
+tone_params = f".param code={code} itone1=0.25m ftone1=2meg"
+record = ["let iout = vmix_n#branch - vmix_p#branch"]
+
+settled = deck("txfilter settled tone", [tone_params] + STATIC_ENABLES,
+               ["option klu", "tran 5n 4u 0 5n"] + record + ["wrdata wake_settled.txt iout"])
+run("settled", settled)
+
+wake = deck("txfilter wake-up", [tone_params, ".param supply_start=0 clk_pulses=80",
+                                 f"ven en_src 0 pwl(0 0 {ENABLE * 1e9:g}n 0 {ENABLE * 1e9 + 2:g}n {{vddl}})"],
+            ["option klu", "tran 5n 5u 0 5n uic", "meas tran ready_at when v(ready)=0.6 rise=1"] + record + ["wrdata wake_out.txt iout"],
+            sequencer=True)
+run("wake", wake)
+
+time, (current,) = read_wrdata(folder() / "wake_settled.txt", 1)
+final = tone(time, current, TONE, 2.5e-6, 4e-6)
+time, (current,) = read_wrdata(folder() / "wake_out.txt", 1)
+ends, amplitudes = envelope(time, current, TONE, ENABLE, time[-1], step=20e-9)
+print(f"trim_code = {code}")
+print(f"final_ma = {final * 1e3:.5f}")
+print(f"wake_us = {settling_time(ends, amplitudes, final, 0.01, start=ENABLE) * 1e6:.4f}")

@@ -1,0 +1,26 @@
+* txfilter top: both sides of every block
+
+.subckt txfilter vdda vddl vss inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3
+
+* enables and trim, 1.2 V to 3.3 V
+xls_bias vdda vddl vss bias_en ben benb level_shift
+xls_amp vdda vddl vss amp_en aen aenb level_shift
+xls_out vdda vddl vss out_en oen oenb level_shift
+xls_t0 vdda vddl vss trim0 t0 t0b level_shift
+xls_t1 vdda vddl vss trim1 t1 t1b level_shift
+xls_t2 vdda vddl vss trim2 t2 t2b level_shift
+xls_t3 vdda vddl vss trim3 t3 t3b level_shift
+
+xbias vdda vss ben benb vcm ib_mp ib_mn ib_cp ib_cn ib_cm bias
+
+* real pole and gain-two mirror
+xmirror_p vdda vss inp bp bp vip vcm cms ib_mp aen aenb t0 t1 t2 t3 mirror
+xmirror_n vdda vss inn bn bn vin vcm cms ib_mn aen aenb t0 t1 t2 t3 mirror
+
+* biquad, the sides cross so that outp sinks more as inp rises
+xcond_p vdda vss vip xp xp outn vcm ib_cp aen aenb oen oenb t0 t1 t2 t3 conditioner
+xcond_n vdda vss vin xn xn outp vcm ib_cn aen aenb oen oenb t0 t1 t2 t3 conditioner
+
+xcmfb vdda vss vip vin xp xn cms ib_cm aen aenb cmfb
+
+.ends txfilter

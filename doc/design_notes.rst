@@ -1,0 +1,90 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and the fix. Figures come
+from block testbenches under ``benches/block`` or from the signoff benches at tt, on the schematic.
+
+Mirror
+------
+
+Gain slope 1.2% low
+   The mirror and its OTA generated their cascode bias separately, which left 23 to 40 mV between
+   the output-stage and replica drains. Both cascode lines now come from the one ib diode, and the
+   drains match within 3 uV.
+
+Gain 13% low at ss
+   A second ib diode with L = 3 um fed a transfer of another length, so the copy drifted with
+   process. It was removed.
+
+Slope -1.93 at the ends at ff
+   Stacked weak-inversion diodes for the cascode bias doubled the Vth temperature coefficient and
+   took the N replica to 0.41 V. One diode of small W/L replaces the stack.
+
+HD3 -49 dBc at 2 MHz
+   The class A/B gm (gmn + gmp) moves from 1.08 to 1.6 mS over the swing, and the loop gain at
+   6 MHz does not hide it. Wider N output devices and a series zero resistor gave about 2 dB.
+   Full-scale HD3 is still -53 to -55 dBc on the mirror alone.
+
+Loop at 42.6 MHz
+   0.3 pF Miller capacitors were too large. 0.15 pF with 2 kOhm in series gives 59 MHz and at
+   least 66 deg.
+
+Conditioner
+-----------
+
+Output noise 6.7e-21 A^2/Hz
+   Noise on the bias lines (mirror gains up to 30) moved Iq, and the replica passed it to the
+   mixer. The tail, folding and floating-gate bias lines are filtered at 3 MHz (50 kOhm, 1 pF), and
+   a capacitor between gp and gn was added. The two conditioner sides then give 9.2e-22 A^2/Hz.
+
+Gain 4 to 6% off
+   The small-signal N share of the output stage is set by gm_N/gm_FN against gm_P/gm_FP and came
+   out at 0.517. The replica ratio is 3.87 instead of 4, because balancing the share with device
+   widths made IM3 worse.
+
+Phase margin 13 deg at full sink current
+   The off side's gate capacitance swallowed half the signal through the floating device. Series
+   600 Ohm zeros on the gate capacitors and the gp-gn capacitor restore 51 deg at tt.
+
+IM3 -42 dBc at ff
+   Floating and stack devices at L = 0.45 um made the class A/B law depend on drain voltage, and a
+   replica cascode gate on vcm left the output NMOS near triode at peak current. The floating and
+   stack devices are now 1 um long, and the replica cascode gate comes from a copy of the N stack.
+
+Bias, cmfb and level shifter
+----------------------------
+
+vcm at 1.71 V
+   The PMOS diode of the vcm ladder had its bulk at vdda. The diode and the follower PMOS now sit
+   in their own wells.
+
+cms slewed at 1.1 V/us at wake-up
+   A slew boost pulls cms up until it is about 0.3 V below its target. Closer than that the boost
+   left up to 7 mV of null offset at ff.
+
+Level shifter drew 150 nA at ff, 125 C
+   The vddl-off detector stack had five 1u/10u devices. Six 0.5u/20u devices draw about 9 nA.
+
+Whole chain
+-----------
+
+DAC without its DC current in transients
+   The DAC sources carried their 0.25 mA only as a DC value, which ngspice uses for the operating
+   point and not in a transient. The sine offset now carries it.
+
+Power-down operating point does not converge
+   In power-down, v_in and X floated and the amplifiers leave stacks of off devices whose
+   midpoints are set by leakage alone. An NMOS now clamps X to vss in power-down (v_in follows
+   through R1). The remaining leakage nodes still defeat the operating point, so the testbenches
+   that start in power-down ramp the supplies from zero with uic instead.
+
+Operating point needs gmin stepping
+   The on-state operating point of the whole macro takes about 1,700 iterations (10 s at tt). A
+   search over all 16 trim codes therefore cost four minutes a testbench. The corner scales as
+   1/C, so the search sweeps code 6, predicts the code, and sweeps it and its neighbour across
+   5 MHz.
+
+Sequencer in d_cosim runs once
+   Icarus's engine cannot be restarted inside one ngspice process, so a deck with the sequencer
+   can hold one analysis only. The full-scale and wake testbenches are Python commands that run the
+   trim search, the settled reference and the wake-up in separate ngspice processes.
