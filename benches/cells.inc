@@ -5,7 +5,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e10
 
 .include ../cells/cap_bank.spice
 .include ../cells/level_shift.spice

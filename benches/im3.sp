@@ -11,8 +11,11 @@ vctl_out ctl_out 0 {vddl}
 .include trim.inc
 
 * 2 us to settle, then 10 us holding whole periods of both tones
+* KLU is left out: the search above ran on the default solver, and a switch in one run
+* has crashed ngspice
 .control
-option klu
+save vmix_p#branch vmix_n#branch xdut.vip xdut.xp outp
+save @n.xdut.xmirror_p.xrn.nsg13_hv_nmos[vds] @n.xdut.xmirror_p.xrn.nsg13_hv_nmos[vdss] @n.xdut.xmirror_p.xrnc.nsg13_hv_nmos[vds] @n.xdut.xmirror_p.xrnc.nsg13_hv_nmos[vdss] @n.xdut.xmirror_p.xrp.nsg13_hv_pmos[vds] @n.xdut.xmirror_p.xrp.nsg13_hv_pmos[vdss] @n.xdut.xmirror_p.xrpc.nsg13_hv_pmos[vds] @n.xdut.xmirror_p.xrpc.nsg13_hv_pmos[vdss] @n.xdut.xcond_p.xmr.nsg13_hv_nmos[vds] @n.xdut.xcond_p.xmr.nsg13_hv_nmos[vdss] @n.xdut.xcond_p.xmrc.nsg13_hv_nmos[vds] @n.xdut.xcond_p.xmrc.nsg13_hv_nmos[vdss] @n.xdut.xmirror_n.xrn.nsg13_hv_nmos[vds] @n.xdut.xmirror_n.xrn.nsg13_hv_nmos[vdss] @n.xdut.xmirror_n.xrnc.nsg13_hv_nmos[vds] @n.xdut.xmirror_n.xrnc.nsg13_hv_nmos[vdss] @n.xdut.xmirror_n.xrp.nsg13_hv_pmos[vds] @n.xdut.xmirror_n.xrp.nsg13_hv_pmos[vdss] @n.xdut.xmirror_n.xrpc.nsg13_hv_pmos[vds] @n.xdut.xmirror_n.xrpc.nsg13_hv_pmos[vdss] @n.xdut.xcond_n.xmr.nsg13_hv_nmos[vds] @n.xdut.xcond_n.xmr.nsg13_hv_nmos[vdss] @n.xdut.xcond_n.xmrc.nsg13_hv_nmos[vds] @n.xdut.xcond_n.xmrc.nsg13_hv_nmos[vdss]
 tran 4n 12u 0 4n
 meas tran vin_max max v(xdut.vip) from=2u to=12u
 meas tran vin_min min v(xdut.vip) from=2u to=12u
@@ -21,5 +24,20 @@ meas tran x_min min v(xdut.xp) from=2u to=12u
 meas tran out_min min v(outp) from=2u to=12u
 let iout = vmix_n#branch - vmix_p#branch
 wrdata im3_out.txt iout
+* saturation margin, |vds| - |vdsat|, of the mirror replicas and their cascodes, then the
+* N-only output replica and its cascode, both sides
+let sat0 = abs(@n.xdut.xmirror_p.xrn.nsg13_hv_nmos[vds]) - abs(@n.xdut.xmirror_p.xrn.nsg13_hv_nmos[vdss])
+let sat1 = abs(@n.xdut.xmirror_p.xrnc.nsg13_hv_nmos[vds]) - abs(@n.xdut.xmirror_p.xrnc.nsg13_hv_nmos[vdss])
+let sat2 = abs(@n.xdut.xmirror_p.xrp.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmirror_p.xrp.nsg13_hv_pmos[vdss])
+let sat3 = abs(@n.xdut.xmirror_p.xrpc.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmirror_p.xrpc.nsg13_hv_pmos[vdss])
+let sat4 = abs(@n.xdut.xcond_p.xmr.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcond_p.xmr.nsg13_hv_nmos[vdss])
+let sat5 = abs(@n.xdut.xcond_p.xmrc.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcond_p.xmrc.nsg13_hv_nmos[vdss])
+let sat6 = abs(@n.xdut.xmirror_n.xrn.nsg13_hv_nmos[vds]) - abs(@n.xdut.xmirror_n.xrn.nsg13_hv_nmos[vdss])
+let sat7 = abs(@n.xdut.xmirror_n.xrnc.nsg13_hv_nmos[vds]) - abs(@n.xdut.xmirror_n.xrnc.nsg13_hv_nmos[vdss])
+let sat8 = abs(@n.xdut.xmirror_n.xrp.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmirror_n.xrp.nsg13_hv_pmos[vdss])
+let sat9 = abs(@n.xdut.xmirror_n.xrpc.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmirror_n.xrpc.nsg13_hv_pmos[vdss])
+let sat10 = abs(@n.xdut.xcond_n.xmr.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcond_n.xmr.nsg13_hv_nmos[vdss])
+let sat11 = abs(@n.xdut.xcond_n.xmrc.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcond_n.xmrc.nsg13_hv_nmos[vdss])
+wrdata im3_sat.txt sat0 sat1 sat2 sat3 sat4 sat5 sat6 sat7 sat8 sat9 sat10 sat11
 .endc
 .end

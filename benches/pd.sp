@@ -9,9 +9,12 @@ xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3
 * the DAC sources its full-scale peak throughout
 ven en_src 0 pwl(0 0 200n 0 202n {vddl} 3u {vddl} 3.002u 0)
 
-* uic, because the power-down operating point leaves stacks of off devices to leakage
+* uic, because the power-down operating point leaves stacks of off devices to leakage;
+* KLU only in runs that start with uic, since its operating points fail where the default
+* solver's converge
 .control
 option klu
+save vdda#branch vmix_p#branch inp xdut.bp
 tran 5n 4.5u 0 20n uic
 meas tran awake_out avg i(vmix_p) from=2.6u to=2.9u
 meas tran idda avg i(vdda) from=4u to=4.5u

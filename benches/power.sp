@@ -9,7 +9,7 @@ vctl_out ctl_out 0 {vddl}
 
 * idle current from a transient, since a failed operating point falls back silently
 .control
-option klu
+save vdda#branch vddl#branch vdda vddl
 tran 10n 2u 0 20n
 meas tran idda avg i(vdda) from=1.5u to=2u
 meas tran iddl avg i(vddl) from=1.5u to=2u

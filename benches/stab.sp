@@ -38,7 +38,6 @@ icm_loop 0 cms dc 0 ac 0
 * each case writes the driver and load voltages under voltage injection and the
 * cut current under current injection; stab_post.py forms the loop gain
 .control
-option klu
 alter idac_p ac = 0
 alter idac_n ac = 0
 set points = ( quiescent positive negative )

@@ -35,6 +35,7 @@ cvcm_a vcm_a 0 0.5p
 cvcm_b vcm_b 0 0.5p
 
 .control
+save vsense_a#branch vsense_b#branch
 tran 2n 4u 0 2n
 meas tran ia_final avg i(vsense_a) from=3.5u to=4u
 meas tran ib_final avg i(vsense_b) from=3.5u to=4u

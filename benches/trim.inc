@@ -12,7 +12,6 @@ let corner_vddl = @vddl[dc]
 set corner_vdd = $&corner_vdd
 set corner_vddl = $&corner_vddl
 option temp=27
-option klu
 alter vdda dc=3.3
 alter vddl dc=1.2
 
@@ -69,8 +68,6 @@ alter vtrim0 dc = $&level0
 alter vtrim1 dc = $&level1
 alter vtrim2 dc = $&level2
 alter vtrim3 dc = $&level3
-* the default solver again, since KLU breaks .noise
-option sparse
 option temp=$corner_temp
 alter vdda dc=$corner_vdd
 alter vddl dc=$corner_vddl

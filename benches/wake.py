@@ -19,12 +19,12 @@ tone_params = f".param code={code} itone1=0.25m ftone1=2meg"
 record = ["let iout = vmix_n#branch - vmix_p#branch"]
 
 settled = deck("txfilter settled tone", [tone_params] + STATIC_ENABLES,
-               ["option klu", "tran 5n 4u 0 5n"] + record + ["wrdata wake_settled.txt iout"])
+               ["save vmix_p#branch vmix_n#branch", "tran 5n 4u 0 5n"] + record + ["wrdata wake_settled.txt iout"])
 run("settled", settled)
 
 wake = deck("txfilter wake-up", [tone_params, ".param supply_start=0 clk_pulses=80",
                                  f"ven en_src 0 pwl(0 0 {ENABLE * 1e9:g}n 0 {ENABLE * 1e9 + 2:g}n {{vddl}})"],
-            ["option klu", "tran 5n 5u 0 5n uic", "meas tran ready_at when v(ready)=0.6 rise=1"] + record + ["wrdata wake_out.txt iout"],
+            ["option klu", "save vmix_p#branch vmix_n#branch ready", "tran 5n 5u 0 5n uic", "meas tran ready_at when v(ready)=0.6 rise=1"] + record + ["wrdata wake_out.txt iout"],
             sequencer=True)
 run("wake", wake)
 

@@ -14,11 +14,11 @@ xr2 p vcm vss rppd w=1u l=26u
 xota vdda vss p xfb x gn gp ib en enb conditioner_ota
 
 * n-only replica
-* The ratio is 3.94 rather than 4. The small-signal N share of the output stage is 0.517,
-* and the cmfb sense resistors and the DAC's own 200 kOhm take 1.7% of the signal before it
-* gets here, so 3.94 puts the chain gain at 4.
-xmr sr gn vss vss sg13_hv_nmos w=197u l=1u ng=16         $ 3.94 x output nmos, 229 uA quiescent
-xmrc out rc sr vss sg13_hv_nmos w=394u l=0.45u ng=32     $ 3.94 x output cascode
+* The ratio is 4.02 rather than 4. The small-signal N share of the output stage is 0.517
+* and falls under mismatch, and the cmfb sense resistors and the DAC's own 200 kOhm take 1.7%
+* of the signal, so 4.02 centres the gain's mismatch spread near 12.04 dB at 1 MHz.
+xmr sr gn vss vss sg13_hv_nmos w=201u l=1u ng=16         $ 4.02 x output nmos, 233 uA quiescent
+xmrc out rc sr vss sg13_hv_nmos w=402u l=0.45u ng=32     $ 4.02 x output cascode
 
 * replica cascode gate
 * A copy of the amplifier's n stack sets it, so the replica and the output nmos get the

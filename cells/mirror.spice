@@ -20,9 +20,9 @@ xbn3 vbpc ib vss vss sg13_hv_nmos w=2u l=1u              $ 10 uA
 xbp3 vbpc vbpc vdda vdda sg13_hv_pmos w=1u l=0.9u
 
 * x2 replicas of the output stage, drains matched through the cascodes
-xrn repn gn vss vss sg13_hv_nmos w=48u l=0.6u ng=8        $ 136 uA
+xrn repn gn vss vss sg13_hv_nmos w=96u l=1.2u ng=16       $ 136 uA
 xrnc vo vbnc repn vss sg13_hv_nmos w=96u l=0.45u ng=8
-xrp repp gp vdda vdda sg13_hv_pmos w=96u l=0.5u ng=8      $ 136 uA
+xrp repp gp vdda vdda sg13_hv_pmos w=192u l=1u ng=16      $ 136 uA
 xrpc vo vbpc repp vdda sg13_hv_pmos w=128u l=0.4u ng=16
 
 * common-mode sink, b is held at vcm so no cascode is needed

@@ -38,15 +38,17 @@ xfp2 mirrorn vabp mirrorp vdda sg13_hv_pmos w=4u l=0.4u
 * class A/B bias loops, one seventh of the output devices at 10 uA sets Iq near 70 uA
 xabp vabn vbp vdda vdda sg13_hv_pmos w=4u l=1u           $ 10 uA
 xabn2 vabn vabn abn vss sg13_hv_nmos w=4u l=0.45u
-xabn1 abn abn vss vss sg13_hv_nmos w=3.43u l=0.6u
+xabn1 abn abn vss vss sg13_hv_nmos w=6.86u l=1.2u
 xabn vabp ib vss vss sg13_hv_nmos w=2u l=1u              $ 10 uA
 xabp2 vabp vabp abp vdda sg13_hv_pmos w=8u l=0.4u
-xabp1 abp abp vdda vdda sg13_hv_pmos w=6.86u l=0.5u
+xabp1 abp abp vdda vdda sg13_hv_pmos w=13.72u l=1u
 
 * output stage, Iq 68 uA, 0.3 mA peak each way
 * the spread of gmn + gmp over the swing, divided by the loop gain at 6 MHz, sets hd3
-xon outn gn vss vss sg13_hv_nmos w=24u l=0.6u ng=4       $ gm/ID 10, vds 0.52 V
-xop outp gp vdda vdda sg13_hv_pmos w=48u l=0.5u ng=4     $ gm/ID 8, vsd 0.49 V
+* The lengths are twice what speed needs, because the replica ratio, and so the chain
+* gain, rests on the match of these devices with the replicas in the mirror.
+xon outn gn vss vss sg13_hv_nmos w=48u l=1.2u ng=8       $ gm/ID 10, vds 0.52 V
+xop outp gp vdda vdda sg13_hv_pmos w=96u l=1u ng=8       $ gm/ID 8, vsd 0.49 V
 xonc out vbnc outn vss sg13_hv_nmos w=48u l=0.45u ng=4   $ wide, so outn drops little at 0.3 mA
 xopc out vbpc outp vdda sg13_hv_pmos w=64u l=0.4u ng=8
 

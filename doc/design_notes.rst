@@ -51,6 +51,34 @@ IM3 -42 dBc at ff
    replica cascode gate on vcm left the output NMOS near triode at peak current. The floating and
    stack devices are now 1 um long, and the replica cascode gate comes from a copy of the N stack.
 
+In-band gain 11.72 dB at tt, below 11.79 dB
+   Two causes. The N share of the output stage falls with frequency, which took the biquad's Q to
+   about 0.93, so the biquad no longer lifted the real pole's droop at 1 MHz. The cmfb sense
+   resistors and the DAC's 200 kOhm also take 1.7% of the signal. R2 went from 5.6 to 6.8 kOhm and
+   the replica ratio from 3.87 to 3.94, which gives 11.93 dB at 1 MHz.
+
+Conditioner loop at 42 deg and 7 dB at the full-scale peaks
+   At a peak the on device's gm takes the loop from 110 to 245 MHz. The gate capacitors were
+   doubled and the zero resistors halved, which gives 59 deg and 10.5 dB at tt. The quiescent loop
+   moved from 110 to 78 MHz, and the 30 MHz attenuation rose from 44.3 to 45.7 dB.
+
+Loop opened at the wrong place in the conditioner
+   Its OTA is fed back twice, directly at the inverting input and through R1, C2 and the
+   non-inverting input. Opened at the inverting input, the return ratio carried the other loop's
+   right-half-plane poles and started at +90 deg. The output stage (x) and the R1 end with the
+   inverting input (xfb) are now separate ports, tied in the top, so the loop is opened at the OTA
+   output where both paths are seen.
+
+Chain gain 11.61 dB in a mismatch sample
+   The mirror's output devices (24u/0.6u and 48u/0.5u) and their replicas were sized for speed,
+   and their Vth mismatch at gm/ID 10 moved the mirror ratio by 1 to 1.6% a side. Doubling W and L
+   of the output stage, its class A/B stack and the replicas quarters the mismatch power. The
+   remaining spread (11.79 to 12.18 dB over the ten samples at a ratio of 3.99) comes from the N
+   share of the conditioner's output stage, which moves by up to 8% a side under mismatch and
+   cancels between the sides only to first order. Its mean lies 0.1 dB under the nominal, so the
+   replica ratio went to 4.02. Folding the other side's P current into each output would remove
+   the share from the gain, and is left for the next revision.
+
 Bias, cmfb and level shifter
 ----------------------------
 
@@ -61,6 +89,11 @@ vcm at 1.71 V
 cms slewed at 1.1 V/us at wake-up
    A slew boost pulls cms up until it is about 0.3 V below its target. Closer than that the boost
    left up to 7 mV of null offset at ff.
+
+cmfb gain margin 6.6 dB
+   The filter's own poles lie in the common-mode path too, and turn its phase past -180 deg near
+   4 MHz. The integrating capacitor went from 9 to 18 pF, so the loop crosses at 0.5 MHz with
+   12 dB of gain margin at tt.
 
 Level shifter drew 150 nA at ff, 125 C
    The vddl-off detector stack had five 1u/10u devices. Six 0.5u/20u devices draw about 9 nA.
@@ -83,6 +116,26 @@ Operating point needs gmin stepping
    search over all 16 trim codes therefore cost four minutes a testbench. The corner scales as
    1/C, so the search sweeps code 6, predicts the code, and sweeps it and its neighbour across
    5 MHz.
+
+DAC stimulus left on in the loop-gain runs
+   The DAC sources carry an AC magnitude for the trim search, and it swamped the injected signal in
+   the first stability runs. The stability testbench zeroes them before it injects.
+
+Wake-up 3.1 us at slow
+   The sequencer gave the bias 21 cycles (0.8 us), while the startup testbench shows it at 95% in
+   0.41 us at slow. The bias step is now 14 cycles (0.54 us), which moves every later step
+   0.27 us earlier.
+
+Operating point of a mismatch sample failed
+   Mismatch samples found no operating point in the trim search once a trim bit turned off and
+   left its capacitor plate on an off switch. Every run now sets ngspice's rshunt to 1e10, a
+   10 GOhm shunt from every node to ground (1e12 was not enough for two of ten samples). It draws
+   up to 0.36 nA a node from vdda, which the power-down figure carries, so that figure errs high.
+
+KLU
+   KLU runs the whole-chain transients about 1.5 times faster, but its operating points failed at
+   slow where the default solver's converge, and switching solvers inside one run crashed
+   ngspice. KLU is set only in runs that start with uic (full scale, wake-up, power-down).
 
 Sequencer in d_cosim runs once
    Icarus's engine cannot be restarted inside one ngspice process, so a deck with the sequencer

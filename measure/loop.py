@@ -24,7 +24,9 @@ def margins(frequency, gain):
         raise MeasureError("the loop gain holds values that are not finite")
     magnitude = 20 * np.log10(np.abs(gain))
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    if abs(phase[0]) > 120:
+    # a negative-feedback loop starts between 0 and -180 deg (two integrators at most); one
+    # that starts above +90 deg is positive feedback or has its sign swapped
+    if phase[0] > 90:
         raise MeasureError(f"the loop gain starts at {phase[0]:.0f} deg: the loop is positive feedback or the sign is swapped")
     if magnitude[0] <= 0:
         raise MeasureError("the loop gain is below 1 at the lowest frequency")

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module wake_seq #(
-    parameter int BIAS_CYCLES = 21,
+    parameter int BIAS_CYCLES = 14,
     parameter int AMP_CYCLES = 16,
     parameter int OUT_CYCLES = 13
 ) (
