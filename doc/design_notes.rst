@@ -137,6 +137,11 @@ KLU
    slow where the default solver's converge, and switching solvers inside one run crashed
    ngspice. KLU is set only in runs that start with uic (full scale, wake-up, power-down).
 
+Operating points by transient fallback
+   signoff notes that in the noise, im3 and stab testbenches an operating point converged only
+   by ngspice's transient fallback in at least one run. The figures of those runs passed, but a
+   node may not have settled there, and the cause is not yet traced.
+
 Sequencer in d_cosim runs once
    Icarus's engine cannot be restarted inside one ngspice process, so a deck with the sequencer
    can hold one analysis only. The full-scale and wake testbenches are Python commands that run the

@@ -25,10 +25,29 @@ OTA's class A/B output stage is copied to the mixer.
 
 ## Results
 
-Figures at the typical corner (tt, 3.3 V, 27 C) on the schematic, from `signoff sim
-signoff/txfilter.toml BENCH --corner tt`. The trim code is chosen by each testbench at 27 C.
+Figures on the schematic, from one `signoff run signoff/txfilter.toml` at the three corners of the
+specification. Each testbench chooses the trim code itself at 27 C and nominal supplies.
 
-RESULTS_TABLE
+| row | limit | tt | slow | fast | testbench |
+|---|---|---|---|---|---|
+| in-band gain at 1 MHz (gain_typ) | 11.79 to 12.29 dB | 12.14, ten mismatch samples 11.86 to 12.24 | 12.11 | 12.25 | ac |
+| -3 dB corner (f3db) | 4.65 to 5.35 MHz | 5.01 | 5.09 | 4.78 | ac |
+| attenuation at 30 MHz | at least 40 dB | 46.7 | 48.6 | 46.0 | ac |
+| output noise at 30 MHz | at most -150 dBc/Hz | -154.2 | -156.6 | -151.7 | noise |
+| two-tone IM3 | at most -50 dBc | -55.9, five mismatch samples -54.6 worst | -49.6 | -49.3 | im3 |
+| quiescent power | at most 9 mW | 6.20 | | | power |
+| power-down current at 125 C | at most 2 uA | 0.41 | 0.35 | 0.56 | pd |
+| wake-up to 1% | at most 3 us | 2.62 | 2.98 | 2.36 | wake |
+| full-scale 2 MHz amplitude | 1.88 to 2.12 mA | 2.014 | 2.016 | 2.007 | fullscale |
+| mirror loops, phase and gain margin | 45 deg, 10 dB | 62.4, 17.4 | 72.5, 19.7 | 62.2, 16.0 | stab |
+| conditioner loops | 45 deg, 10 dB | 58.9, 10.6 | 77.9, 15.9 | 58.1, 10.5 | stab |
+| common-mode loop | 45 deg, 10 dB | 77.5, 11.6 | 76.7, 10.4 | 78.6, 12.4 | stab |
+| bias start-up to 95% | at most 1 us | 0.38 | 0.41 | 0.37 | startup |
+
+The slow corner is ss, 3.0 V, -40 C with wcs passives, and the fast corner ff, 3.6 V, 125 C with bcs
+passives. The trim codes chosen were 6 at tt, 1 at slow and 13 at fast. IM3 misses the limit at slow
+and fast. The power-down figure includes the 10 GOhm convergence shunt that every run places on
+every node, so it errs high.
 
 Rows still open, with their best figures, are listed in `signoff/pending`.
 
