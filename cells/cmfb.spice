@@ -38,7 +38,7 @@ xmbs bd nb cms vss sg13_hv_nmos w=8u l=1u
 
 * loop compensation, 18 pf, ugb 0.5 mhz with the 0.25 mA sinks
 * The filter's own poles turn the common-mode loop's phase near 4 MHz, so the
-* unity-gain frequency sits a decade below the corner for 12 dB of gain margin.
+* unity-gain frequency sits a decade below the corner, for 10 dB of gain margin or more.
 xcc cms vss cap_cmim w=110u l=110u
 
 * power-down

@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Figures come
-from block testbenches under ``benches/block`` or from the signoff benches at tt, on the schematic.
+Each entry is a failure met while building the first cut, with its cause and the fix. Every figure
+is from the schematic. Figures of a single block come from its testbench under ``benches/block``,
+and figures of the whole chain from the signoff testbench named in the entry (``signoff sim`` at
+tt while designing, ``signoff run`` for the slow and fast corners).
 
 Mirror
 ------
@@ -93,7 +95,7 @@ cms slewed at 1.1 V/us at wake-up
 cmfb gain margin 6.6 dB
    The filter's own poles lie in the common-mode path too, and turn its phase past -180 deg near
    4 MHz. The integrating capacitor went from 9 to 18 pF, so the loop crosses at 0.5 MHz with
-   12 dB of gain margin at tt.
+   11.6 dB of gain margin at tt and 10.4 dB at slow (stab testbench).
 
 Level shifter drew 150 nA at ff, 125 C
    The vddl-off detector stack had five 1u/10u devices. Six 0.5u/20u devices draw about 9 nA.
@@ -124,7 +126,7 @@ DAC stimulus left on in the loop-gain runs
 Wake-up 3.1 us at slow
    The sequencer gave the bias 21 cycles (0.8 us), while the startup testbench shows it at 95% in
    0.41 us at slow. The bias step is now 14 cycles (0.54 us), which moves every later step
-   0.27 us earlier.
+   0.27 us earlier, and the wake testbench gives 2.98 us at slow.
 
 Operating point of a mismatch sample failed
    Mismatch samples found no operating point in the trim search once a trim bit turned off and
