@@ -17,9 +17,8 @@ xbias vdda vss ben benb vcm ib_mp ib_mn ib_cp ib_cn ib_cm bias
 xmirror_p vdda vss inp bp bp vip vcm cms ib_mp aen aenb t0 t1 t2 t3 mirror
 xmirror_n vdda vss inn bn bn vin vcm cms ib_mn aen aenb t0 t1 t2 t3 mirror
 
-* biquad, the sides cross so that outp sinks more as inp rises
-xcond_p vdda vss vip xp xp outn vcm ib_cp aen aenb oen oenb t0 t1 t2 t3 conditioner
-xcond_n vdda vss vin xn xn outp vcm ib_cn aen aenb oen oenb t0 t1 t2 t3 conditioner
+* biquad, the sides cross inside so that outp sinks more as inp rises
+xcond vdda vss vip vin xp xn xp xn outp outn vcm ib_cp ib_cn aen aenb oen oenb t0 t1 t2 t3 conditioner
 
 xcmfb vdda vss vip vin xp xn cms ib_cm aen aenb cmfb
 
