@@ -29,12 +29,14 @@ xmo4 ib4 pg vdda vdda sg13_hv_pmos w=8u l=2u
 xmo5 ib5 pg vdda vdda sg13_hv_pmos w=8u l=2u
 
 * vcm ladder, 10 uA
+* The lower resistor is 23 kOhm longer than the upper one. It lifts vcm by the 0.15 V that
+* the n diode's vgs exceeds the p diode's vsg, so vcm sits at half the supply.
 xmlt lt enb vdda vdda sg13_hv_pmos w=2u l=0.4u
-xrt lt gn vss rppd w=1u l=265u
+xrt lt gn vss rppd w=1u l=205u
 xmld gn gn mid vss sg13_hv_nmos w=8u l=1u
 * own well, so the follower pmos matches it
 xmlp gp gp mid mid sg13_hv_pmos w=20u l=1u
-xrb gp lb vss rppd w=1u l=265u
+xrb gp lb vss rppd w=1u l=325u
 xmlb lb en vss vss sg13_hv_nmos w=2u l=0.45u
 
 * class ab follower, 20 uA quiescent

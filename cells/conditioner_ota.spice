@@ -11,12 +11,13 @@ xmb6 vcn vcn vss vss sg13_hv_nmos w=1u l=2.5u            $ 1.35 V, sink drains a
 
 * The tail and the folding sources copy the references 28 and 17 times. Their noise
 * moves the floating pair current and with it Iq, which the replica hands to the mixer,
-* so their gate lines are filtered at 3 MHz. Bias lines that are filtered later, or
-* that only drive cascodes, stay on the unfiltered nodes to keep wake-up short.
-xrfi ib ibf vss rppd w=0.5u l=96u                        $ 50 kOhm
-xrfb pb pbf vss rppd w=0.5u l=96u
-xcfi ibf vss cap_cmim w=26u l=26u                        $ 1 pF
-xcfb pbf vdda cap_cmim w=26u l=26u
+* so their gate lines are filtered at 3 MHz. The 5 pF keeps the gates still against the
+* signal that the tail and fold devices couple back, which moved Iq at 2 MHz with a
+* 1 pF filter and gave IM3 of -52 dBc. Lines that only drive cascodes stay unfiltered.
+xrfi ib ibf vss rppd w=0.5u l=19.2u                      $ 10 kOhm
+xrfb pb pbf vss rppd w=0.5u l=19.2u
+xcfi ibf vss cap_cmim w=58u l=58u                        $ 5 pF
+xcfb pbf vdda cap_cmim w=58u l=58u
 
 * class ab stacks, each a scaled copy of its output device and floating device
 xmb7 vbn pb vdda vdda sg13_hv_pmos w=4u l=1u            $ 11 uA
@@ -40,12 +41,14 @@ xm9 n1 nl vss vss sg13_hv_nmos w=6u l=0.45u
 xm10 n2 nl vss vss sg13_hv_nmos w=6u l=0.45u
 
 * floating gate lines, 3 MHz
+* The floating devices' gate capacitance is half a picofarad and carries the gn and gp
+* swing onto these lines, so a stiff 5 pF holds the class ab law at signal frequencies.
 * The cascode gate of the output nmos stays on vbn so its source swing does not reach
 * the filtered lines.
-xrfn vbn vbnf vss rppd w=0.5u l=96u
-xrfp vbp vbpf vss rppd w=0.5u l=96u
-xcfn vbnf vss cap_cmim w=26u l=26u
-xcfp vbpf vdda cap_cmim w=26u l=26u
+xrfn vbn vbnf vss rppd w=0.5u l=19.2u                    $ 10 kOhm
+xrfp vbp vbpf vss rppd w=0.5u l=19.2u
+xcfn vbnf vss cap_cmim w=58u l=58u                       $ 5 pF
+xcfp vbpf vdda cap_cmim w=58u l=58u
 xcsn vbn vss cap_cmim w=18u l=18u
 xcsp vbp vdda cap_cmim w=18u l=18u
 
