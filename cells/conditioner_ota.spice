@@ -22,10 +22,10 @@ xcfb pbf vdda cap_cmim w=58u l=58u
 * class ab stacks, each a scaled copy of its output device and floating device
 xmb7 vbn pb vdda vdda sg13_hv_pmos w=4u l=1u            $ 11 uA
 xdn2 vbn vbn dn vss sg13_hv_nmos w=11.44u l=1u           $ 0.44 x floating nmos
-xdn1 dn dn vss vss sg13_hv_nmos w=9.6u l=1u              $ output nmos / 5.2
+xdn1 dn dn vss vss sg13_hv_nmos w=7.14u l=1u              $ output nmos / 7, Iq 80 uA at tt
 xmb8 vbp ib vss vss sg13_hv_nmos w=4u l=1u              $ 10.6 uA
 xdp2 vbp vbp dp vdda sg13_hv_pmos w=70.4u l=1u           $ 0.44 x floating pmos
-xdp1 dp dp vdda vdda sg13_hv_pmos w=41.35u l=1u          $ output pmos / 5.2
+xdp1 dp dp vdda vdda sg13_hv_pmos w=30.71u l=1u          $ output pmos / 7
 
 * input pair, folded
 xm1 f1 inm tail vss sg13_hv_nmos w=120u l=0.45u ng=12    $ gm/ID 16.6 at 142 uA, e_n 4.6 nV/rtHz
@@ -65,14 +65,15 @@ xmp out gp vdda vdda sg13_hv_pmos w=215u l=1u ng=12      $ gm/ID 12, width sets 
 
 * compensation at the gate nodes, none at out
 * The dominant pole sits on gn and gp, so out carries only drain and gate capacitance.
-* The 300 Ohm zeros and the gp-gn capacitor keep the off side's gate from starving the
+* The series zeros and the gp-gn capacitor keep the off side's gate from starving the
 * other one at full current. The capacitors are sized at the full-scale peaks, where the
-* on device's gm takes the loop to 180 MHz.
-xrzn gn gnz vss rppd w=2u l=2.2u                         $ 300 Ohm
-xrzp gp gpz vss rppd w=2u l=2.2u
-xcn gnz vss cap_cmim w=28.3u l=28.3u                     $ 1.2 pF
-xcp gpz vdda cap_cmim w=34u l=34u                        $ 1.7 pF
-xcf gp gn cap_cmim w=49.5u l=49.5u                       $ 3.6 pF
+* on device's gm takes the loop from 73 to 144 MHz at tt, and they carry the p replicas'
+* gate load as well.
+xrzn gn gnz vss rppd w=2u l=1.4u                         $ 180 Ohm
+xrzp gp gpz vss rppd w=2u l=1.4u
+xcn gnz vss cap_cmim w=31u l=31u                         $ 1.45 pF
+xcp gpz vdda cap_cmim w=37.2u l=37.2u                    $ 2.1 pF
+xcf gp gn cap_cmim w=54.2u l=54.2u                       $ 4.4 pF
 
 * power-down
 xpd0 ib enb vss vss sg13_hv_nmos w=1u l=0.45u

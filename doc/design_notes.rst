@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Every figure
+Each entry is a failure met while building the design, with its cause and the fix. Every figure
 is from the schematic. Figures of a single block come from its testbench under ``benches/block``,
 and figures of the whole chain from the signoff testbench named in the entry (``signoff sim`` at
 tt while designing, ``signoff run`` for the slow and fast corners).
@@ -81,12 +81,50 @@ Chain gain 11.61 dB in a mismatch sample
    replica ratio went to 4.02. Folding the other side's P current into each output would remove
    the share from the gain, and is left for the next revision.
 
+IM3 of the N-only output at fast
+   With the conditioner's own IM3 measured in the whole chain (tones injected at v_in, mirror
+   carrying no signal, im3 testbench decks run by hand), the N-only output gave -61.0, -58.9 and
+   -49.7 dBc at tt, slow and fast. Three N-only attempts were recorded. First, stiff gate lines for
+   the floating class A/B devices and for the tail and folding sources (5 pF and 10 kOhm in place of
+   1 pF and 50 kOhm) with vcm at half the supply, which gave the figures above. Second, the floating
+   PMOS and its stack copy in their own wells (static IM3 -41 to -46 dBc at every corner, block
+   DC sweep), and floating and stack devices at L = 2 um (-68.5 dBc at fast with a 10 uA bias, but
+   -48.3 with the 16 uA that the bias delivers there, and -58.1 at tt). Third, the output PMOS and
+   its stack copy 10% wider or narrower (block transient: -54.2 or -49.3 dBc at fast, -62.0 or -59.0
+   at tt, -68.1 or -57.7 at slow). The law's balance moves with the bias current, which the
+   constant-gm bias sets at 7.1 uA at slow, 10 uA at tt and 16 uA at fast, so no N-only balance held
+   -53 dBc with margin. The output is now folded (below).
+
+Folded output
+   Each output sinks 2 x the NMOS current of one side and, through an NMOS turnaround, 2 x the PMOS
+   current of the other side. The differential output is then 4 x the R1 current whatever the class
+   A/B law, and the law's quiescent noise cancels between the sides. This departs from the
+   specification's N-only wording: the output still sinks only and through NMOS devices, but half of
+   it is a copy of the PMOS. It was taken after the three N-only attempts above and one review of
+   the changed plan (design review, cases 25 to 29). The remaining conditioner IM3 is the R1
+   current's own, the follower error, which falls with output-stage Iq, so the class A/B stacks now
+   copy the output devices at 1/7 instead of 1/5.2 (Iq about 80 uA at tt).
+
+Gain -18.6 dB with the first folded output
+   The first netlist turned each side's PMOS copy into its own side's output, where it cancelled
+   the NMOS copy. The turnaround of side p now feeds outp and that of side n feeds outn.
+
+R2 back to 5.6 kOhm
+   R2 had been raised to 6.8 kOhm to make up for the N share of the output stage falling with
+   frequency. The folded output carries no share, so R2 is (1 + c)^2 / c x R1 again.
+
 Bias, cmfb and level shifter
 ----------------------------
 
 vcm at 1.71 V
    The PMOS diode of the vcm ladder had its bulk at vdda. The diode and the follower PMOS now sit
    in their own wells.
+
+vcm 0.15 V under half the supply
+   The vcm ladder's NMOS diode drops 0.3 V more than its PMOS diode, so vcm sat at 1.37 V at slow
+   and the mirror's N replicas left saturation as v_in fell. The ladder's lower resistor is now
+   longer than the upper one by 23 kOhm, which puts vcm within 50 mV of half the supply at tt, ss,
+   ff, sf and fs (bias block operating point).
 
 cms slewed at 1.1 V/us at wake-up
    A slew boost pulls cms up until it is about 0.3 V below its target. Closer than that the boost

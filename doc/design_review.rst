@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through the plan by hand or with small numeric models, and no circuit was simulated for the
-review. A second reading of the plan added cases 10 and 11. Each row below names the testbench and
-figure that now covers the case.
+review. A second reading of the plan added cases 10 and 11. The first cut was then read against its
+netlists and a whole sign-off run (cases 12 to 19), and the plan for the drawn core by one more
+reviewer (cases 20 to 24). The folded output stage replaced the N-only output after three recorded
+N-only attempts, and its plan was reviewed once more by a reviewer who had only the specification and
+the changed plan (cases 25 to 29). Each row names the testbench and figure that covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +90,93 @@ figure that now covers the case.
      - The final amplitude comes from a second run in the same testbench with the enables held
        on from the operating point, at the same corner and trim code.
      - ``wake.wake_us`` (reference from the settled run, ``wake.final_ma``)
+   * - 12
+     - IM3 at full swing off the typical corner: -49.6 dBc at slow, where the mirror's main replica devices leave saturation at the v_in extremes, and -49.3 at fast, where the mirror and the conditioner's class A/B law take about half each. At ff, 3.0 V, 125 C with wcs passives, -46.4 dBc.
+     - high
+     - vcm at half the supply, the folded output (cases 25 to 29), mirror replicas at least 50 mV in saturation at the peaks, and the mirror's own IM3 printed beside the chain's.
+     - ``im3.im3_dbc`` and ``im3.mirror_im3_dbc`` at every corner, crossed-corner record in the design notes
+   * - 13
+     - The noise, im3 and stab operating points are found only by ngspice's transient fallback, and at ss with bcs passives two of five mismatch samples found none.
+     - high
+     - Traced in the circuit (design notes, operating points). Where the fallback remains, the testbench compares key nodes with a settled transient.
+     - ``noise``, ``im3`` and ``stab`` at every corner, five mismatch samples at slow outside CI
+   * - 14
+     - At out_en the output jumps to 1.75 times the full-scale amplitude and stays distorted for about 1 us (wake testbench at slow).
+     - medium
+     - Turnaround diodes held at vss until out_en, replica cascode gates released from a settled line, peak printed and limited to the full-scale amplitude.
+     - ``wake.peak_share`` (project row), ``wake.ready_error_pct``
+   * - 15
+     - Margins at the edge: conditioner loop 10.5 dB at fast, cmfb 10.4 dB at slow, wake-up 2.98 us at slow, noise -151.7 dBc/Hz at fast, all before layout.
+     - medium
+     - Design targets before drawing: 50 deg and 12 dB, 2.7 us, -153 dBc/Hz at fast.
+     - ``stab``, ``wake`` and ``noise`` rows, schematic and extracted
+   * - 16
+     - The stability testbench copies the top's wiring by hand, and a change to the top leaves the copy stale with no failure.
+     - low
+     - A pytest test compares the copy with the top except for the loop cuts.
+     - ``tests/test_stab_copy.py``
+   * - 17
+     - Power-down current is averaged 1.0 to 1.5 us after en falls, while the cmfb capacitor and the bias lines may still discharge.
+     - low
+     - Averaged once every node has settled.
+     - ``pd.idd_ua`` at every corner
+   * - 18
+     - benches/ac.py builds its own deck beside benches/chain.py.
+     - low
+     - One deck builder.
+     - ``ac`` testbench
+   * - 19
+     - Crossed corners were never run.
+     - medium
+     - Each block's shortest testbench run once outside CI at sf, fs, ss with bcs, ff with wcs, ff at 3.0 V and 125 C, ss at 3.6 V and -40 C.
+     - crossed-corner record in the design notes
+   * - 20
+     - The replica ratio of 4.02 cannot be drawn from equal unit fingers, and LVS accepts it against 4.00, so schematic and extracted gain would differ silently.
+     - high
+     - Every replica ratio is exact in schematic and layout (2 x the output devices, 1:1 turnaround), drawn from equal unit fingers.
+     - ``ac.gain_db`` on the extracted core
+   * - 21
+     - A first-order mirror in the model cannot follow the loop's peaking near 30 MHz, and every 0.1 pF at X moves attenuation by about 1 dB.
+     - high
+     - The model takes a second-order mirror section and fu, C_X and C_p from block runs through the X and XFB ports.
+     - ``model.atten_error_db`` (model not built yet)
+   * - 22
+     - A fault patched into the conditioner's schematic never reaches a simulation once it is extracted, and an R2 slip is absorbed by the trim.
+     - medium
+     - The model-moving fault is planted in a block that stays on its schematic; the layout fault is caught by LVS.
+     - faults of each configuration
+   * - 23
+     - Full scale at 4.5 MHz at slow takes v_in to about +-0.62 V and X to +-0.55 V, beyond an OTA range of vcm +-0.5 V.
+     - high
+     - OTA range at least vcm +-0.6 V at slow, mirror margin judged at the 4.5 MHz extremes.
+     - 4.5 MHz full-scale testbench at slow (project rows)
+   * - 24
+     - ready rises about 1.7 us after en while the output reaches 1% only at 2.4 to 3.0 us.
+     - high
+     - ready rises only once the output is within 1%; the sequencer's steps follow the wake runs.
+     - ``wake.ready_error_pct`` (project row)
+   * - 25
+     - With the folded output, replica gates held at vss in power-down turn the P replicas fully on (10 to 18 mA from vdda at 125 C).
+     - high
+     - The P replicas share the OTA's gp line, which is pulled to vdda in power-down, and the turnaround diodes are held at vss until out_en.
+     - ``pd.idd_ua`` at every corner, ``wake.peak_share``
+   * - 26
+     - An N replica whose drain sits at the output cascode's source while the output NMOS drains at X copies 1.8 instead of 2 (large NMOS drain sensitivity), which moves the gain below 11.79 dB and adds IM3.
+     - high
+     - The output NMOS is cascoded on a line copied from the replica's own gate line, so both drains sit at the same voltage; each turnaround has its own cascode pair, so its diode and output drains match at every current.
+     - ``ac.gain_db`` with mismatch, ``im3.im3_dbc``
+   * - 27
+     - The IM3 budget took -62 dBc for the follower's own error, while the recorded figures are -55 to -58 dBc.
+     - medium
+     - Budget uses the measured figures. The output-stage Iq was raised, which the folded output allows.
+     - ``im3.im3_dbc`` at every corner
+   * - 28
+     - The power budget did not add up (2.65 mA at 3.3 V is 8.85 mW, not 7.9) and left out the new bias branches.
+     - medium
+     - Budget corrected against the measured quiescent power.
+     - ``power.quiescent_mw``
+   * - 29
+     - The specification names an N-only output. The folded output also copies the PMOS and turns it around, so it departs from the specification's wording; the sign of the output was not stated.
+     - medium
+     - The departure is stated plainly in the README and the design notes with its reason (IM3 at every corner) and the three recorded N-only attempts. The output still sinks only, through NMOS devices. outp sinks more as inp rises.
+     - ``fullscale.amp_ma``, ``ac.gain_db``
