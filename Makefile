@@ -6,15 +6,18 @@ CONFIG := signoff/txfilter.toml
 BUILD := build
 MAIN_BENCHES := ac noise im3 fullscale power
 
-.PHONY: all rtl tables spiceinit test typical signoff hand check clean
+.PHONY: all rtl layout tables spiceinit test typical signoff hand check clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(BUILD)/wake_seq
 
 $(BUILD)/wake_seq: rtl/wake_seq.sv benches/wake_seq_cosim.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ benches/wake_seq_cosim.sv rtl/wake_seq.sv
+
+layout:
+	python3 layout/conditioner.py
 
 tables:
 	python3 tools/gmid.py --out tools/gmid
@@ -46,7 +49,7 @@ clean:
 	rm -rf $(BUILD)
 
 # the project's test command: measurement tests, then signoff on every configuration
-check: rtl
+check: rtl layout
 	python3 -m pytest -q tests
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

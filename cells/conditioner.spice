@@ -2,7 +2,7 @@
 
 * active inductor biquad, f0 5 MHz, Q 1, side p
 xr1_p vip xfbp vss rppd w=2u l=6.7u                        $ 0.9 kOhm
-xc1_p vip vss vss t0 t1 t2 t3 cap_bank c=28.3p
+xc1_p vip vss vss t0 t1 t2 t3 cap_bank c=28.4p             $ four units a step
 xc2_p vip pp vss t0 t1 t2 t3 cap_bank c=7.1p               $ switches at the p end
 * R2 is 20% above (1 + c)^2 / c * R1 for c = 0.25, because the N share of the output
 * stage falls with frequency and took Q to about 0.93
@@ -10,7 +10,7 @@ xr2_p pp vcm vss rppd w=1u l=26u                           $ 6.8 kOhm
 
 * side n
 xr1_n vin xfbn vss rppd w=2u l=6.7u
-xc1_n vin vss vss t0 t1 t2 t3 cap_bank c=28.3p
+xc1_n vin vss vss t0 t1 t2 t3 cap_bank c=28.4p
 xc2_n vin pn vss t0 t1 t2 t3 cap_bank c=7.1p
 xr2_n pn vcm vss rppd w=1u l=26u
 
@@ -49,17 +49,5 @@ xsw2_n rc_n oenb vss vss sg13_hv_nmos w=2u l=0.45u
 * power-down clamps, so vi and x do not float
 xpdx_p xp enb vss vss sg13_hv_nmos w=1u l=0.45u
 xpdx_n xn enb vss vss sg13_hv_nmos w=1u l=0.45u
-
-* wire loads, until drawn
-xw1_p vip vss cparasitic c=50f
-xw2_p xp vss cparasitic c=30f
-xw3_p pp vss cparasitic c=30f
-xw4_p sr_p vss cparasitic c=30f
-xw5_p outn vss cparasitic c=50f
-xw1_n vin vss cparasitic c=50f
-xw2_n xn vss cparasitic c=30f
-xw3_n pn vss cparasitic c=30f
-xw4_n sr_n vss cparasitic c=30f
-xw5_n outp vss cparasitic c=50f
 
 .ends conditioner

@@ -89,13 +89,4 @@ xpd10 gn enb vss vss sg13_hv_nmos w=2u l=0.45u
 xpd11 gp en vdda vdda sg13_hv_pmos w=2u l=0.4u
 xpd12 nl enb vss vss sg13_hv_nmos w=1u l=0.45u
 
-* wire loads
-xw1 tail vss cparasitic c=20f
-xw2 f1 vss cparasitic c=20f
-xw3 f2 vss cparasitic c=20f
-xw4 gn vss cparasitic c=30f
-xw5 gp vss cparasitic c=30f
-xw6 sn vss cparasitic c=20f
-xw7 nl vss cparasitic c=10f
-
 .ends conditioner_ota

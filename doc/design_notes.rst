@@ -148,3 +148,40 @@ Sequencer in d_cosim runs once
    Icarus's engine cannot be restarted inside one ngspice process, so a deck with the sequencer
    can hold one analysis only. The full-scale and wake testbenches are Python commands that run the
    trim search, the settled reference and the wake-up in separate ngspice processes.
+
+Layout
+------
+
+The conditioner is drawn by ``layout/conditioner.py`` (``make layout``). Figures in this section
+come from ``signoff run signoff/conditioner.toml`` and from the netlist of ``signoff extract``.
+
+p node at 0.48 pF
+   The first floorplan placed the C2 units inside the C1 array, and extraction gave each p node
+   0.48 pF, mostly to the C1 switch nodes beside the C2 plates and their buses. C2 now has its own
+   array below the rows, and R2's upper head shares a channel with the input pair's gates. The p
+   node carries 0.22 pF, 0.10 pF of it to vss.
+
+Trim bank not drawable from one unit
+   The bank sized each capacitor by a square root of c. Drawn from one 0.2226 pF unit, C2's fixed
+   part is 25.5 units, which no whole count matches within LVS's 1%. The bank is now built from
+   units with m. The fixed part is 26 steps and C1 is 28.4 pF, exactly four units a step, so
+   C(code) = c (0.815 + 0.03135 code) for all three banks and the trim range moved from 0.80 to
+   1.27 of c up to 0.815 to 1.285. On the extracted core the search chose code 5 at tt, 12 at fast
+   and 0 at slow, so no step is left below the slow corner. ``benches/trim.inc`` still predicts
+   its first code with a fixed part of 0.80, half a step off, and its two further sweeps absorb
+   that.
+
+R1 and R2 as parallel halves
+   R1 and R2 of both sides are interdigitated across the axis, each as two halves in parallel
+   (1 um and 0.5 um wide). LVS merges them into the schematic's width. The kit's rppd model adds
+   its width offset and head resistance to each half, so by its equations the drawn R1 is 0.3% and
+   R2 0.6% below the single resistor of the schematic.
+
+Unit top plates open
+   The kit's cmim cell insets TopMetal1 by 0.395 um on the 12.13 um unit, not by the 0.33 um seen
+   elsewhere, so the first TopMetal1 bridges missed the plates and DRC flagged the gaps. The
+   bridges now start from the plate measured in the generated cell.
+
+Gate pads below the Metal1 area rule
+   Square 0.29 um pads over the gate contacts are under the 0.09 um^2 minimum of Metal1. The pads
+   are 0.30 by 0.31 um.
