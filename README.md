@@ -4,15 +4,15 @@ txfilter is a current-mode transmit baseband filter, a hard macro for an automot
 transceiver on IHP SG13G2. It takes the differential current of a transmit DAC, filters it with a
 third-order Butterworth low-pass at 5 MHz in the current domain, and delivers a class A/B current to
 a current-driven power mixer. A passive real pole and a class A/B mirror of gain two are followed by
-an active-inductor biquad, whose N-only class A/B output has a differential gain of two, so the
-in-band current gain is four. A 1.2 V wake-up sequencer brings the macro out of a true power-down.
+an active-inductor biquad, whose class A/B output of NMOS sinks has a differential gain of two, so
+the in-band current gain is four. A 1.2 V wake-up sequencer brings the macro out of a true power-down.
 
 ```
          vddl domain                 |  vdda domain (sg13_hv, 3.3 V)
  en  --> wake_seq --> level_shift -->+--> bias_en, amp_en, out_en
  trim[3:0] -------->  level_shift -->+--> trim bits (C_M, C1, C2 banks)
                                      |
- inp/inn --> [R_M, C_M] --> mirror (x2, class A/B) --> conditioner (N-only, k = 4) --> outp/outn
+ inp/inn --> [R_M, C_M] --> mirror (x2, class A/B) --> conditioner (folded 2N + 2P) --> outp/outn
  (DAC current)  real pole     boosted diode             active inductor biquad           (mixer)
                      dump switches ^  ^ cm sinks <---- cmfb <---- senses the R1 common-mode current
                 bias (beta multiplier, start-up, power-down) feeds every amplifier and vcm
@@ -20,8 +20,15 @@ in-band current gain is four. A 1.2 V wake-up sequencer brings the macro out of 
 
 The conditioner follows the active-inductor technique of "A Low Out-of-Band Noise LTE Transmitter
 with Current-Mode Approach" (section II.B): a high-pass R2 C2 network around a follower OTA, with C1
-at the input, makes the R1 current a second-order low-pass of the input current. Only the NMOS of the
-OTA's class A/B output stage is copied to the mixer.
+at the input, makes the R1 current a second-order low-pass of the input current.
+
+The output departs from the specification's N-only wording. Each output sinks twice the NMOS current
+of one side's output stage and, through an NMOS turnaround mirror, twice the PMOS current of the
+other side's, so the differential output is four times the R1 current whatever the class A/B law of
+the output stage. The mixer still sees only NMOS sinks, class A/B. An N-only output, a copy of the
+NMOS alone, was built first and kept its IM3 within -50 dBc only at typical, because its law's
+balance moves with the bias current over the corners. Three N-only attempts and the review of the
+change are recorded in doc/design_notes.rst and doc/design_review.rst. outp sinks more as inp rises.
 
 ## Results
 
