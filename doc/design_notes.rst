@@ -193,6 +193,39 @@ Layout
 The conditioner is drawn by ``layout/conditioner.py`` (``make layout``). Figures in this section
 come from ``signoff run signoff/conditioner.toml`` and from the netlist of ``signoff extract``.
 
+Each half places its output stage nearest the axis. In the lower NMOS row the output NMOS and its
+N replica (5 and 10 fingers of 10 um) are interleaved as r n r, and farther out the turnaround diode
+and output device (10 and 10 fingers) as t u u t. Every finger sits on its own island, each group is
+in common centroid with dummies at its ends, and the cascode row above repeats the order with two
+fingers a unit. The output PMOS and its P replica (12 and 24 fingers) share one gate line in the
+PMOS row over the output NMOS, so X and the gp run to the replica stay short. Each output joins the
+N replica of one half and the turnaround of the other, so the two output lanes cross at the axis,
+one through Metal2 and the other through Metal4. The shared qc bias is drawn once where it can be:
+its 125 um resistor sits in the centre block as six segments, while the diode and the enable switch
+are split into two parallel halves, one in each half of the layout.
+
+.. list-table:: Extracted core, from one whole sign-off run
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - area (``conditioner.area_um2``)
+     - 162,144 um^2
+   * - wiring capacitance (``conditioner.wiring_fF``)
+     - 6925 fF
+   * - wiring at xp and xn
+     - 44.2 fF each
+   * - wiring at pp and pn
+     - 220.2 and 221.5 fF
+   * - wiring at gp_p and gp_n
+     - 216.3 and 216.1 fF
+   * - noise at 30 MHz (``noise_30m``), tt, slow and fast
+     - -154.51, -156.46 and -152.58 dBc/Hz
+
+The node figures are sums of the coupling capacitors on each net in the netlist that pex writes.
+Before the output was folded, gp carried 140 fF of wiring with 12 gate fingers on its line,
+against 36 now.
+
 p node at 0.48 pF
    The first floorplan placed the C2 units inside the C1 array, and extraction gave each p node
    0.48 pF, mostly to the C1 switch nodes beside the C2 plates and their buses. C2 now has its own
@@ -204,16 +237,18 @@ Trim bank not drawable from one unit
    part is 25.5 units, which no whole count matches within LVS's 1%. The bank is now built from
    units with m. The fixed part is 26 steps and C1 is 28.4 pF, exactly four units a step, so
    C(code) = c (0.815 + 0.03135 code) for all three banks and the trim range moved from 0.80 to
-   1.27 of c up to 0.815 to 1.285. On the extracted core the search chose code 5 at tt, 12 at fast
-   and 0 at slow, so no step is left below the slow corner. ``benches/trim.inc`` still predicts
-   its first code with a fixed part of 0.80, half a step off, and its two further sweeps absorb
-   that.
+   1.27 of c up to 0.815 to 1.285. With the folded output, the noise testbench's search on the
+   extracted core chose code 6 at tt, 1 at slow and 13 at fast. ``benches/trim.inc`` still
+   predicts its first code with a fixed part of 0.80, half a step off, and its two further sweeps
+   absorb that.
 
 R1 and R2 as parallel halves
    R1 and R2 of both sides are interdigitated across the axis, each as two halves in parallel
-   (1 um and 0.5 um wide). LVS merges them into the schematic's width. The kit's rppd model adds
-   its width offset and head resistance to each half, so by its equations the drawn R1 is 0.3% and
-   R2 0.6% below the single resistor of the schematic.
+   (1 um and 0.5 um wide), with the qc resistor's segments between the two R1n halves. LVS merges
+   the halves into the schematic's width. The kit's rppd model adds its width offset and head
+   resistance to each half. In an ngspice operating point at tt and 27 C, two 1 um halves of R1
+   give 895.7 Ohm against 900.8 Ohm for the single resistor (0.6% low), and two 0.5 um halves of
+   R2 give 5529 Ohm against 5594 Ohm (1.2% low).
 
 Unit top plates open
    The kit's cmim cell insets TopMetal1 by 0.395 um on the 12.13 um unit, not by the 0.33 um seen
@@ -223,3 +258,15 @@ Unit top plates open
 Gate pads below the Metal1 area rule
    Square 0.29 um pads over the gate contacts are under the 0.09 um^2 minimum of Metal1. The pads
    are 0.30 by 0.31 um.
+
+Gate capacitors overlapping
+   The larger gate compensation (xcn 31 um, xcp 37.2 um and xcf 54.2 um square) stopped the
+   layout script at its own overlap check, with xcn against xcfb beside it and against xcsn above
+   it. xcfi and xcfb moved 1.5 and 2 um towards the axis, xcn 0.5 um away from it, and xcsn one
+   row up, where it sits between xcn and xcsp.
+
+Latch-up spacing in the output pair
+   DRC reported LU.a (P+Activ more than 20 um from an n tap) at the middle of the output PMOS and
+   P replica, first drawn as one piece of 38 fingers. The pair is now two pieces
+   of 18 fingers and two dummies on either side of an n tap. Each piece holds the pattern q x q
+   three times, so both pieces are in common centroid.

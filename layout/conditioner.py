@@ -17,17 +17,21 @@ M3_TEXT = (30, 25)
 
 GRID = 0.005
 LANE_PITCH = 0.7
+CROSS_END = 0.8
 SPINE_PITCH = 0.8
 UNIT = 12.13
 UNIT_PITCH = 14.0
 
 # the left half is drawn with side p names and mirrored into side n
+# out is the half's n replica and turn its turnaround, which sinks into the other output, so
+# the two cross at the axis
 SIDES = {
-    "p": {"vi": "vip", "x": "xp", "xfb": "xfbp", "out": "outn", "ib": "ib_p", "pnode": "pp"},
-    "n": {"vi": "vin", "x": "xn", "xfb": "xfbn", "out": "outp", "ib": "ib_n", "pnode": "pn"},
+    "p": {"vi": "vip", "x": "xp", "xfb": "xfbp", "out": "outn", "turn": "outp", "ib": "ib_p", "pnode": "pp"},
+    "n": {"vi": "vin", "x": "xn", "xfb": "xfbn", "out": "outp", "turn": "outn", "ib": "ib_n", "pnode": "pn"},
 }
 GLOBAL = {"vdda", "vss", "vcm", "en", "enb", "oen", "oenb", "t0", "t1", "t2", "t3"}
-PORTS = ["vi", "x", "xfb", "out", "ib"]
+SHARED = GLOBAL | {"qc", "qe"}
+CROSSING = ("out", "turn")
 
 
 def snap(value):
@@ -35,7 +39,7 @@ def snap(value):
 
 
 def net_name(net, side):
-    if net in GLOBAL:
+    if net in SHARED:
         return net
     return SIDES[side].get(net, f"{net}_{side}")
 
@@ -262,14 +266,14 @@ def build_rows(devices):
     row = Row(devices, "r")
     row.space(1.0)
     row.resistor("vr", "vbr", 0.5, 315, segments=15)
-    row.resistor("gn", "gnz", 2, 2.2)
-    row.resistor("gp", "gpz", 2, 2.2)
+    row.resistor("gn", "gnz", 2, 1.4)
+    row.resistor("gp", "gpz", 2, 1.4)
     row.resistor("ib", "ibf", 0.5, 19.2)
     row.resistor("pb", "pbf", 0.5, 19.2)
     row.resistor("vbn", "vbnf", 0.5, 19.2)
     row.resistor("vbp", "vbpf", 0.5, 19.2)
     row.space(CENTRE_HALF_WIDTH)
-    row.least_top = max(length for *_, length in CENTRE) + 0.7
+    row.least_top = max(length for *_, length in CENTRE + QC_CHAIN) + 0.7
     rows["res"] = row
 
     # input pair in common centroid around its tail, and the tail source
@@ -294,9 +298,9 @@ def build_rows(devices):
     row.device("vbp", "ib", "vss", 4, 1)
     row.device("vcn", "vcn", "vss", 1, 2.5)
     row.tap()
-    row.device("dn", "dn", "vss", 9.6, 1)
+    row.device("dn", "dn", "vss", 7.14, 1)
     row.device("vbn", "vbn", "dn", 11.44, 1)
-    row.device("dr", "dr", "vss", 9.6, 1)
+    row.device("dr", "dr", "vss", 7.14, 1)
     row.device("vbr", "vbr", "dr", 11.44, 1)
     row.tap()
     row.segment(6, 0.45, ["n1", "vss", "n2"], ["nl", "nl"])
@@ -308,7 +312,8 @@ def build_rows(devices):
     row.segment(1, 0.45, ["vcn", "vss", "vbn"], ["enb", "enb"])
     row.segment(1, 0.45, ["vbnf", "vss", "nl"], ["enb", "enb"])
     row.segment(2, 0.45, ["vss", "gn"], ["enb"])
-    row.segment(2, 0.45, ["vbr", "rc", "vss"], ["oen", "oenb"])
+    row.segment(2, 0.45, ["vbr", "rc", "vss", "tq"], ["oen", "oenb", "oenb"])
+    row.segment(1, 0.45, ["vss", "qe"], ["en"])
     row.tap()
     row.segment(1.4, 0.45, ["vss", "c1s0"], ["t0"])
     row.segment(2.8, 0.45, ["vss", "c1s1"], ["t1"])
@@ -322,47 +327,69 @@ def build_rows(devices):
     row.tap()
     rows["bias"] = row
 
-    # output nmos (sn) interleaved with its replica (sr), 5 and 20 fingers, dummies at the ends
+    # unit fingers in common centroid, dummies at the ends and taps between groups
+    # n: output nmos, r: its n replica (1:2), t and u: turnaround diode and output (1:1)
+    outer = ["D"] + list("tuut" * 2) + ["T"] + list("tuut") + ["T"] + list("tuut" * 2) + ["D"]
+    inner = ["D"] + list("rnr" * 2) + ["T"] + list("rnr") + ["T"] + list("rnr" * 2) + ["D"]
+    between = {"n": "sn", "r": "sr", "t": "tm", "u": "su"}
+
+    # mirror devices, 10 um by 1 um fingers on their own islands, mirrored about each group's centre
     row = Row(devices, "n", flip=True)
-    row.tap()
-    for index in range(27):
-        if index in (9, 18):
-            row.tap()
-        if index in (0, 26):
-            row.segment(10, 1, ["vss", "vss"], ["vss"])
-        elif index in (3, 8, 13, 18, 23):
-            row.segment(10, 1, ["vss", "sn"] if index % 2 else ["sn", "vss"], ["gn"])
-        else:
-            row.segment(10, 1, ["vss", "sr"] if index % 2 else ["sr", "vss"], ["gn"])
+    for group in (outer, inner):
+        row.tap()
+        units = [unit for unit in group if unit != "T"]
+        count = 0
+        for unit in group:
+            if unit == "T":
+                row.tap()
+                continue
+            if unit == "D":
+                row.segment(10, 1, ["vss", "vss"], ["vss"])
+            else:
+                drain = between[unit]
+                gate = "gn" if unit in "nr" else "tq"
+                row.segment(10, 1, ["vss", drain] if count < len(units) / 2 else [drain, "vss"], [gate])
+            count += 1
     row.tap()
     rows["mirror"] = row
 
-    # their cascodes in the same order, 10 and 40 fingers, and the power-down clamp of x
+    # their cascodes in the same order, two fingers a unit around the drain, and the clamp of x
+    drains = {"n": "x", "r": "out", "t": "tq", "u": "turn"}
     row = Row(devices, "n", flip=True)
-    row.tap()
-    for index in range(27):
-        if index in (9, 18):
-            row.tap()
-        if index in (0, 26):
-            row.segment(10, 0.45, ["vss", "vss", "vss"], ["vss", "vss"])
-        elif index in (3, 8, 13, 18, 23):
-            row.segment(10, 0.45, ["sn", "x", "sn"], ["vbn", "vbn"])
-        else:
-            row.segment(10, 0.45, ["sr", "out", "sr"], ["rc", "rc"])
+    for group in (outer, inner):
+        row.tap()
+        for unit in group:
+            if unit == "T":
+                row.tap()
+            elif unit == "D":
+                row.segment(10, 0.45, ["vss", "vss", "vss"], ["vss", "vss"])
+            else:
+                gate = "vbn" if unit == "n" else "rc"
+                row.segment(10, 0.45, [between[unit], drains[unit], between[unit]], [gate, gate])
     row.tap()
     row.segment(1, 0.45, ["vss", "x"], ["enb"])
     row.tap()
     rows["cascode"] = row
 
-    # output pmos, floating pmos, pmos class ab stack
+    # p replica cascodes with half the qc diode, pmos class ab stack, floating pmos, and the
+    # output pmos interleaved with its p replica (1:2) above the output nmos
+    # The output pair is split in two around an n tap, because one piece of 38 fingers breaks
+    # the 20 um latch-up spacing (LU.a) at its middle.
     row = Row(devices, "p")
     row.tap(4)
-    row.device("x", "gp", "vdda", 215 / 12, 1, fingers=12, dummies=True)
-    row.tap(4)
-    row.device("gn", "vbpf", "gp", 20, 1, fingers=8, dummies=True)
+    row.segment(18.5, 0.4, ["vcm", "qc"], ["qc"])
+    row.device("tq", "qc", "sq", 430 / 24, 0.4, fingers=24, dummies=True)
     row.tap(4)
     row.device("vbp", "vbp", "dp", 17.6, 1, fingers=4)
-    row.device("dp", "dp", "vdda", 41.35 / 4, 1, fingers=4)
+    row.device("dp", "dp", "vdda", 30.71 / 2, 1, fingers=2)
+    row.tap(4)
+    row.device("gn", "vbpf", "gp", 20, 1, fingers=8, dummies=True)
+    for _ in range(2):
+        row.tap(4)
+        strips = ["vdda", "vdda"]
+        for unit in "qxq" * 3:
+            strips += ["sq" if unit == "q" else "x", "vdda"]
+        row.segment(215 / 12, 1, strips + ["vdda"], ["vdda"] + ["gp"] * 18 + ["vdda"])
     row.tap(4)
     rows["output"] = row
 
@@ -393,15 +420,19 @@ def build_rows(devices):
 
 
 # R1 and R2 of both sides, each as two parallel halves, in one row across the axis:
-# R2p R1p R2n R1n | R1n R2n R1p R2p, so every resistor has its centroid on the axis.
+# R2p R1p R2n R1n | qc chain | R1n R2n R1p R2p, so every resistor has its centroid on the axis.
 # Entries are (side, lower head, upper head, width, length).
-CENTRE = [("p", "vcm", "pnode", 0.5, 26), ("p", "vi", "xfb", 1, 6.7), ("n", "vcm", "pnode", 0.5, 26), ("n", "vi", "xfb", 1, 6.7)]
-CENTRE_HALF_WIDTH = 8.0
+CENTRE = [("p", "vcm", "pnode", 0.5, 21.5), ("p", "vi", "xfb", 1, 6.7), ("n", "vcm", "pnode", 0.5, 21.5), ("n", "vi", "xfb", 1, 6.7)]
+CENTRE_HALF_WIDTH = 12.0
+
+# the 125 um qc resistor in six segments, both ends below and the joins head to head
+QC_CHAIN = [("p", "qc", "qr1", 0.5, 20.835), ("p", "qr2", "qr1", 0.5, 20.835), ("p", "qr2", "qr3", 0.5, 20.835),
+            ("p", "qr4", "qr3", 0.5, 20.835), ("p", "qr4", "qr5", 0.5, 20.835), ("p", "qe", "qr5", 0.5, 20.835)]
 
 
 def centre_resistors(devices):
     placed = []
-    order = CENTRE + CENTRE[::-1]
+    order = CENTRE + QC_CHAIN + CENTRE[::-1]
     total = sum(width + 1.0 for _, _, _, width, _ in order) - 1.0
     x = -total / 2
     for side, low, high, width, length in order:
@@ -441,7 +472,7 @@ class Channels:
                 for net, xs in zone.items():
                     low, high = min(xs + [spines.get(net, xs[0])]) - 0.3, max(xs + [spines.get(net, xs[0])]) + 0.3
                     if shared.get(net) == (channel, side):
-                        high = 0.0
+                        high = -CROSS_END if net in CROSSING else 0.0
                     spans.append((low, high, net))
                 lanes = []
                 for span in sorted(spans):
@@ -461,16 +492,16 @@ class Channels:
 
 # MIM capacitors of the amplifier over the rows: size, top plate, bottom plate, left edge, channel below
 OTA_CAPS = [
-    (58, "ibf", "vss", -62.0, 0),
-    (58, "pbf", "vdda", -124.0, 0),
-    (28.3, "gnz", "vss", -155.0, 0),
-    (18, "vbn", "vss", -155.0, 1),
+    (58, "ibf", "vss", -60.5, 0),
+    (58, "pbf", "vdda", -122.0, 0),
+    (31, "gnz", "vss", -155.5, 0),
+    (18, "vbn", "vss", -155.0, 2),
     (58, "vbnf", "vss", -62.0, 3),
     (58, "vbpf", "vdda", -124.0, 3),
     (18, "vbp", "vdda", -150.0, 3),
     (18, "vbr", "vss", -150.0, 5),
-    (49.5, "gp", "gn", -56.0, 6),
-    (34, "gpz", "vdda", -96.0, 6),
+    (54.2, "gp", "gn", -56.0, 6),
+    (37.2, "gpz", "vdda", -96.0, 6),
 ]
 
 # trim banks: groups (switched node, or the fixed part's node) and their unit counts
@@ -604,20 +635,21 @@ def main():
     for cap in caps:
         for x, net in cap["nets"].items():
             channels.add(cap["channel"], False, net, x)
-    channels.centre[0] = [("p", "vi"), ("n", "vi"), ("p", "vcm")]
+    channels.centre[0] = [("p", "vi"), ("n", "vi"), ("p", "vcm"), ("p", "qc"), ("p", "qe")]
     channels.centre[1] = [("p", "xfb"), ("n", "xfb"), ("p", "pnode"), ("n", "pnode")]
 
     # spines, one Metal4 column per net near the middle of its stubs
     found = channels.nets()
+    reaching = {net for block in channels.centre for _, net in block}
     for net in sorted(found, key=lambda n: -sum(len(xs) for _, xs in found[n])):
-        if net not in spines and (len(found[net]) > 1 or net == "xfb"):
+        if net not in spines and (len(found[net]) > 1 or net in reaching):
             xs = sorted(x for _, group in found[net] for x in group)
             spines[net] = spine_slot(xs[len(xs) // 2], taken, reserved)
             taken.append(spines[net])
 
     # each shared net joins its mirror image on one lane that runs to the axis
     shared = {}
-    for net in sorted(GLOBAL):
+    for net in sorted(SHARED) + list(CROSSING):
         for channel, zones in enumerate(channels.zones):
             for side, zone in enumerate(zones):
                 if net in zone and net not in shared:
@@ -673,6 +705,21 @@ def main():
                 half.box(M3, low, yl - 0.15, high, yl + 0.15)
                 lanes.setdefault(net, []).append((yl, low, high, channel, lane in lower))
 
+    # outputs cross at the axis: the lower lane steps up on Metal2 to the far side's upper
+    # lane, and the upper lane steps down on Metal4 to the far side's lower lane
+    ends = sorted((yl, net) for net in CROSSING for yl, _, high, *_ in lanes[net] if high == -CROSS_END)
+    (low_y, _), (high_y, _) = ends
+    step, bridge = -0.4, CROSS_END + 0.2
+    middle.box(M3, -CROSS_END, low_y - 0.15, step + 0.155, low_y + 0.15)
+    middle.box(M2, step - 0.145, low_y - 0.155, step + 0.145, high_y + 0.155)
+    middle.square(V2, step, low_y, 0.19)
+    middle.square(V2, step, high_y, 0.19)
+    middle.box(M3, step - 0.155, high_y - 0.15, CROSS_END, high_y + 0.15)
+    middle.square(V3, -bridge, high_y, 0.19)
+    middle.box(M4, -bridge - 0.155, low_y - 0.155, -bridge + 0.155, high_y + 0.155)
+    middle.box(M4, -bridge - 0.155, low_y - 0.155, bridge + 0.155, low_y + 0.155)
+    middle.square(V3, bridge, low_y, 0.19)
+
     def lane_at(net, channel, from_below, x):
         for yl, low, high, ch, lower in lanes[net]:
             if ch == channel and lower == from_below and low <= x <= high:
@@ -724,8 +771,13 @@ def main():
         middle.ref(cell, x, resistor_row.y)
         for y, net in ((resistor_row.y - 0.28, low), (resistor_row.y + length + 0.28, high)):
             middle.square(V1, x + width / 2, y, 0.19)
-            key = ("p", "vcm") if net == "vcm" else (side, net)
+            key = ("p", net) if net in SHARED else (side, net)
             heads.setdefault(key, []).append((x + width / 2, y))
+    for key, pair in heads.items():
+        if key not in centre_lane:
+            (x0, y0), (x1, y1) = pair
+            assert y0 == y1, key
+            middle.box(M2, x0 - 0.145, y0 - 0.155, x1 + 0.145, y1 + 0.155)
     for (side, net), yl in centre_lane.items():
         xs = [x for x, _ in heads[(side, net)]]
         if net in spines:
