@@ -1,5 +1,6 @@
 """Decks for the command benches: the macro in its fixture, at the corner that signoff sets."""
 
+import math
 import os
 import pathlib
 import re
@@ -14,6 +15,35 @@ MACRO = "xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 tr
 STATIC_ENABLES = ["vctl_bias ctl_bias 0 {vddl}", "vctl_amp ctl_amp 0 {vddl}", "vctl_out ctl_out 0 {vddl}"]
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|failed!|could not be simulated",
                      re.M | re.I)
+
+
+CLOCK_START = 10e-9
+CLOCK_PERIOD = 38.46e-9
+
+
+def step_cycles(source=ROOT / "rtl/wake_seq.sv"):
+    """The sequencer's step lengths in clock cycles (BIAS, AMP, OUT), from rtl/wake_seq.sv."""
+    text = pathlib.Path(source).read_text()
+    steps = {name: int(value) for name, value in re.findall(r"parameter\s+int\s+(\w+)_CYCLES\s*=\s*(\d+)", text)}
+    if sorted(steps) != ["AMP", "BIAS", "OUT"]:
+        sys.exit(f"{source} does not give the three step lengths")
+    return steps
+
+
+def ready_cycles(source=ROOT / "rtl/wake_seq.sv"):
+    """Clock cycles from the synchroniser to ready."""
+    return sum(step_cycles(source).values())
+
+
+def clock_pulses(enable, cycles=None):
+    """Clock pulses that run from the start until a few cycles after the sequencer has counted
+    `cycles` past the synchroniser (ready by default), for en rising at `enable`.
+
+    The clock edges set the run's time steps, so stopping it once the sequence is through saves
+    most of a long record's CPU time.
+    """
+    cycles = ready_cycles() if cycles is None else cycles
+    return math.ceil((enable - CLOCK_START) / CLOCK_PERIOD) + 2 + cycles + 4
 
 
 def folder():
@@ -48,7 +78,11 @@ def run(name, text):
 def trim_code():
     """The code that the trim search picks for this process, in a run of its own."""
     include = f'.include "{ROOT / "benches/trim.inc"}"'
-    output = run("trim", deck("txfilter trim search", STATIC_ENABLES + [include], []))
+    return printed_code(run("trim", deck("txfilter trim search", STATIC_ENABLES + [include], [])))
+
+
+def printed_code(output):
+    """The one code that a run of trim.inc printed."""
     found = re.findall(r"^trim_code = (\d+)\s*$", output, re.M)
     if len(found) != 1:
         sys.exit("the trim search printed no code")

@@ -5,16 +5,25 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from measure.data import read_wrdata
-from measure.spectrum import im3
+from measure.spectrum import im3, tone
+from measure.swing import worst_margin
 
 folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
 time, (current,) = read_wrdata(folder / "im3_out.txt", 1)
 print(f"im3_dbc = {im3(time, current, 1.9e6, 2.1e6, 2e-6, 12e-6):.3f}")
 
+# the mirror carries each 0.25 mA differential tone at about twice its level; a sign slip
+# between the replica currents leaves only their even part
+time, (mirror_current,) = read_wrdata(folder / "im3_mirror.txt", 1)
+levels = [tone(time, mirror_current, frequency, 2e-6, 12e-6, 8192) for frequency in (1.9e6, 2.1e6)]
+if not all(0.25e-3 < level < 1e-3 for level in levels):
+    sys.exit(f"mirror tones of {levels[0] * 1e3:.3f} and {levels[1] * 1e3:.3f} mA, expected near 0.5 mA")
+print(f"mirror_tone_ma = {min(levels) * 1e3:.4f}")
+print(f"mirror_im3_dbc = {im3(time, mirror_current, 1.9e6, 2.1e6, 2e-6, 12e-6):.3f}")
+
 # the first eight are the mirror replicas and cascodes, the last four the output replicas
 time, margins = read_wrdata(folder / "im3_sat.txt", 12)
-window = time >= 2e-6
-mirror = min(margin[window].min() for margin in margins[0:4] + margins[6:10])
-output = min(margin[window].min() for margin in margins[4:6] + margins[10:12])
+mirror = worst_margin(time, margins[0:4] + margins[6:10], 2e-6, 12e-6)
+output = worst_margin(time, margins[4:6] + margins[10:12], 2e-6, 12e-6)
 print(f"mirror_sat_margin_v = {mirror:.4f}")
 print(f"output_sat_margin_v = {output:.4f}")

@@ -9,7 +9,9 @@ xbuf_rst rst_n rst_src vddl 0 sg13g2_buf_1
 xbuf_en en en_src vddl 0 sg13g2_buf_1
 
 aseq_in [en rst_n clk] [seq_en seq_rst_n seq_clk] seq_adc
-.model seq_adc adc_bridge in_low=0.4 in_high=0.7
+* one threshold for the bridge: between two thresholds it hands the RTL an x, and
+* 0 to x and x to 1 are each a posedge, so every clock edge counted twice
+.model seq_adc adc_bridge in_low=0.6 in_high=0.6
 aseq [seq_en seq_rst_n seq_clk] [seq_ready seq_out seq_amp seq_bias] wake_seq
 .model wake_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/wake_seq"]
 aseq_out [seq_bias seq_amp seq_out seq_ready] [ctl_bias ctl_amp ctl_out ready] seq_dac

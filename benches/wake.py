@@ -5,13 +5,14 @@ enables held on from the operating point, so a slow tail in the wake record
 cannot pass for the final value.
 """
 
-from chain import STATIC_ENABLES, deck, folder, run, trim_code
+from chain import STATIC_ENABLES, clock_pulses, deck, folder, run, trim_code
 
 from measure.data import read_wrdata
-from measure.settling import settling_time
+from measure.settling import error_from, first_rise, peak_share, settling_time
 from measure.spectrum import envelope, tone
 
 ENABLE = 0.5e-6
+RECORD = 6.5e-6
 TONE = 2e6
 
 code = trim_code()
@@ -22,16 +23,24 @@ settled = deck("txfilter settled tone", [tone_params] + STATIC_ENABLES,
                ["save vmix_p#branch vmix_n#branch", "tran 5n 4u 0 5n"] + record + ["wrdata wake_settled.txt iout"])
 run("settled", settled)
 
-wake = deck("txfilter wake-up", [tone_params, ".param supply_start=0 clk_pulses=80",
+wake = deck("txfilter wake-up", [tone_params, f".param supply_start=0 clk_pulses={clock_pulses(ENABLE)}",
                                  f"ven en_src 0 pwl(0 0 {ENABLE * 1e9:g}n 0 {ENABLE * 1e9 + 2:g}n {{vddl}})"],
-            ["option klu", "save vmix_p#branch vmix_n#branch ready", "tran 5n 5u 0 5n uic", "meas tran ready_at when v(ready)=0.6 rise=1"] + record + ["wrdata wake_out.txt iout"],
+            ["option klu", "save vmix_p#branch vmix_n#branch ready ctl_out", f"tran 5n {RECORD * 1e6:g}u 0 5n uic"]
+            + record + ["wrdata wake_out.txt iout v(ready) v(ctl_out)"],
             sequencer=True)
 run("wake", wake)
 
 time, (current,) = read_wrdata(folder() / "wake_settled.txt", 1)
 final = tone(time, current, TONE, 2.5e-6, 4e-6)
-time, (current,) = read_wrdata(folder() / "wake_out.txt", 1)
+time, (current, ready, out_enable) = read_wrdata(folder() / "wake_out.txt", 3)
+ready_at = first_rise(time, ready, 0.6)
 ends, amplitudes = envelope(time, current, TONE, ENABLE, time[-1], step=20e-9)
+wake_time = settling_time(ends, amplitudes, final, 0.01, start=ENABLE)
+
 print(f"trim_code = {code}")
 print(f"final_ma = {final * 1e3:.5f}")
-print(f"wake_us = {settling_time(ends, amplitudes, final, 0.01, start=ENABLE) * 1e6:.4f}")
+print(f"out_en_us = {(first_rise(time, out_enable, 0.6) - ENABLE) * 1e6:.4f}")
+print(f"ready_us = {(ready_at - ENABLE) * 1e6:.4f}")
+print(f"wake_us = {wake_time * 1e6:.4f}")
+print(f"ready_error_pct = {error_from(ends, amplitudes, final, ready_at):.3f}")
+print(f"peak_share = {peak_share(time, current, final, ENABLE, ENABLE + wake_time):.4f}")

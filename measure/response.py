@@ -41,3 +41,10 @@ def corner(frequency, magnitude_db, reference):
 def attenuation(frequency, magnitude_db, at, reference):
     """How far the level at `at` lies below the level at `reference`, in dB."""
     return level_db(frequency, magnitude_db, reference) - level_db(frequency, magnitude_db, at)
+
+
+def response_error_pct(amplitude, gain_db, drive):
+    """How far a measured amplitude lies from `drive` times the small-signal gain, in percent."""
+    if not amplitude > 0 or not drive > 0 or not np.isfinite(gain_db):
+        raise MeasureError("amplitude and drive must be positive and the gain finite")
+    return float((amplitude / (drive * 10 ** (gain_db / 20)) - 1) * 100)

@@ -23,3 +23,80 @@ def settling_time(times, amplitudes, final, tolerance, start=0.0):
         raise MeasureError("the first window is already inside the band, so the record starts too late")
     last = np.nonzero(outside)[0][-1]
     return times[last] - start
+
+
+def error_from(ends, amplitudes, final, at):
+    """Worst amplitude error, in percent of `final`, over the windows that end at `at` or later."""
+    ends, amplitudes = np.asarray(ends, float), np.asarray(amplitudes, float)
+    if ends.size == 0 or ends.shape != amplitudes.shape:
+        raise MeasureError("window ends and amplitudes must be equal, non-empty records")
+    if not final > 0:
+        raise MeasureError("final must be positive")
+    later = ends >= at
+    if not later.any():
+        raise MeasureError(f"no window ends at or after {at:g} s")
+    return float(np.max(np.abs(amplitudes[later] - final)) / final * 100)
+
+
+def peak_share(time, value, final, start, stop):
+    """Largest magnitude of `value` between `start` and `stop`, as a share of `final`."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal 1-D records")
+    if not np.all(np.isfinite(value)):
+        raise MeasureError("the record holds values that are not finite")
+    if not final > 0:
+        raise MeasureError("final must be positive")
+    inside = (time >= start) & (time <= stop)
+    if stop <= start or start < time[0] or stop > time[-1] or inside.sum() < 2:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the record")
+    return float(np.max(np.abs(value[inside])) / final)
+
+
+def first_rise(time, value, level):
+    """Time at which `value` first rises through `level`, interpolated."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal 1-D records")
+    if value[0] >= level:
+        raise MeasureError("the record starts at or above the level")
+    rises = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
+    if rises.size == 0:
+        raise MeasureError(f"the record never rises through {level:g}")
+    index = rises[0]
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    return float(time[index] + share * (time[index + 1] - time[index]))
+
+
+def average(time, value, start, stop):
+    """Time average of a record over [start, stop], whatever its time steps."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal 1-D records")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    if not np.all(np.isfinite(value)):
+        raise MeasureError("the record holds values that are not finite")
+    if stop <= start or start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the record {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    samples = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
+    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)) / (stop - start))
+
+
+def settled_average(time, value, windows, tolerance):
+    """Average over the last of several windows, once the last two agree within `tolerance` (a fraction).
+
+    Two averages agree when they differ by at most `tolerance` times the larger magnitude.
+    """
+    if len(windows) < 2:
+        raise MeasureError("two windows or more are needed")
+    averages = [average(time, value, start, stop) for start, stop in windows]
+    previous, last = averages[-2:]
+    if last == 0:
+        raise MeasureError("the last window averages exactly zero, so the record carries no current")
+    if abs(last - previous) > tolerance * max(abs(last), abs(previous)):
+        raise MeasureError(f"the last two windows average {previous:.4g} and {last:.4g}, more than "
+                           f"{tolerance:.0%} apart, so the record has not settled")
+    return last

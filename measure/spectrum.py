@@ -54,3 +54,18 @@ def envelope(time, value, frequency, start, stop, step=None, points_per_period=6
     ends = start + period + step * np.arange(count)
     amplitudes = [tone(time, value, frequency, end - period, end, points_per_period) for end in ends]
     return ends, np.array(amplitudes)
+
+
+def harmonic_dbc(time, value, frequency, order, start, stop, points=8192):
+    """Level of one harmonic against the fundamental, in dBc."""
+    if order < 2 or order != int(order):
+        raise MeasureError("the order of a harmonic is a whole number of 2 or more")
+    fundamental = tone(time, value, frequency, start, stop, points)
+    if fundamental <= 0:
+        raise MeasureError("the fundamental is absent from the record")
+    if order * frequency >= points / (stop - start) / 2:
+        raise MeasureError("the harmonic lies above half the resampling rate")
+    harmonic = tone(time, value, order * frequency, start, stop, points)
+    if harmonic <= 0:
+        raise MeasureError("the harmonic is exactly zero, so the record cannot be a simulated output")
+    return 20 * np.log10(harmonic / fundamental)

@@ -3,7 +3,9 @@
 module wake_seq #(
     parameter int BIAS_CYCLES = 14,
     parameter int AMP_CYCLES = 16,
-    parameter int OUT_CYCLES = 13
+    // ready waits until the output is within 1 %, which the wake testbench shows 4.6 us
+    // after en at slow, because the common mode comes up slowly after amp_en
+    parameter int OUT_CYCLES = 93
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.response import attenuation, corner, level_db
+from measure.response import attenuation, corner, level_db, response_error_pct
 
 
 def butterworth3_db(f, fc=5e6, gain=4.0):
@@ -34,3 +34,21 @@ def test_garbled_input():
         corner(f[::-1], butterworth3_db(f), 1e6)
     with pytest.raises(MeasureError):
         level_db(f, butterworth3_db(f), 1e9)
+
+
+def test_response_error():
+    gain_db = 20 * np.log10(2.92)
+    assert response_error_pct(1.46e-3, gain_db, 0.5e-3) == pytest.approx(0.0, abs=1e-9)
+    assert response_error_pct(1.43e-3, gain_db, 0.5e-3) == pytest.approx(-2.0548, abs=1e-3)
+    assert response_error_pct(1.49e-3, gain_db, 0.5e-3) == pytest.approx(2.0548, abs=1e-3)
+    # a drive taken per side instead of differential shows as 100 %
+    assert response_error_pct(1.46e-3, gain_db, 0.25e-3) == pytest.approx(100.0)
+
+
+def test_response_error_fails():
+    with pytest.raises(MeasureError):
+        response_error_pct(0.0, 9.3, 0.5e-3)
+    with pytest.raises(MeasureError):
+        response_error_pct(1e-3, float("nan"), 0.5e-3)
+    with pytest.raises(MeasureError):
+        response_error_pct(1e-3, 9.3, -0.5e-3)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.settling import settling_time
+from measure.settling import average, error_from, first_rise, peak_share, settled_average, settling_time
 
 
 def test_exponential_settling():
@@ -39,3 +39,99 @@ def test_garbled_input():
         settling_time([1, 2], [1.0], 1.0, 0.01)
     with pytest.raises(MeasureError):
         settling_time([1, 2], [1.0, 1.0], -1.0, 0.01)
+
+
+def test_error_from_reads_only_later_windows():
+    ends = np.array([1.0, 2.0, 3.0, 4.0])
+    amplitudes = np.array([0.5, 0.97, 1.02, 1.005])
+    assert error_from(ends, amplitudes, 1.0, 2.5) == pytest.approx(2.0)
+    assert error_from(ends, amplitudes, 1.0, 2.0) == pytest.approx(3.0)
+    # the worst is found whether it comes first or last
+    assert error_from(ends, amplitudes[::-1], 1.0, 0.0) == pytest.approx(50.0)
+    assert error_from(ends, amplitudes, 2.0, 4.0) == pytest.approx(49.75)
+
+
+def test_error_from_fails_without_windows():
+    with pytest.raises(MeasureError):
+        error_from([1.0, 2.0], [1.0, 1.0], 1.0, 3.0)
+    with pytest.raises(MeasureError):
+        error_from([], [], 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        error_from([1.0], [1.0], 0.0, 0.0)
+
+
+def test_peak_share_of_a_jump():
+    t = np.linspace(0, 4e-6, 8001)
+    y = 2e-3 * np.sin(2 * np.pi * 2e6 * t)
+    y[(t > 1e-6) & (t < 1.1e-6)] = -3.5e-3
+    assert peak_share(t, y, 2e-3, 0.5e-6, 3e-6) == pytest.approx(1.75)
+    # outside the window the jump is not seen, and the sign does not matter
+    assert peak_share(t, y, 2e-3, 1.5e-6, 3e-6) == pytest.approx(1.0, abs=1e-4)
+    assert peak_share(t, -y, 2e-3, 0.5e-6, 3e-6) == pytest.approx(1.75)
+
+
+def test_peak_share_fails_on_bad_input():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        peak_share(t, np.ones(101), 1.0, 0.5e-6, 2e-6)
+    with pytest.raises(MeasureError):
+        peak_share(t, np.ones(101), 0.0, 0, 1e-6)
+    y = np.ones(101)
+    y[3] = np.nan
+    with pytest.raises(MeasureError):
+        peak_share(t, y, 1.0, 0, 1e-6)
+
+
+def test_first_rise_is_interpolated_and_ignores_falls():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    assert first_rise(t, [0.0, 0.0, 1.2, 1.2, 1.2], 0.6) == pytest.approx(1.5)
+    assert first_rise(t, [0.0, 0.3, 0.0, 1.2, 0.0], 0.6) == pytest.approx(2.5)
+
+
+def test_first_rise_fails():
+    t = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(MeasureError):
+        first_rise(t, [0.0, 0.1, 0.2], 0.6)
+    with pytest.raises(MeasureError):
+        first_rise(t, [1.2, 0.0, 1.2], 0.6)
+    with pytest.raises(MeasureError):
+        first_rise(t, [0.0, 1.2], 0.6)
+
+
+def test_average_with_uneven_steps():
+    t = np.array([0.0, 1.0, 1.5, 4.0, 10.0])
+    y = 3.0 * t
+    # a ramp averages to its midpoint on any grid
+    assert average(t, y, 1.0, 9.0) == pytest.approx(15.0)
+    step = np.where(t < 4.0, 1.0, 3.0)
+    step[3] = 1.0
+    assert average(np.append(t[:4], [4.0, 10.0]), np.append(step[:4], [3.0, 3.0]), 2.0, 6.0) == pytest.approx(2.0)
+
+
+def test_settled_average_takes_the_last_window():
+    t = np.linspace(0, 20e-6, 2001)
+    current = -0.4e-6 - 2e-6 * np.exp(-t / 1e-6)
+    found = settled_average(t, current, [(10e-6, 15e-6), (15e-6, 20e-6)], 0.1)
+    assert found == pytest.approx(-0.4e-6, rel=1e-3)
+
+
+def test_settled_average_fails_while_discharging():
+    t = np.linspace(0, 20e-6, 2001)
+    current = -0.4e-6 - 2e-6 * np.exp(-t / 8e-6)
+    with pytest.raises(MeasureError):
+        settled_average(t, current, [(10e-6, 15e-6), (15e-6, 20e-6)], 0.1)
+    # a rise is refused as well as a fall
+    with pytest.raises(MeasureError):
+        settled_average(t, current[::-1], [(10e-6, 15e-6), (15e-6, 20e-6)], 0.1)
+
+
+def test_settled_average_fails_on_bad_input():
+    t = np.linspace(0, 20e-6, 2001)
+    with pytest.raises(MeasureError):
+        settled_average(t, np.ones(t.size), [(10e-6, 15e-6)], 0.1)
+    with pytest.raises(MeasureError):
+        settled_average(t, np.ones(t.size), [(10e-6, 15e-6), (15e-6, 25e-6)], 0.1)
+    with pytest.raises(MeasureError):
+        settled_average(t, np.zeros(t.size), [(10e-6, 15e-6), (15e-6, 20e-6)], 0.1)
+    with pytest.raises(MeasureError):
+        average(t[::-1], np.ones(t.size), 1e-6, 2e-6)

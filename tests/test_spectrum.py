@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.spectrum import envelope, im3, tone
+from measure.spectrum import envelope, harmonic_dbc, im3, tone
 
 
 def record(f, amplitude, duration=10e-6, points=20001, extra=()):
@@ -67,3 +67,26 @@ def test_envelope_follows_a_step():
     assert amplitude[0] == pytest.approx(0.5, rel=1e-2)
     assert amplitude[-1] == pytest.approx(1.0, rel=1e-2)
     assert ends[np.argmax(amplitude > 0.99)] == pytest.approx(4.5e-6, abs=0.11e-6)
+
+
+def test_harmonic_level():
+    t = np.linspace(0, 8e-6, 64001)
+    f = 4.5e6
+    y = 1.46e-3 * np.sin(2 * np.pi * f * t) + 1.46e-6 * np.sin(2 * np.pi * 3 * f * t + 1.0)
+    assert harmonic_dbc(t, y, f, 3, 2e-6, 6e-6) == pytest.approx(-60.0, abs=0.05)
+    y2 = y + 4.62e-6 * np.cos(2 * np.pi * 2 * f * t)
+    assert harmonic_dbc(t, y2, f, 2, 2e-6, 6e-6) == pytest.approx(-50.0, abs=0.05)
+    assert harmonic_dbc(t, y2, f, 3, 2e-6, 6e-6) == pytest.approx(-60.0, abs=0.05)
+
+
+def test_harmonic_fails():
+    t = np.linspace(0, 8e-6, 64001)
+    y = np.sin(2 * np.pi * 4.5e6 * t)
+    with pytest.raises(MeasureError):
+        harmonic_dbc(t, y, 4.5e6, 1, 2e-6, 6e-6)
+    with pytest.raises(MeasureError):
+        harmonic_dbc(t, y, 4.5e6, 3, 2e-6, 5.9e-6)
+    with pytest.raises(MeasureError):
+        harmonic_dbc(t, 0 * y, 4.5e6, 3, 2e-6, 6e-6)
+    with pytest.raises(MeasureError):
+        harmonic_dbc(t, y, 4.5e6, 3, 2e-6, 6e-6, points=64)
