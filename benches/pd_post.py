@@ -13,10 +13,12 @@ WINDOWS = [(EN_FALLS + 10e-6, EN_FALLS + 12e-6), (EN_FALLS + 12e-6, EN_FALLS + 1
 
 folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
 time, (supply,) = read_wrdata(folder / "pd_supply.txt", 1)
-print(f"idd_early_ua = {-average(time, supply, EN_FALLS + 1e-6, EN_FALLS + 1.5e-6) * 1e6:.4f}")
 try:
     settled = settled_average(time, supply, WINDOWS, 0.1)
 except MeasureError as error:
     sys.exit(f"power-down current: {error}")
+
+# the early window is where the figure used to be taken, for comparison
+print(f"idd_early_ua = {-average(time, supply, EN_FALLS + 1e-6, EN_FALLS + 1.5e-6) * 1e6:.4f}")
 print(f"idd_first_ua = {-average(time, supply, *WINDOWS[0]) * 1e6:.4f}")
 print(f"idd_ua = {-settled * 1e6:.4f}")
