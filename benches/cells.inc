@@ -15,4 +15,4 @@
 .include ../cells/conditioner_ota.spice
 .include ../cells/conditioner.spice
 .include ../cells/cmfb.spice
-.include ../cells/txfilter.spice
+.include $ROOT/cells/txfilter.spice

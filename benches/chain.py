@@ -52,8 +52,8 @@ def folder():
 
 def deck(title, body, control, sequencer=False):
     """A deck of the macro in its fixture. The corner's header comes last, so its parameters win."""
-    lines = [title, f'.include "{os.environ["SIGNOFF_NETLIST"]}"', f'.include "{STDCELL}"',
-             f'.include "{ROOT / "benches/fixture.inc"}"', MACRO]
+    lines = [title, f'.include "{os.environ["SIGNOFF_NETLIST"]}"', f'.include "{ROOT / "cells/txfilter.spice"}"',
+             f'.include "{STDCELL}"', f'.include "{ROOT / "benches/fixture.inc"}"', MACRO]
     if sequencer:
         text = (ROOT / "benches/sequencer.inc").read_text().replace("$ROOT", str(ROOT))
         lines.append(text)

@@ -8,7 +8,7 @@ cannot pass for the final value.
 from chain import STATIC_ENABLES, clock_pulses, deck, folder, run, trim_code
 
 from measure.data import read_wrdata
-from measure.settling import error_from, first_rise, peak_share, settling_time
+from measure.settling import error_from, first_rise, peak, peak_share, settling_time
 from measure.spectrum import envelope, tone
 
 ENABLE = 0.5e-6
@@ -32,6 +32,8 @@ run("wake", wake)
 
 time, (current,) = read_wrdata(folder() / "wake_settled.txt", 1)
 final = tone(time, current, TONE, 2.5e-6, 4e-6)
+# the settled record's own peak carries its harmonics and offset, which a clean turn-on reaches too
+settled_peak = peak(time, current, 2.5e-6, 4e-6)
 time, (current, ready, out_enable) = read_wrdata(folder() / "wake_out.txt", 3)
 ready_at = first_rise(time, ready, 0.6)
 ends, amplitudes = envelope(time, current, TONE, ENABLE, time[-1], step=20e-9)
@@ -43,4 +45,4 @@ print(f"out_en_us = {(first_rise(time, out_enable, 0.6) - ENABLE) * 1e6:.4f}")
 print(f"ready_us = {(ready_at - ENABLE) * 1e6:.4f}")
 print(f"wake_us = {wake_time * 1e6:.4f}")
 print(f"ready_error_pct = {error_from(ends, amplitudes, final, ready_at):.3f}")
-print(f"peak_share = {peak_share(time, current, final, ENABLE, ENABLE + wake_time):.4f}")
+print(f"peak_share = {peak_share(time, current, settled_peak, ENABLE, ENABLE + wake_time):.4f}")

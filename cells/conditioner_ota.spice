@@ -9,16 +9,6 @@ xmb4 vcp vcp vdda vdda sg13_hv_pmos w=1.2u l=1u          $ vsg 1.4 V, folding no
 xmb5 vcn pb vdda vdda sg13_hv_pmos w=4u l=1u
 xmb6 vcn vcn vss vss sg13_hv_nmos w=1u l=2.5u            $ 1.35 V, sink drains at 0.4 V
 
-* The tail and the folding sources copy the references 28 and 17 times. Their noise
-* moves the floating pair current and with it Iq, which the replica hands to the mixer,
-* so their gate lines are filtered at 3 MHz. The 5 pF keeps the gates still against the
-* signal that the tail and fold devices couple back, which moved Iq at 2 MHz with a
-* 1 pF filter and gave IM3 of -52 dBc. Lines that only drive cascodes stay unfiltered.
-xrfi ib ibf vss rppd w=0.5u l=19.2u                      $ 10 kOhm
-xrfb pb pbf vss rppd w=0.5u l=19.2u
-xcfi ibf vss cap_cmim w=58u l=58u                        $ 5 pF
-xcfb pbf vdda cap_cmim w=58u l=58u
-
 * class ab stacks, each a scaled copy of its output device and floating device
 xmb7 vbn pb vdda vdda sg13_hv_pmos w=4u l=1u            $ 11 uA
 xdn2 vbn vbn dn vss sg13_hv_nmos w=11.44u l=1u           $ 0.44 x floating nmos
@@ -30,9 +20,9 @@ xdp1 dp dp vdda vdda sg13_hv_pmos w=30.71u l=1u          $ output pmos / 7
 * input pair, folded
 xm1 f1 inm tail vss sg13_hv_nmos w=120u l=0.45u ng=12    $ gm/ID 16.6 at 142 uA, e_n 4.6 nV/rtHz
 xm2 f2 inp tail vss sg13_hv_nmos w=120u l=0.45u ng=12
-xmt tail ibf vss vss sg13_hv_nmos w=120u l=1u ng=12      $ 284 uA, 0.3 V left at inp = 1.0 V
-xm3 f1 pbf vdda vdda sg13_hv_pmos w=72u l=1u ng=8        $ 193 uA at gm/ID 4.5 for low noise
-xm4 f2 pbf vdda vdda sg13_hv_pmos w=72u l=1u ng=8
+xmt tail ib vss vss sg13_hv_nmos w=120u l=1u ng=12      $ 284 uA, 0.3 V left at inp = 1.0 V
+xm3 f1 pb vdda vdda sg13_hv_pmos w=72u l=1u ng=8        $ 193 uA at gm/ID 4.5 for low noise
+xm4 f2 pb vdda vdda sg13_hv_pmos w=72u l=1u ng=8
 xm5 nl vcp f1 vdda sg13_hv_pmos w=30u l=0.4u ng=3        $ 51 uA branches, gm/ID 8.7 keeps the fold pole high
 xm6 gp vcp f2 vdda sg13_hv_pmos w=30u l=0.4u ng=3
 xm7 nl vcn n1 vss sg13_hv_nmos w=6u l=0.45u
@@ -40,25 +30,17 @@ xm8 gn vcn n2 vss sg13_hv_nmos w=6u l=0.45u
 xm9 n1 nl vss vss sg13_hv_nmos w=6u l=0.45u
 xm10 n2 nl vss vss sg13_hv_nmos w=6u l=0.45u
 
-* floating gate lines, 3 MHz
-* The floating devices' gate capacitance is half a picofarad and carries the gn and gp
-* swing onto these lines, so a stiff 5 pF holds the class ab law at signal frequencies.
-* The cascode gate of the output nmos stays on vbn so its source swing does not reach
-* the filtered lines.
-xrfn vbn vbnf vss rppd w=0.5u l=19.2u                    $ 10 kOhm
-xrfp vbp vbpf vss rppd w=0.5u l=19.2u
-xcfn vbnf vss cap_cmim w=58u l=58u                       $ 5 pF
-xcfp vbpf vdda cap_cmim w=58u l=58u
+* bias line decoupling
 xcsn vbn vss cap_cmim w=18u l=18u
 xcsp vbp vdda cap_cmim w=18u l=18u
 
 * floating class ab control
 * Long channels keep the drain voltage out of the law, so it stays symmetric across
 * corners. The widths were set for equal N and P minimum currents at full swing.
-xmfp gn vbpf gp vdda sg13_hv_pmos w=160u l=1u ng=8       $ 23 uA
-xmfn gp vbnf gn vss sg13_hv_nmos w=26u l=1u ng=2         $ 28 uA
+xmfp gn vbp gp vdda sg13_hv_pmos w=160u l=1u ng=8       $ 23 uA
+xmfn gp vbn gn vss sg13_hv_nmos w=26u l=1u ng=2         $ 28 uA
 
-* output stage, Iq 58 uA
+* output stage, Iq 80 uA at tt
 xmn sn gn vss vss sg13_hv_nmos w=50u l=1u ng=5           $ gm/ID 11, 0.55 mA peak
 xmnc out vbn sn vss sg13_hv_nmos w=100u l=0.45u ng=10    $ holds sn at 0.87 V for the replica
 xmp out gp vdda vdda sg13_hv_pmos w=215u l=1u ng=12      $ gm/ID 12, width sets the N share to one half
@@ -77,15 +59,11 @@ xcf gp gn cap_cmim w=54.2u l=54.2u                       $ 4.4 pF
 
 * power-down
 xpd0 ib enb vss vss sg13_hv_nmos w=1u l=0.45u
-xpd1 ibf enb vss vss sg13_hv_nmos w=1u l=0.45u
 xpd2 pb en vdda vdda sg13_hv_pmos w=1u l=0.4u
-xpd3 pbf en vdda vdda sg13_hv_pmos w=1u l=0.4u
 xpd4 vcp en vdda vdda sg13_hv_pmos w=1u l=0.4u
 xpd5 vcn enb vss vss sg13_hv_nmos w=1u l=0.45u
 xpd6 vbn enb vss vss sg13_hv_nmos w=1u l=0.45u
-xpd7 vbnf enb vss vss sg13_hv_nmos w=1u l=0.45u
 xpd8 vbp en vdda vdda sg13_hv_pmos w=1u l=0.4u
-xpd9 vbpf en vdda vdda sg13_hv_pmos w=1u l=0.4u
 xpd10 gn enb vss vss sg13_hv_nmos w=2u l=0.45u
 xpd11 gp en vdda vdda sg13_hv_pmos w=2u l=0.4u
 xpd12 nl enb vss vss sg13_hv_nmos w=1u l=0.45u

@@ -109,6 +109,17 @@ Gain -18.6 dB with the first folded output
    The first netlist turned each side's PMOS copy into its own side's output, where it cancelled
    the NMOS copy. The turnaround of side p now feeds outp and that of side n feeds outn.
 
+Conditioner amplifier late at wake-up
+   The gate lines of the tail, the folding sources and the floating class A/B devices were
+   filtered (first 1 pF and 50 kOhm, then 5 pF and 10 kOhm in the first N-only attempt), and only
+   the 10 uA bias inputs charge them. At slow the floating lines reached their level only at
+   out_en, so X and v_in sat near 0 V until then and the output jumped to 1.37 times full scale;
+   with the 5 pF lines the amplifier came up 1.3 us after amp_en at tt (wake testbench, internal
+   nodes saved by hand). The filters were there to keep Iq noise off the N-only output. The
+   folded output cancels that noise between the sides, so they are gone: noise at 30 MHz is
+   -152.22 dBc/Hz at fast with and without them, and IM3 moves by less than 0.2 dB (noise and im3
+   testbenches). The wake-up at slow is now 2.14 us with a peak of 0.99 of full scale.
+
 R2 back to 5.6 kOhm
    R2 had been raised to 6.8 kOhm to make up for the N share of the output stage falling with
    frequency. The folded output carries no share, so R2 is (1 + c)^2 / c x R1 again.
@@ -181,6 +192,13 @@ Operating points by transient fallback
    signoff notes that in the noise, im3 and stab testbenches an operating point converged only
    by ngspice's transient fallback in at least one run. The figures of those runs passed, but a
    node may not have settled there, and the cause is not yet traced.
+
+Sequencer steps at half length
+   The adc_bridge that fed the sequencer's inputs in the d_cosim testbenches had two thresholds, and
+   a clock edge crossing the band between them counted twice (0 to x, then x to 1). Every step ran
+   at half its length, so out_en came 0.63 us after en instead of 1.24 us, and every wake-up,
+   full-scale and power-down figure before this entry was taken with that fast sequence. The
+   bridge now switches at one threshold and matches a plain Icarus run of the sequencer.
 
 Sequencer in d_cosim runs once
    Icarus's engine cannot be restarted inside one ngspice process, so a deck with the sequencer

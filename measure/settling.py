@@ -38,6 +38,11 @@ def error_from(ends, amplitudes, final, at):
     return float(np.max(np.abs(amplitudes[later] - final)) / final * 100)
 
 
+def peak(time, value, start, stop):
+    """Largest magnitude of `value` between `start` and `stop`."""
+    return peak_share(time, value, 1.0, start, stop)
+
+
 def peak_share(time, value, final, start, stop):
     """Largest magnitude of `value` between `start` and `stop`, as a share of `final`."""
     time, value = np.asarray(time, float), np.asarray(value, float)

@@ -3,9 +3,9 @@
 module wake_seq #(
     parameter int BIAS_CYCLES = 14,
     parameter int AMP_CYCLES = 16,
-    // ready waits until the output is within 1 %, which the wake testbench shows 4.6 us
-    // after en at slow, because the common mode comes up slowly after amp_en
-    parameter int OUT_CYCLES = 93
+    // ready rises 2.7 us after en, behind the output's 1 % settling, which the wake
+    // testbench shows at 2.14 us after en at slow
+    parameter int OUT_CYCLES = 38
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.settling import average, error_from, first_rise, peak_share, settled_average, settling_time
+from measure.settling import average, error_from, first_rise, peak, peak_share, settled_average, settling_time
 
 
 def test_exponential_settling():
@@ -135,3 +135,17 @@ def test_settled_average_fails_on_bad_input():
         settled_average(t, np.zeros(t.size), [(10e-6, 15e-6), (15e-6, 20e-6)], 0.1)
     with pytest.raises(MeasureError):
         average(t[::-1], np.ones(t.size), 1e-6, 2e-6)
+
+
+def test_peak_of_a_tone_with_offset():
+    t = np.linspace(0, 2e-6, 4001)
+    y = 1e-3 * np.sin(2 * np.pi * 2e6 * t) - 0.2e-3
+    assert peak(t, y, 0, 2e-6) == pytest.approx(1.2e-3, rel=1e-4)
+    assert peak(t, -y, 0, 2e-6) == pytest.approx(1.2e-3, rel=1e-4)
+    assert peak(t, y, 0, 0.1e-6) == pytest.approx(1e-3 * np.sin(2 * np.pi * 0.2) - 0.2e-3, rel=1e-3)
+
+
+def test_peak_fails_outside_the_record():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        peak(t, np.ones(11), 0.5e-6, 2e-6)
