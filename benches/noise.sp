@@ -11,6 +11,12 @@ vctl_out ctl_out 0 {vddl}
 
 * the mixer port is 25 Ohm in parallel with 2 pF, so i = v / |z|
 .control
+op
+foreach node xdut.vcm xdut.vip xdut.vin xdut.xp xdut.xn xdut.cms xdut.bp xdut.bn xdut.ib_mp xdut.ib_mn xdut.ib_cp xdut.ib_cn xdut.ib_cm xdut.xmirror_p.gn xdut.xmirror_p.gp xdut.xmirror_n.gn xdut.xmirror_n.gp
+  let level = (v($node) - 1) * 1e6
+  echo "opcheck quiescent $node $&level"
+end
+destroy
 noise v(outp,outn) idac_p lin 3 29.9meg 30.1meg
 setplot noise1
 let zmix = 25 / sqrt(1 + (2 * pi * frequency * 25 * 2p) ^ 2)

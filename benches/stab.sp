@@ -47,6 +47,7 @@ set drivers = ( bp xp )
 set loads = ( bfbp xfbp )
 set modes = ( dm cm )
 set others = ( -1 1 )
+set checknodes = ( vcm vip vin xp xn cms bp bn ib_mp ib_mn ib_cp ib_cn ib_cm xmirror_p.gn xmirror_p.gp xmirror_n.gn xmirror_n.gp )
 foreach point 1 2 3
   set name = $points[$point]
   alter idac_p dc = $dac_p[$point]
@@ -86,6 +87,13 @@ foreach point 1 2 3
   wrdata stab.{$name}.cmfb.cm.i.txt i(vcm_loop)
   destroy
   alter icm_loop ac = 0
+
+  op
+  foreach node $checknodes
+    let level = (v($node) - 1) * 1e6
+    echo "opcheck $name $node $&level"
+  end
+  destroy
 end
 .endc
 .end

@@ -7,7 +7,10 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from measure.data import read_complex
 from measure.loop import margins, worst
 
+from op_check import corner_vddl, drift, trim_levels
+
 POINTS = ("quiescent", "positive", "negative")
+DAC = {"quiescent": ("0.25m", "0.25m"), "positive": ("0.5m", "0"), "negative": ("0", "0.5m")}
 LOOPS = {"mirror": ("mir", ("dm", "cm")), "conditioner": ("con", ("dm", "cm")), "cmfb": ("cmfb", ("cm",))}
 
 folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -34,3 +37,13 @@ for name, (key, modes) in LOOPS.items():
     phase, gain = worst(results)
     print(f"pm_{name}_deg = {phase:.2f}")
     print(f"gm_{name}_db = {gain:.2f}")
+
+
+def dac(point):
+    """The DAC currents of a point, in the sine offset that a transient uses."""
+    positive, negative = DAC[point]
+    return [f"alter @idac_p[sin] = [ {positive} 0 2meg ]", f"alter @idac_n[sin] = [ {negative} 0 2meg ]"]
+
+
+levels = trim_levels((folder / "run.log").read_text(), corner_vddl())
+print(f"op_drift_mv = {drift(folder, dac, levels) * 1e3:.3f}")
