@@ -222,23 +222,27 @@ one through Metal2 and the other through Metal4. The shared qc bias is drawn onc
 its 125 um resistor sits in the centre block as six segments, while the diode and the enable switch
 are split into two parallel halves, one in each half of the layout.
 
+The amplifier's MIM capacitors are placed over the rows, and each drops its terminals to the
+channel below it. xcf and xcp lie over the mirror, cascode and output rows, so no capacitor reaches
+above the fold row and C1 starts 6 um over it. xcn and xcsn are aligned with the outer edge of C1.
+
 .. list-table:: Extracted core, from one whole sign-off run
    :header-rows: 1
 
    * - figure
      - value
    * - area (``conditioner.area_um2``)
-     - 162,144 um^2
+     - 143,233 um^2
    * - wiring capacitance (``conditioner.wiring_fF``)
-     - 6925 fF
+     - 5853 fF
    * - wiring at xp and xn
-     - 44.2 fF each
+     - 43.9 fF each
    * - wiring at pp and pn
-     - 220.2 and 221.5 fF
+     - 212.5 and 213.4 fF
    * - wiring at gp_p and gp_n
-     - 216.3 and 216.1 fF
+     - 219.4 and 219.1 fF
    * - noise at 30 MHz (``noise_30m``), tt, slow and fast
-     - -154.51, -156.46 and -152.58 dBc/Hz
+     - -154.39, -156.39 and -152.49 dBc/Hz
 
 The node figures are sums of the coupling capacitors on each net in the netlist that pex writes.
 Before the output was folded, gp carried 140 fF of wiring with 12 gate fingers on its line,
@@ -248,7 +252,7 @@ p node at 0.48 pF
    The first floorplan placed the C2 units inside the C1 array, and extraction gave each p node
    0.48 pF, mostly to the C1 switch nodes beside the C2 plates and their buses. C2 now has its own
    array below the rows, and R2's upper head shares a channel with the input pair's gates. The p
-   node carries 0.22 pF, 0.10 pF of it to vss.
+   node carries 0.21 pF, 0.10 pF of it to vss.
 
 Trim bank not drawable from one unit
    The bank sized each capacitor by a square root of c. Drawn from one 0.2226 pF unit, C2's fixed
@@ -279,9 +283,10 @@ Gate pads below the Metal1 area rule
 
 Gate capacitors overlapping
    The larger gate compensation (xcn 31 um, xcp 37.2 um and xcf 54.2 um square) stopped the
-   layout script at its own overlap check, with xcn against xcfb beside it and against xcsn above
-   it. xcfi and xcfb moved 1.5 and 2 um towards the axis, xcn 0.5 um away from it, and xcsn one
-   row up, where it sits between xcn and xcsp.
+   layout script at its own overlap check, with xcn against the 5 pF filter capacitor of pb beside
+   it and against xcsn above it. xcsn moved one row up, where it sits between xcn and xcsp. The
+   bias line filters have since left the amplifier, and xcf and xcp took the place of the floating
+   lines' filter capacitors.
 
 Latch-up spacing in the output pair
    DRC reported LU.a (P+Activ more than 20 um from an n tap) at the middle of the output PMOS and

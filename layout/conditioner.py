@@ -268,10 +268,6 @@ def build_rows(devices):
     row.resistor("vr", "vbr", 0.5, 315, segments=15)
     row.resistor("gn", "gnz", 2, 1.4)
     row.resistor("gp", "gpz", 2, 1.4)
-    row.resistor("ib", "ibf", 0.5, 19.2)
-    row.resistor("pb", "pbf", 0.5, 19.2)
-    row.resistor("vbn", "vbnf", 0.5, 19.2)
-    row.resistor("vbp", "vbpf", 0.5, 19.2)
     row.space(CENTRE_HALF_WIDTH)
     row.least_top = max(length for *_, length in CENTRE + QC_CHAIN) + 0.7
     rows["res"] = row
@@ -285,7 +281,7 @@ def build_rows(devices):
         gates += 2 * ["xfb" if drain == "f1" else "pnode"]
     row.segment(10, 0.45, strips + ["tail"], gates + ["tail"])
     row.tap()
-    row.device("tail", "ibf", "vss", 10, 1, fingers=12, dummies=True)
+    row.device("tail", "ib", "vss", 10, 1, fingers=12, dummies=True)
     row.tap()
     rows["pair"] = row
 
@@ -306,11 +302,10 @@ def build_rows(devices):
     row.segment(6, 0.45, ["n1", "vss", "n2"], ["nl", "nl"])
     row.segment(6, 0.45, ["n1", "nl"], ["vcn"])
     row.segment(6, 0.45, ["n2", "gn"], ["vcn"])
-    row.segment(13, 1, ["gn", "gp", "gn"], ["vbnf", "vbnf"])
+    row.segment(13, 1, ["gn", "gp", "gn"], ["vbn", "vbn"])
     row.tap()
-    row.segment(1, 0.45, ["ib", "vss", "ibf"], ["enb", "enb"])
-    row.segment(1, 0.45, ["vcn", "vss", "vbn"], ["enb", "enb"])
-    row.segment(1, 0.45, ["vbnf", "vss", "nl"], ["enb", "enb"])
+    row.segment(1, 0.45, ["ib", "vss", "vcn"], ["enb", "enb"])
+    row.segment(1, 0.45, ["vbn", "vss", "nl"], ["enb", "enb"])
     row.segment(2, 0.45, ["vss", "gn"], ["enb"])
     row.segment(2, 0.45, ["vbr", "rc", "vss", "tq"], ["oen", "oenb", "oenb"])
     row.segment(1, 0.45, ["vss", "qe"], ["en"])
@@ -383,7 +378,7 @@ def build_rows(devices):
     row.device("vbp", "vbp", "dp", 17.6, 1, fingers=4)
     row.device("dp", "dp", "vdda", 30.71 / 2, 1, fingers=2)
     row.tap(4)
-    row.device("gn", "vbpf", "gp", 20, 1, fingers=8, dummies=True)
+    row.device("gn", "vbp", "gp", 20, 1, fingers=8, dummies=True)
     for _ in range(2):
         row.tap(4)
         strips = ["vdda", "vdda"]
@@ -399,7 +394,7 @@ def build_rows(devices):
     strips = ["vdda", "vdda"]
     for drain in ["f1", "f2", "f2", "f1", "f1", "f2", "f2", "f1"]:
         strips += [drain, "vdda"]
-    row.segment(9, 1, strips + ["vdda"], ["vdda"] + ["pbf"] * 16 + ["vdda"])
+    row.segment(9, 1, strips + ["vdda"], ["vdda"] + ["pb"] * 16 + ["vdda"])
     row.tap(4)
     row.segment(10, 0.4, ["f1", "nl", "f1", "nl"], ["vcp"] * 3)
     row.segment(10, 0.4, ["f2", "gp", "f2", "gp"], ["vcp"] * 3)
@@ -408,9 +403,8 @@ def build_rows(devices):
     row.segment(4, 1, ["vdda", "vbn"], ["pb"])
     row.segment(1.2, 1, ["vdda", "vcp"], ["vcp"])
     row.tap(4)
-    row.segment(1, 0.4, ["pb", "vdda", "pbf"], ["en", "en"])
+    row.segment(1, 0.4, ["pb", "vdda"], ["en"])
     row.segment(1, 0.4, ["vcp", "vdda", "vbp"], ["en", "en"])
-    row.segment(1, 0.4, ["vdda", "vbpf"], ["en"])
     row.segment(2, 0.4, ["vdda", "gp"], ["en"])
     row.segment(2, 0.4, ["vdda", "vr"], ["enb"])
     row.tap(4)
@@ -492,16 +486,12 @@ class Channels:
 
 # MIM capacitors of the amplifier over the rows: size, top plate, bottom plate, left edge, channel below
 OTA_CAPS = [
-    (58, "ibf", "vss", -60.5, 0),
-    (58, "pbf", "vdda", -122.0, 0),
-    (31, "gnz", "vss", -155.5, 0),
-    (18, "vbn", "vss", -155.0, 2),
-    (58, "vbnf", "vss", -62.0, 3),
-    (58, "vbpf", "vdda", -124.0, 3),
+    (31, "gnz", "vss", -153.13, 0),
+    (18, "vbn", "vss", -153.13, 2),
+    (54.2, "gp", "gn", -56.0, 3),
+    (37.2, "gpz", "vdda", -96.0, 3),
     (18, "vbp", "vdda", -150.0, 3),
     (18, "vbr", "vss", -150.0, 5),
-    (54.2, "gp", "gn", -56.0, 6),
-    (37.2, "gpz", "vdda", -96.0, 6),
 ]
 
 # trim banks: groups (switched node, or the fixed part's node) and their unit counts
