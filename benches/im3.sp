@@ -15,7 +15,7 @@ vctl_out ctl_out 0 {vddl}
 * has crashed ngspice
 .control
 save vmix_p#branch vmix_n#branch xdut.vip xdut.xp outp
-save @n.xdut.xmirror_p.xrn.nsg13_hv_nmos[vds] @n.xdut.xmirror_p.xrn.nsg13_hv_nmos[vdss] @n.xdut.xmirror_p.xrnc.nsg13_hv_nmos[vds] @n.xdut.xmirror_p.xrnc.nsg13_hv_nmos[vdss] @n.xdut.xmirror_p.xrp.nsg13_hv_pmos[vds] @n.xdut.xmirror_p.xrp.nsg13_hv_pmos[vdss] @n.xdut.xmirror_p.xrpc.nsg13_hv_pmos[vds] @n.xdut.xmirror_p.xrpc.nsg13_hv_pmos[vdss] @n.xdut.xcond.xmr_p.nsg13_hv_nmos[vds] @n.xdut.xcond.xmr_p.nsg13_hv_nmos[vdss] @n.xdut.xcond.xmrc_p.nsg13_hv_nmos[vds] @n.xdut.xcond.xmrc_p.nsg13_hv_nmos[vdss] @n.xdut.xmirror_n.xrn.nsg13_hv_nmos[vds] @n.xdut.xmirror_n.xrn.nsg13_hv_nmos[vdss] @n.xdut.xmirror_n.xrnc.nsg13_hv_nmos[vds] @n.xdut.xmirror_n.xrnc.nsg13_hv_nmos[vdss] @n.xdut.xmirror_n.xrp.nsg13_hv_pmos[vds] @n.xdut.xmirror_n.xrp.nsg13_hv_pmos[vdss] @n.xdut.xmirror_n.xrpc.nsg13_hv_pmos[vds] @n.xdut.xmirror_n.xrpc.nsg13_hv_pmos[vdss] @n.xdut.xcond.xmr_n.nsg13_hv_nmos[vds] @n.xdut.xcond.xmr_n.nsg13_hv_nmos[vdss] @n.xdut.xcond.xmrc_n.nsg13_hv_nmos[vds] @n.xdut.xcond.xmrc_n.nsg13_hv_nmos[vdss]
+save @n.xdut.xmirror_p.xrn.nsg13_hv_nmos[vds] @n.xdut.xmirror_p.xrn.nsg13_hv_nmos[vdss] @n.xdut.xmirror_p.xrnc.nsg13_hv_nmos[vds] @n.xdut.xmirror_p.xrnc.nsg13_hv_nmos[vdss] @n.xdut.xmirror_p.xrp.nsg13_hv_pmos[vds] @n.xdut.xmirror_p.xrp.nsg13_hv_pmos[vdss] @n.xdut.xmirror_p.xrpc.nsg13_hv_pmos[vds] @n.xdut.xmirror_p.xrpc.nsg13_hv_pmos[vdss] @n.xdut.xmirror_n.xrn.nsg13_hv_nmos[vds] @n.xdut.xmirror_n.xrn.nsg13_hv_nmos[vdss] @n.xdut.xmirror_n.xrnc.nsg13_hv_nmos[vds] @n.xdut.xmirror_n.xrnc.nsg13_hv_nmos[vdss] @n.xdut.xmirror_n.xrp.nsg13_hv_pmos[vds] @n.xdut.xmirror_n.xrp.nsg13_hv_pmos[vdss] @n.xdut.xmirror_n.xrpc.nsg13_hv_pmos[vds] @n.xdut.xmirror_n.xrpc.nsg13_hv_pmos[vdss]
 save @n.xdut.xmirror_p.xrpc.nsg13_hv_pmos[ids] @n.xdut.xmirror_p.xrnc.nsg13_hv_nmos[ids] @n.xdut.xmirror_n.xrpc.nsg13_hv_pmos[ids] @n.xdut.xmirror_n.xrnc.nsg13_hv_nmos[ids]
 tran 4n 12u 0 4n
 meas tran vin_max max v(xdut.vip) from=2u to=12u
@@ -30,20 +30,17 @@ let mirror_p = @n.xdut.xmirror_p.xrpc.nsg13_hv_pmos[ids] - @n.xdut.xmirror_p.xrn
 let mirror_n = @n.xdut.xmirror_n.xrpc.nsg13_hv_pmos[ids] - @n.xdut.xmirror_n.xrnc.nsg13_hv_nmos[ids]
 let imirror = mirror_p - mirror_n
 wrdata im3_mirror.txt imirror
-* saturation margin, |vds| - |vdsat|, of the mirror replicas and their cascodes, then the
-* N-only output replica and its cascode, both sides
+* saturation margin, |vds| - |vdsat|, of the mirror replicas and their cascodes, both sides;
+* the output replicas sit in the extracted conditioner, whose devices are renumbered, so only
+* the output's lowest voltage is printed for them
 let sat0 = abs(@n.xdut.xmirror_p.xrn.nsg13_hv_nmos[vds]) - abs(@n.xdut.xmirror_p.xrn.nsg13_hv_nmos[vdss])
 let sat1 = abs(@n.xdut.xmirror_p.xrnc.nsg13_hv_nmos[vds]) - abs(@n.xdut.xmirror_p.xrnc.nsg13_hv_nmos[vdss])
 let sat2 = abs(@n.xdut.xmirror_p.xrp.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmirror_p.xrp.nsg13_hv_pmos[vdss])
 let sat3 = abs(@n.xdut.xmirror_p.xrpc.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmirror_p.xrpc.nsg13_hv_pmos[vdss])
-let sat4 = abs(@n.xdut.xcond.xmr_p.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcond.xmr_p.nsg13_hv_nmos[vdss])
-let sat5 = abs(@n.xdut.xcond.xmrc_p.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcond.xmrc_p.nsg13_hv_nmos[vdss])
-let sat6 = abs(@n.xdut.xmirror_n.xrn.nsg13_hv_nmos[vds]) - abs(@n.xdut.xmirror_n.xrn.nsg13_hv_nmos[vdss])
-let sat7 = abs(@n.xdut.xmirror_n.xrnc.nsg13_hv_nmos[vds]) - abs(@n.xdut.xmirror_n.xrnc.nsg13_hv_nmos[vdss])
-let sat8 = abs(@n.xdut.xmirror_n.xrp.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmirror_n.xrp.nsg13_hv_pmos[vdss])
-let sat9 = abs(@n.xdut.xmirror_n.xrpc.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmirror_n.xrpc.nsg13_hv_pmos[vdss])
-let sat10 = abs(@n.xdut.xcond.xmr_n.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcond.xmr_n.nsg13_hv_nmos[vdss])
-let sat11 = abs(@n.xdut.xcond.xmrc_n.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcond.xmrc_n.nsg13_hv_nmos[vdss])
-wrdata im3_sat.txt sat0 sat1 sat2 sat3 sat4 sat5 sat6 sat7 sat8 sat9 sat10 sat11
+let sat4 = abs(@n.xdut.xmirror_n.xrn.nsg13_hv_nmos[vds]) - abs(@n.xdut.xmirror_n.xrn.nsg13_hv_nmos[vdss])
+let sat5 = abs(@n.xdut.xmirror_n.xrnc.nsg13_hv_nmos[vds]) - abs(@n.xdut.xmirror_n.xrnc.nsg13_hv_nmos[vdss])
+let sat6 = abs(@n.xdut.xmirror_n.xrp.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmirror_n.xrp.nsg13_hv_pmos[vdss])
+let sat7 = abs(@n.xdut.xmirror_n.xrpc.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmirror_n.xrpc.nsg13_hv_pmos[vdss])
+wrdata im3_sat.txt sat0 sat1 sat2 sat3 sat4 sat5 sat6 sat7
 .endc
 .end

@@ -21,9 +21,6 @@ if not all(0.25e-3 < level < 1e-3 for level in levels):
 print(f"mirror_tone_ma = {min(levels) * 1e3:.4f}")
 print(f"mirror_im3_dbc = {im3(time, mirror_current, 1.9e6, 2.1e6, 2e-6, 12e-6):.3f}")
 
-# the first eight are the mirror replicas and cascodes, the last four the output replicas
-time, margins = read_wrdata(folder / "im3_sat.txt", 12)
-mirror = worst_margin(time, margins[0:4] + margins[6:10], 2e-6, 12e-6)
-output = worst_margin(time, margins[4:6] + margins[10:12], 2e-6, 12e-6)
-print(f"mirror_sat_margin_v = {mirror:.4f}")
-print(f"output_sat_margin_v = {output:.4f}")
+# mirror replicas and cascodes, side p then side n
+time, margins = read_wrdata(folder / "im3_sat.txt", 8)
+print(f"mirror_sat_margin_v = {worst_margin(time, margins, 2e-6, 12e-6):.4f}")
