@@ -10,6 +10,11 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+import numpy as np
+
+from measure.data import read_complex, read_raw_last
+from measure.response import corner
+
 STDCELL = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 MACRO = "xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 txfilter"
 STATIC_ENABLES = ["vctl_bias ctl_bias 0 {vddl}", "vctl_amp ctl_amp 0 {vddl}", "vctl_out ctl_out 0 {vddl}"]
@@ -50,8 +55,9 @@ def folder():
     return pathlib.Path(os.environ["SIGNOFF_DIR"])
 
 
-def deck(title, body, control, sequencer=False):
-    """A deck of the macro in its fixture. The corner's header comes last, so its parameters win."""
+def deck(title, body, control, sequencer=False, after=()):
+    """A deck of the macro in its fixture. The corner's header comes after the body, so its
+    parameters win over the fixture's; `after` follows the header and wins over both."""
     lines = [title, f'.include "{os.environ["SIGNOFF_NETLIST"]}"', f'.include "{ROOT / "cells/txfilter.spice"}"',
              f'.include "{STDCELL}"', f'.include "{ROOT / "benches/fixture.inc"}"', MACRO]
     if sequencer:
@@ -59,26 +65,156 @@ def deck(title, body, control, sequencer=False):
         lines.append(text)
     lines += body
     lines.append(f'.include "{os.environ["SIGNOFF_HEADER"]}"')
+    lines += list(after)
     lines += [".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run(name, text):
-    """Run one deck in the run folder and return its output; any failure stops the bench."""
+def attempt(name, text):
+    """Run one deck in the run folder; return its output, or None when ngspice failed."""
     path = folder() / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder(), capture_output=True, text=True)
     output = done.stdout + done.stderr
     (folder() / f"{name}.log").write_text(output)
     if done.returncode != 0 or FAILURE.search(output):
+        return None
+    return output
+
+
+def run(name, text):
+    """Run one deck in the run folder and return its output; any failure stops the bench."""
+    output = attempt(name, text)
+    if output is None:
         sys.exit(f"ngspice failed in {name}, see {folder() / (name + '.log')}")
     return output
 
 
+def plain(name, code):
+    """A plain deck of benches/ in the corner's netlist, with `code` in place of its own trim search.
+
+    A search in the same run flips the trim level shifters' latches before the corner's analyses,
+    and the operating point that follows is then found only by ngspice's slow transient fallback.
+    """
+    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    netlist = [f'.include "{os.environ["SIGNOFF_NETLIST"]}"', f'.include "{ROOT / "cells/txfilter.spice"}"',
+               f'.include "{STDCELL}"']
+    swaps = {".include cells.inc": netlist, ".include fixture.inc": [f'.include "{ROOT / "benches/fixture.inc"}"'],
+             ".include trim.inc": []}
+    body = [lines[0]]
+    for line in lines[1:]:
+        if line.strip().lower() == ".end":
+            continue
+        body += swaps.get(line.strip(), [line])
+    if sum(line.strip() in swaps for line in lines) != 3:
+        sys.exit(f"benches/{name}.sp does not include cells.inc, fixture.inc and trim.inc once each")
+    body += [f".param code={code}", f'.include "{os.environ["SIGNOFF_HEADER"]}"', ".end"]
+    return "\n".join(body) + "\n"
+
+
+NOMINAL = [".param vdd=3.3 vddl=1.2"]
+SEARCH_TEMP = "option temp=27"
+
+
+def netlist_only(text):
+    """A deck without its control blocks and its final .end."""
+    text = re.sub(r"^\.control\b.*?^\.endc\b.*?$", "", text, flags=re.M | re.S | re.I)
+    text = re.sub(r"^\.end\s*$", "", text, flags=re.M | re.I)
+    return text.rstrip() + "\n"
+
+
+def settled(name, text, nominal=False, start=None):
+    """.nodeset lines for every node at the end of a transient of deck `text` that settles it.
+
+    With no `start`, the transient is a power-up: the supplies ramp from zero with every capacitor
+    empty, as when the chip powers up, and the DAC follows once they are up. With `start`, node
+    sets of the same macro at another trim code or corner, the nodes begin at those values and
+    the transient only has to follow the change. An analysis in a deck with the returned lines
+    starts its operating point from the settled circuit: Newton's method then converges in a few
+    steps, where a cold start needs ngspice's gmin stepping or its transient fallback, and some
+    mismatch samples find no point at all.
+    """
+    lines = [netlist_only(text).rstrip(), *(NOMINAL if nominal else [])]
+    if start is None:
+        lines.append(".param supply_start=0 dac_start=0")
+        span = "4u 3.9u"
+    else:
+        lines += [line.replace(".nodeset ", ".ic ", 1) for line in start]
+        span = "2u 1.9u"
+    # ngspice's time step can collapse on one time grid and not on another (a power-up at fs
+    # failed with a 5 ns step limit and passed with 50 ns), so up to three step limits are tried
+    for limit in ("50n", "20n", "7n"):
+        control = ["set filetype=ascii", *([SEARCH_TEMP] if nominal else []), f"tran 5n {span} {limit} uic",
+                   f"write {name}.raw"]
+        if attempt(name, "\n".join(lines + [".control", *control, ".endc", ".end"]) + "\n") is not None:
+            break
+    else:
+        sys.exit(f"ngspice failed in {name} at every step limit, see {folder() / (name + '.log')}")
+    nodes = read_raw_last(folder() / f"{name}.raw")
+    (folder() / f"{name}.raw").unlink()
+    return [f".nodeset v({node})={value:.9g}" for node, value in sorted(nodes.items())]
+
+
+def with_lines(text, lines):
+    """Deck `text` with `lines` placed before its control block."""
+    if text.count("\n.control\n") != 1:
+        sys.exit("a deck to take node sets must hold one control block")
+    return text.replace("\n.control\n", "\n" + "\n".join(lines) + "\n.control\n")
+
+
+def at_nominal():
+    """True when the run's corner is the trim search's condition: 27 C, 3.3 V and 1.2 V."""
+    try:
+        return (float(os.environ["SIGNOFF_TEMP"]) == 27 and float(os.environ["SIGNOFF_VDD"]) == 3.3
+                and float(os.environ["SIGNOFF_VDDL"]) == 1.2)
+    except (KeyError, ValueError):
+        return False
+
+
+SEARCHED = {}
+
+
+def search_f3(code):
+    """The corner frequency at trim code `code`, at 27 C and nominal supplies."""
+    if code not in SEARCHED:
+        after = [f".param code={code}", *NOMINAL]
+        base = deck(f"txfilter trim trial {code}", STATIC_ENABLES, ["op"], after=after)
+        first = next(iter(SEARCHED.values()))[1] if SEARCHED else None
+        nodes = settled(f"trim{code}_settle", base, nominal=True, start=first)
+        control = [SEARCH_TEMP, "ac dec 40 1meg 12meg", "let gain = (vmix_n#branch - vmix_p#branch) / 2",
+                   f"wrdata trim{code}_ac.txt gain"]
+        run(f"trim{code}", deck(f"txfilter trim trial {code}", STATIC_ENABLES + nodes, control, after=after))
+        frequency, (gain,) = read_complex(folder() / f"trim{code}_ac.txt", 1)
+        SEARCHED[code] = (corner(frequency, 20 * np.log10(np.abs(gain)), 1e6), nodes)
+    return SEARCHED[code][0]
+
+
 def trim_code():
-    """The code that the trim search picks for this process, in a run of its own."""
-    include = f'.include "{ROOT / "benches/trim.inc"}"'
-    return printed_code(run("trim", deck("txfilter trim search", STATIC_ENABLES + [include], [])))
+    """The code whose corner lies nearest 5 MHz at 27 C and nominal supplies, by the search of
+    benches/trim.inc: the corner scales as 1/C, so one trial at code 6 predicts the code, and the
+    predicted code and its neighbour across 5 MHz are tried; the nearest of the three wins."""
+    trial, best, best_error = 6, None, None
+    for search_round in (1, 2, 3):
+        f3 = search_f3(trial)
+        if best is None or abs(f3 - 5e6) < best_error:
+            best, best_error = trial, abs(f3 - 5e6)
+        if search_round == 1:
+            scale = (0.80 + 0.03135 * trial) * f3 / 5e6
+            following = math.floor((scale - 0.80) / 0.03135 + 0.5)
+        else:
+            following = trial + 1 if f3 > 5e6 else trial - 1
+        trial = min(15, max(0, following))
+    return best
+
+
+def corner_nodes(name, text, code):
+    """Node sets for deck `text` at the run's corner. For the plain macro they are the trim trial's
+    own when the corner is the search's condition, else the trial's state settled at the corner;
+    any other deck (the stability deck's cut loops, a DAC at a peak) powers up on its own."""
+    plain_macro = "\nxdut " in text and "idc_p=" not in text
+    if at_nominal() and code in SEARCHED and plain_macro:
+        return SEARCHED[code][1]
+    return settled(name, text, start=SEARCHED[code][1] if code in SEARCHED and plain_macro else None)
 
 
 def printed_code(output):

@@ -3,16 +3,23 @@
 .param vdd=3.3 vddl=1.2
 .param idc=0.25m itone1=0 ftone1=2meg itone2=0 ftone2=2.1meg
 .param code=6 supply_start=1
+* each side's DAC level, apart for the stability bench's full-scale peaks
+.param idc_p={idc} idc_n={idc}
 
 * supply_start=0 ramps both supplies from zero, for runs that start with uic
 vdda vdda 0 dc {vdd} pwl(0 {vdd*supply_start} 100n {vdd})
 vddl vddl 0 dc {vddl} pwl(0 {vddl*supply_start} 100n {vddl})
 
 * DAC per side: ideal current with 200 kOhm and 1 pF, noiseless
-idac_p 0 inp dc {idc} ac 1 sin({idc} {itone1} {ftone1})
-idac_n 0 inn dc {idc} ac 1 180 sin({idc} {-itone1} {ftone1})
+idac_p 0 inp dc {idc_p} ac 1 sin({idc_p} {itone1} {ftone1})
+idac_n 0 inn dc {idc_n} ac 1 180 sin({idc_n} {-itone1} {ftone1})
 itone_p 0 inp sin(0 {itone2} {ftone2})
 itone_n 0 inn sin(0 {-itone2} {ftone2})
+* dac_start=0 holds the DAC back while the supplies ramp and lets it in from 0.5 to 1.5 us, for
+* power-up runs whose DAC would otherwise drive inp far above the supply before the mirror is up
+.param dac_start=1
+iramp_p inp 0 pwl(0 {idc_p*(1-dac_start)} 0.5u {idc_p*(1-dac_start)} 1.5u 0)
+iramp_n inn 0 pwl(0 {idc_n*(1-dac_start)} 0.5u {idc_n*(1-dac_start)} 1.5u 0)
 rdac_p inp 0 200k noisy=0
 rdac_n inn 0 200k noisy=0
 cdac_p inp 0 1p

@@ -11,7 +11,7 @@ vctl_out ctl_out 0 {vddl}
 .include trim.inc
 
 * 2 us to settle, then 10 us holding whole periods of both tones
-* KLU is left out: the search above ran on the default solver, and a switch in one run
+* KLU is left out: the operating point comes from the default solver, and a switch in one run
 * has crashed ngspice
 .control
 save vmix_p#branch vmix_n#branch xdut.vip xdut.xp outp

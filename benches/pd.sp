@@ -3,7 +3,7 @@ txfilter power-down current with the DAC running, entered with the clock stopped
 .include fixture.inc
 xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 txfilter
 .include sequencer.inc
-.param idc=0.5m clk_pulses=70 supply_start=0
+.param idc=0.5m idc_p=0.5m idc_n=0.5m clk_pulses=70 supply_start=0
 
 * supplies ramp with en low, awake by 2.5 us, clock stops near 2.7 us, en falls at 3 us;
 * the DAC sources its full-scale peak throughout

@@ -35,65 +35,61 @@ icm_loop 0 cms dc 0 ac 0
 .include trim.inc
 
 * each case writes the driver and load voltages under voltage injection and the
-* cut current under current injection; stab_post.py forms the loop gain
+* cut current under current injection; stab.py forms the loop gain
 .control
+* one operating point a run: stab.py sets the DAC through idc_p and idc_n and
+* names the point below; a fresh run at each point starts its operating point
+* cold, which converges directly, while a point reached from another in the
+* same run left later analyses in slow gmin stepping
+set point = quiescent
 alter idac_p ac = 0
 alter idac_n ac = 0
-set points = ( quiescent positive negative )
-set dac_p = ( 0.25m 0.5m 0 )
-set dac_n = ( 0.25m 0 0.5m )
 set loops = ( mir con )
 set drivers = ( bp xp )
 set loads = ( bfbp xfbp )
 set modes = ( dm cm )
 set others = ( -1 1 )
 set checknodes = ( vcm vip vin xp xn cms bp bn ib_mp ib_mn ib_cp ib_cn ib_cm xmirror_p.gn xmirror_p.gp xmirror_n.gn xmirror_n.gp )
-foreach point 1 2 3
-  set name = $points[$point]
-  alter idac_p dc = $dac_p[$point]
-  alter idac_n dc = $dac_n[$point]
-
-  foreach which 1 2
-    set loop = $loops[$which]
-    set driver = $drivers[$which]
-    set load = $loads[$which]
-    foreach kind 1 2
-      set mode = $modes[$kind]
-      set other = $others[$kind]
-      alter v{$loop}_p ac = 1
-      alter v{$loop}_n ac = $other
-      ac dec 20 10k 3g
-      wrdata stab.{$name}.{$loop}.{$mode}.v.txt v($driver) v($load)
-      destroy
-      alter v{$loop}_p ac = 0
-      alter v{$loop}_n ac = 0
-      alter i{$loop}_p ac = 1
-      alter i{$loop}_n ac = $other
-      ac dec 20 10k 3g
-      wrdata stab.{$name}.{$loop}.{$mode}.i.txt i(v{$loop}_p)
-      destroy
-      alter i{$loop}_p ac = 0
-      alter i{$loop}_n ac = 0
-    end
-  end
-
-  alter vcm_loop ac = 1
-  ac dec 20 1k 3g
-  wrdata stab.{$name}.cmfb.cm.v.txt v(cms) v(cms_in)
-  destroy
-  alter vcm_loop ac = 0
-  alter icm_loop ac = 1
-  ac dec 20 1k 3g
-  wrdata stab.{$name}.cmfb.cm.i.txt i(vcm_loop)
-  destroy
-  alter icm_loop ac = 0
-
-  op
-  foreach node $checknodes
-    let level = (v($node) - 1) * 1e6
-    echo "opcheck $name $node $&level"
-  end
-  destroy
+op
+foreach node $checknodes
+  let level = (v($node) - 1) * 1e6
+  echo "opcheck $point $node $&level"
 end
+destroy
+
+foreach which 1 2
+  set loop = $loops[$which]
+  set driver = $drivers[$which]
+  set load = $loads[$which]
+  foreach kind 1 2
+    set mode = $modes[$kind]
+    set other = $others[$kind]
+    alter v{$loop}_p ac = 1
+    alter v{$loop}_n ac = $other
+    ac dec 20 10k 3g
+    wrdata stab.{$point}.{$loop}.{$mode}.v.txt v($driver) v($load)
+    destroy
+    alter v{$loop}_p ac = 0
+    alter v{$loop}_n ac = 0
+    alter i{$loop}_p ac = 1
+    alter i{$loop}_n ac = $other
+    ac dec 20 10k 3g
+    wrdata stab.{$point}.{$loop}.{$mode}.i.txt i(v{$loop}_p)
+    destroy
+    alter i{$loop}_p ac = 0
+    alter i{$loop}_n ac = 0
+  end
+end
+
+alter vcm_loop ac = 1
+ac dec 20 1k 3g
+wrdata stab.{$point}.cmfb.cm.v.txt v(cms) v(cms_in)
+destroy
+alter vcm_loop ac = 0
+alter icm_loop ac = 1
+ac dec 20 1k 3g
+wrdata stab.{$point}.cmfb.cm.i.txt i(vcm_loop)
+destroy
+alter icm_loop ac = 0
 .endc
 .end

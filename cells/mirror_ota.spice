@@ -1,31 +1,36 @@
-.subckt mirror_ota vdda vss inp inm out gn gp ib en enb
+.subckt mirror_ota vdda vss inp inm out gn gp ib vbp casn casp en enb
 
 * bias reference
 xbn0 ib ib vss vss sg13_hv_nmos w=2u l=1u                $ 10 uA diode
 xbn1 vbp ib vss vss sg13_hv_nmos w=2u l=1u               $ 10 uA into the pmos reference
 xbp0 vbp vbp vdda vdda sg13_hv_pmos w=4u l=1u            $ vsg 1.06 V
 
-* cascode bias
-* diodes of small w/l (vdsat 0.5 V) hold each cascode source about 0.5 V from its rail
+* folded cascode bias
+* diodes of small w/l (vdsat 0.5 V) hold each cascode source about 0.5 V from its rail.
+* The output cascodes take casn and casp from the mirror instead.
 xbp1 vbnc vbp vdda vdda sg13_hv_pmos w=4u l=1u           $ 10 uA
 xbn2 vbnc vbnc vss vss sg13_hv_nmos w=0.5u l=1.4u
 xbn3 vbpc ib vss vss sg13_hv_nmos w=2u l=1u              $ 10 uA
 xbp2 vbpc vbpc vdda vdda sg13_hv_pmos w=1u l=0.9u
 
 * input pair and tail
-xtail tail ib vss vss sg13_hv_nmos w=8u l=1u             $ 35 uA
-xin1 fold1 inp tail vss sg13_hv_nmos w=16u l=0.45u ng=2  $ gm/ID 17, 0.3 mS
-xin2 fold2 inm tail vss sg13_hv_nmos w=16u l=0.45u ng=2
+* The error at b that pushes the output stage's gate charge through gm1 reaches the
+* mirror input through C_M, so gm1 over the gate capacitance sets the mirror's im3.
+xtail tail ib vss vss sg13_hv_nmos w=16u l=1u ng=2       $ 70 uA
+xin1 fold1 inp tail vss sg13_hv_nmos w=32u l=0.45u ng=4  $ gm/ID 17, 0.6 mS
+xin2 fold2 inm tail vss sg13_hv_nmos w=32u l=0.45u ng=4
 
 * folded cascode
-xps1 fold1 vbp vdda vdda sg13_hv_pmos w=12u l=1u ng=2    $ 31 uA
-xps2 fold2 vbp vdda vdda sg13_hv_pmos w=12u l=1u ng=2
+xps1 fold1 vbp vdda vdda sg13_hv_pmos w=19u l=1u ng=2    $ 49 uA
+xps2 fold2 vbp vdda vdda sg13_hv_pmos w=19u l=1u ng=2
 xpc1 gp vbpc fold1 vdda sg13_hv_pmos w=4u l=0.4u         $ 14 uA
 xpc2 mirrorp vbpc fold2 vdda sg13_hv_pmos w=4u l=0.4u
 xnc1 gn vbnc sink1 vss sg13_hv_nmos w=2u l=0.45u
 xnc2 mirrorn vbnc sink2 vss sg13_hv_nmos w=2u l=0.45u
-xns1 sink1 mirrorn vss vss sg13_hv_nmos w=2u l=1u        $ wide-swing mirror
-xns2 sink2 mirrorn vss vss sg13_hv_nmos w=2u l=1u
+* wide-swing mirror
+* short, because this path carries half the signal and its poles set the gain margin
+xns1 sink1 mirrorn vss vss sg13_hv_nmos w=1u l=0.5u
+xns2 sink2 mirrorn vss vss sg13_hv_nmos w=1u l=0.5u
 
 * floating class A/B control, 6 to 8 uA per device
 xfn gp vabn gn vss sg13_hv_nmos w=2u l=0.45u
@@ -35,29 +40,31 @@ xfp gn vabp gp vdda sg13_hv_pmos w=4u l=0.4u
 xfn2 mirrorp vabn mirrorn vss sg13_hv_nmos w=2u l=0.45u
 xfp2 mirrorn vabp mirrorp vdda sg13_hv_pmos w=4u l=0.4u
 
-* class A/B bias loops, one seventh of the output devices at 10 uA sets Iq near 70 uA
+* class A/B bias loops, one ninth of the output devices at 10 uA sets Iq near 90 uA
 xabp vabn vbp vdda vdda sg13_hv_pmos w=4u l=1u           $ 10 uA
 xabn2 vabn vabn abn vss sg13_hv_nmos w=4u l=0.45u
-xabn1 abn abn vss vss sg13_hv_nmos w=6.86u l=1.2u
+xabn1 abn abn vss vss sg13_hv_nmos w=3.78u l=0.85u
 xabn vabp ib vss vss sg13_hv_nmos w=2u l=1u              $ 10 uA
 xabp2 vabp vabp abp vdda sg13_hv_pmos w=8u l=0.4u
-xabp1 abp abp vdda vdda sg13_hv_pmos w=13.72u l=1u
+xabp1 abp abp vdda vdda sg13_hv_pmos w=7.56u l=0.7u
 
-* output stage, Iq 68 uA, 0.3 mA peak each way
-* the spread of gmn + gmp over the swing, divided by the loop gain at 6 MHz, sets hd3
-* The lengths are twice what speed needs, because the replica ratio, and so the chain
-* gain, rests on the match of these devices with the replicas in the mirror.
-xon outn gn vss vss sg13_hv_nmos w=48u l=1.2u ng=8       $ gm/ID 10, vds 0.52 V
-xop outp gp vdda vdda sg13_hv_pmos w=96u l=1u ng=8       $ gm/ID 8, vsd 0.49 V
-xonc out vbnc outn vss sg13_hv_nmos w=48u l=0.45u ng=4   $ wide, so outn drops little at 0.3 mA
-xopc out vbpc outp vdda sg13_hv_pmos w=64u l=0.4u ng=8
+* output stage, Iq 90 uA, 0.3 mA peak each way
+* Half the gate area of the first cut. The gate charge of these devices and of the
+* replicas is what the first stage must deliver, and the mirror's share of the gain
+* spread stays near 0.025 dB against about 0.12 dB from the conditioner.
+xon outn gn vss vss sg13_hv_nmos w=34u l=0.85u ng=30     $ gm/ID 9, vds 0.5 V, 30 unit fingers
+xop outp gp vdda vdda sg13_hv_pmos w=68u l=0.7u ng=30    $ gm/ID 8, 30 unit fingers
+xonc out casn outn vss sg13_hv_nmos w=72u l=0.675u ng=6  $ long for the replica's output resistance
+xopc out casp outp vdda sg13_hv_pmos w=64u l=0.4u ng=8
 
 * miller compensation
-* the series 2 kOhm moves the zero to the left half plane, 5 deg more margin at 0.5 mA input
-xccn millern gn cap_cmim w=10u l=10u                     $ 0.15 pF
-xccp millerp gp cap_cmim w=10u l=10u
-xrzn out millern vss rppd w=1u l=8u
-xrzp out millerp vss rppd w=1u l=8u
+* The 4 kOhm puts the zero near 250 MHz. The gp-gn capacitor hands the fast gp path to gn
+* above the loop crossing, so the slower mirror path costs less gain margin.
+xccn millern gn cap_cmim w=12u l=12u                     $ 0.22 pF
+xccp millerp gp cap_cmim w=12u l=12u
+xrzn out millern vss rppd w=1u l=16u                     $ 4 kOhm
+xrzp out millerp vss rppd w=1u l=16u
+xcf gp gn cap_cmim w=34u l=34u                           $ 1.7 pF
 
 * power-down clamps
 xsd1 ib enb vss vss sg13_hv_nmos w=1u l=0.45u

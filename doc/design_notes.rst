@@ -31,6 +31,26 @@ Loop at 42.6 MHz
    0.3 pF Miller capacitors were too large. 0.15 pF with 2 kOhm in series gives 59 MHz and at
    least 66 deg.
 
+Replicas out of saturation at slow, mirror IM3 -51 dBc in the chain
+   At slow the chain's im3 testbench gave -47.5 dBc, and the mirror's own output current -51.4
+   dBc, with its N replica 42 mV into triode as v_in fell. The cascode lines came from diodes at
+   the bias current, which moved 0.3 V between ss cold and ff hot while v_in swings about vcm. The
+   lines now follow vcm: each is vcm shifted by the vgs difference of a follower and a diode at
+   unequal density, and the OTA's output cascodes and the replicas share them. The block's IM3
+   also rested on the first stage delivering the output stage's gate charge, so the input pair's
+   gm doubled (70 uA tail), the output devices lost half their gate area, the Miller zero moved to
+   4 kOhm and a 1.7 pF capacitor joins gp and gn. Block testbench (mirror_im3, ideal v_in
+   stand-in): worst IM3 over tt, slow and fast from -58.1 to -66.6 dBc. Whole chain at slow (im3
+   testbench, extracted conditioner): -54.4 dBc, the mirror's own -66.0 dBc, replica margin
+   +151 mV. Quiescent power rose from 7.39 to 8.37 mW (power testbench, tt).
+
+Gain 0.15 dB low at tt
+   The DAC's 200 kOhm takes 0.8% of the input from the 1.6 kOhm pole resistor and the cmfb sense
+   legs 0.9% of the R1 current, so the chain sat at 11.90 dB and a mismatch sample fell below
+   11.79 dB in a whole sign-off run. The replicas now have 61 unit fingers against the output
+   stage's 30 (2.033), which can be drawn. ac testbench at tt: 12.016 dB, the ten mismatch samples
+   11.887 to 12.097 dB.
+
 Conditioner
 -----------
 
@@ -189,9 +209,31 @@ KLU
    ngspice. KLU is set only in runs that start with uic (full scale, wake-up, power-down).
 
 Operating points by transient fallback
-   signoff notes that in the noise, im3 and stab testbenches an operating point converged only
-   by ngspice's transient fallback in at least one run. The figures of those runs passed, but a
-   node may not have settled there, and the cause is not yet traced.
+   With the conditioner extracted, one operating point of the whole macro took 20 to 75 s, and
+   the gain_typ mismatch samples of the ac testbench found none at all in 3 of 10 runs: gmin
+   stepping, source stepping and ngspice's transient fallback all failed, with the fallback's
+   time step collapsing at inp. A stability run at tt did not end within 30 minutes. Decks run by
+   hand (outside signoff, extracted netlist at tt and tt sample 4) showed what moves it. The
+   circuit itself powers up: a transient of sample 4 from zero supplies settles in about 3 us to
+   the state that the other samples' operating points give. Newton from a cold start fails in
+   every block alone (mirror OTA, conditioner and mirror pair at tt), and which runs then reach
+   the transient fallback turned on details that do not change the circuit: an ``alter vdda
+   dc=3.3`` to the value it already had, or the trim level shifters' latches flipped by the trim
+   search (ideal level shifters in their place converged). Floating bottom plates of the trim
+   banks were ruled out (a 10 MOhm shunt on every node changed nothing). So the fault is the
+   solver's cold start on a circuit with many high-gain loops, not a second state of the circuit.
+   Every analysis of the ac, noise and stability testbenches, and every trial of the trim search,
+   now starts from a transient of its own deck whose final node voltages become node sets
+   (``benches/chain.py``, ``settled``): a power-up for the first trial of the trim search, with the
+   supplies ramping from zero, every capacitor empty and the DAC coming in once they are up
+   (``dac_start``), and for later trials and for the run's own corner 2 us from the first trial's
+   state. Newton then converges directly, in 3 to 7 s an analysis, the ten gain_typ samples at tt
+   and the five im3 samples at tt and at slow all find their points, and a stability run takes
+   about 8 minutes at slow. The trim search moved into Python with the same rule as
+   ``benches/trim.inc``, which the plain decks (power, pd, startup) still use. The noise and
+   stability testbenches print their key nodes (vcm, v_in, X, cms, the mirror's gates and b nodes,
+   the bias lines), and a second run from the same node sets lets the circuit go for 2 us and
+   reports the largest move (rows noise_op and stab_op, at most 5 mV); the moves are under 1 uV.
 
 Sequencer steps at half length
    The adc_bridge that fed the sequencer's inputs in the d_cosim testbenches had two thresholds, and

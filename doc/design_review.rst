@@ -82,7 +82,7 @@ the changed plan (cases 25 to 29). Each row names the testbench and figure that 
      - medium
      - Conditioner OTA range of at least vcm +-0.5 V at slow, and a full-scale transient at
        4.5 MHz at slow with amplitude and distortion checked.
-     - not built yet (listed in signoff/pending)
+     - ``fullscale_4m5.amp_error_pct`` and ``fullscale_4m5.hd3_dbc`` at slow (project rows)
    * - 11
      - A 4 us wake record takes its final amplitude from its own last period. An error with a slow
        tail (3% at 3 us, 3 us time constant) reads as settled.
@@ -98,7 +98,7 @@ the changed plan (cases 25 to 29). Each row names the testbench and figure that 
    * - 13
      - The noise, im3 and stab operating points are found only by ngspice's transient fallback, and at ss with bcs passives two of five mismatch samples found none.
      - high
-     - Traced in the circuit (design notes, operating points). Where the fallback remains, the testbench compares key nodes with a settled transient.
+     - Traced by hand-run decks to ngspice's cold start, not to a second state of the circuit (design notes, operating points by transient fallback). Every analysis of the ac, noise, im3 and stab testbenches now starts from node sets taken at the end of a power-up transient of its own deck, and the noise and stab testbenches compare key nodes with a further 2 us of settling.
      - ``noise``, ``im3`` and ``stab`` at every corner, five mismatch samples at slow outside CI
    * - 14
      - At out_en the output jumps to 1.75 times the full-scale amplitude and stays distorted for about 1 us (wake testbench at slow).
@@ -114,7 +114,7 @@ the changed plan (cases 25 to 29). Each row names the testbench and figure that 
      - The stability testbench copies the top's wiring by hand, and a change to the top leaves the copy stale with no failure.
      - low
      - A pytest test compares the copy with the top except for the loop cuts.
-     - ``tests/test_stab_copy.py``
+     - ``tests/test_stab_wiring.py``
    * - 17
      - Power-down current is averaged 1.0 to 1.5 us after en falls, while the cmfb capacitor and the bias lines may still discharge.
      - low

@@ -3,15 +3,15 @@ mirror block testbench: dc gain, a to vo transfer, 2 MHz full-scale tone, supply
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include /work/main/cells/cap_bank.spice
-.include /work/main/cells/mirror_ota.spice
-.include /work/main/cells/mirror.spice
+.include ../../cells/cap_bank.spice
+.include ../../cells/mirror_ota.spice
+.include ../../cells/mirror.spice
 .options method=gear reltol=1e-4
 .param vsup=3.3
 
 * supplies and controls
 vdda vdda 0 {vsup}
-vcm vcm 0 1.5
+vcm vcm 0 {vsup/2}
 ven en 0 {vsup}
 venb enb 0 0
 vt0 t0 0 0
@@ -28,7 +28,7 @@ cdac a 0 1p
 
 * v_in stand-in
 vmeas vo vin 0
-vin vin 0 1.5
+vin vin 0 {vsup/2}
 
 xm vdda 0 a b b vo vcm cms ib en enb t0 t1 t2 t3 mirror
 

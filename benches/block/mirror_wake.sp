@@ -3,15 +3,15 @@ mirror block testbench: power-up from en with the dac at its 0.25 mA common mode
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include /work/main/cells/cap_bank.spice
-.include /work/main/cells/mirror_ota.spice
-.include /work/main/cells/mirror.spice
+.include ../../cells/cap_bank.spice
+.include ../../cells/mirror_ota.spice
+.include ../../cells/mirror.spice
 .options method=gear reltol=1e-4
 .param vsup=3.3
 
 * supplies and controls, enable rises at 0.2 us with 2 ns edges
 vdda vdda 0 {vsup}
-vcm vcm 0 1.5
+vcm vcm 0 {vsup/2}
 ven en 0 dc {vsup} pwl(0 0 0.2u 0 0.202u {vsup})
 venb enb 0 dc 0 pwl(0 {vsup} 0.2u {vsup} 0.202u 0)
 vt0 t0 0 0
@@ -28,7 +28,7 @@ cdac a 0 1p
 
 * v_in stand-in
 vmeas vo vin 0
-vin vin 0 1.5
+vin vin 0 {vsup/2}
 
 xm vdda 0 a b b vo vcm cms ib en enb t0 t1 t2 t3 mirror
 
@@ -43,16 +43,28 @@ if cms0 < 0.71
 end
 alter vcms dc = $&cms0
 
-* vo compliance: output current against v_in at 0, 0.25 and 0.5 mA input
+* vo compliance: output current against v_in at 0, 0.25 and 0.5 mA input, v_in at
+* vcm and 0.6 V either side
+op
+let v_mid = v(vcm)
+let v_lo = v_mid - 0.6
+let v_hi = v_mid + 0.6
+let sweep_lo = v_mid - 0.7
+let sweep_hi = v_mid + 0.7
+set vmid = "$&v_mid"
+set vlo = "$&v_lo"
+set vhi = "$&v_hi"
+set sweep_lo = "$&sweep_lo"
+set sweep_hi = "$&sweep_hi"
 foreach iin 0 0.25m 0.5m
   alter idac dc = $iin
-  dc vin 0.8 2.2 0.01
-  meas dc io_lo find i(vmeas) at=0.9
-  meas dc io_mid find i(vmeas) at=1.5
-  meas dc io_hi find i(vmeas) at=2.1
+  dc vin $sweep_lo $sweep_hi 0.01
+  meas dc io_lo find i(vmeas) at=$vlo
+  meas dc io_mid find i(vmeas) at=$vmid
+  meas dc io_hi find i(vmeas) at=$vhi
   let rel_lo = 100*(io_lo - io_mid)/0.5m
   let rel_hi = 100*(io_hi - io_mid)/0.5m
-  echo "input $iin: vo current at 0.9, 1.5, 2.1 V, change in % of full scale"
+  echo "input $iin: vo current at vcm - 0.6 V, vcm, vcm + 0.6 V, change in % of full scale"
   print io_lo io_mid io_hi rel_lo rel_hi
 end
 alter idac dc = 0.25m
@@ -70,7 +82,8 @@ meas tran io_max max i(vmeas) from=0.2u to=1.2u
 meas tran io_min min i(vmeas) from=0.2u to=1.2u
 meas tran io_end find i(vmeas) at=1.2u
 let io_band = 5u
-meas tran t_vb when v(b)=1.49 rise=1
+let vb_settled = $vmid - 0.01
+meas tran t_vb when v(b)=$&vb_settled rise=1
 let err = abs(i(vmeas) - io_end)
 meas tran t_settle when err=io_band fall=last
 let t_up = t_settle - 0.2u

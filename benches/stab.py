@@ -1,4 +1,5 @@
-import os
+"""Loop gains of the mirror, conditioner and common-mode loops, and their operating points."""
+
 import pathlib
 import sys
 
@@ -7,13 +8,24 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from measure.data import read_complex
 from measure.loop import margins, worst
 
-from op_check import corner_vddl, drift, trim_levels
+from chain import corner_nodes, folder as run_folder, plain, run, trim_code, with_lines
+from op_check import drift
 
 POINTS = ("quiescent", "positive", "negative")
-DAC = {"quiescent": ("0.25m", "0.25m"), "positive": ("0.5m", "0"), "negative": ("0", "0.5m")}
+DAC = {"quiescent": (0.25e-3, 0.25e-3), "positive": (0.5e-3, 0.0), "negative": (0.0, 0.5e-3)}
 LOOPS = {"mirror": ("mir", ("dm", "cm")), "conditioner": ("con", ("dm", "cm")), "cmfb": ("cmfb", ("cm",))}
 
-folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+code = trim_code()
+folder = run_folder()
+for point in POINTS:
+    text = plain("stab", code)
+    if text.count("set point = quiescent\n") != 1:
+        sys.exit("benches/stab.sp does not name its point once")
+    positive, negative = DAC[point]
+    text = text.replace("set point = quiescent\n", f"set point = {point}\n")
+    text = text.replace("\n.end\n", f"\n.param idc_p={positive:g} idc_n={negative:g}\n.end\n")
+    run(f"stab_{point}", with_lines(text, corner_nodes(f"stab_{point}_settle", text, code)))
+print(f"trim_code = {code}")
 
 
 def loop_gain(stem):
@@ -42,8 +54,7 @@ for name, (key, modes) in LOOPS.items():
 def dac(point):
     """The DAC currents of a point, in the sine offset that a transient uses."""
     positive, negative = DAC[point]
-    return [f"alter @idac_p[sin] = [ {positive} 0 2meg ]", f"alter @idac_n[sin] = [ {negative} 0 2meg ]"]
+    return [f"alter @idac_p[sin] = [ {positive:g} 0 2e6 ]", f"alter @idac_n[sin] = [ {negative:g} 0 2e6 ]"]
 
 
-levels = trim_levels((folder / "run.log").read_text(), corner_vddl())
-print(f"op_drift_mv = {drift(folder, dac, levels) * 1e3:.3f}")
+print(f"op_drift_mv = {max(drift(folder, f'stab_{point}', dac) for point in POINTS) * 1e3:.3f}")
