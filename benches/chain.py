@@ -134,22 +134,21 @@ def settled(name, text, nominal=False, start=None):
     steps, where a cold start needs ngspice's gmin stepping or its transient fallback, and some
     mismatch samples find no point at all.
     """
-    lines = [netlist_only(text).rstrip(), *(NOMINAL if nominal else [])]
-    if start is None:
-        lines.append(".param supply_start=0 dac_start=0")
-        span = "4u 3.9u"
-    else:
-        lines += [line.replace(".nodeset ", ".ic ", 1) for line in start]
-        span = "2u 1.9u"
+    base = [netlist_only(text).rstrip(), *(NOMINAL if nominal else [])]
+    chained = base + [line.replace(".nodeset ", ".ic ", 1) for line in start or []]
+    power_up = base + [".param supply_start=0 dac_start=0"]
     # ngspice's time step can collapse on one time grid and not on another (a power-up at fs
-    # failed with a 5 ns step limit and passed with 50 ns), so up to three step limits are tried
-    for limit in ("50n", "20n", "7n"):
+    # failed with a 5 ns step limit and passed with 50 ns), and a start from another code's
+    # state can stall where the latches flip, so step limits and then a power-up are tried
+    tries = [(chained, "2u 1.9u", limit) for limit in ("50n", "20n")] if start else []
+    tries += [(power_up, "4u 3.9u", limit) for limit in ("50n", "20n", "7n")]
+    for lines, span, limit in tries:
         control = ["set filetype=ascii", *([SEARCH_TEMP] if nominal else []), f"tran 5n {span} {limit} uic",
                    f"write {name}.raw"]
         if attempt(name, "\n".join(lines + [".control", *control, ".endc", ".end"]) + "\n") is not None:
             break
     else:
-        sys.exit(f"ngspice failed in {name} at every step limit, see {folder() / (name + '.log')}")
+        sys.exit(f"ngspice failed in {name} on every try, see {folder() / (name + '.log')}")
     nodes = read_raw_last(folder() / f"{name}.raw")
     (folder() / f"{name}.raw").unlink()
     return [f".nodeset v({node})={value:.9g}" for node, value in sorted(nodes.items())]
