@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from measure.data import read_complex
-from measure.loop import margins, worst
+from measure.loop import margins, mode_loop_gain, worst
 
 from chain import corner_nodes, folder as run_folder, plain, run, trim_code, with_lines
 from op_check import drift
@@ -28,20 +28,24 @@ for point in POINTS:
 print(f"trim_code = {code}")
 
 
-def loop_gain(stem):
-    """Middlebrook's double injection: T = (Tv Ti - 1) / (Tv + Ti + 2)."""
-    frequency, (driver, load) = read_complex(folder / f"{stem}.v.txt", 2)
-    _, (cut,) = read_complex(folder / f"{stem}.i.txt", 1)
-    voltage = -driver / load
-    current = (1 + cut) / -cut
-    return frequency, (voltage * current - 1) / (voltage + current + 2)
+def loop_gain(stem, mode):
+    """The loop gain of one mode from both sides' records; the common-mode loop of the cmfb has
+    a single cut, so its records hold side p only."""
+    if stem.endswith(".cmfb.cm"):
+        frequency, (driver, load) = read_complex(folder / f"{stem}.v.txt", 2)
+        _, (cut,) = read_complex(folder / f"{stem}.i.txt", 1)
+        return frequency, mode_loop_gain((driver, driver), (load, load), (cut, cut), 1)
+    frequency, (driver_p, driver_n, load_p, load_n) = read_complex(folder / f"{stem}.v.txt", 4)
+    _, (cut_p, cut_n) = read_complex(folder / f"{stem}.i.txt", 2)
+    sign = 1 if mode == "cm" else -1
+    return frequency, mode_loop_gain((driver_p, driver_n), (load_p, load_n), (cut_p, cut_n), sign)
 
 
 for name, (key, modes) in LOOPS.items():
     results = []
     for point in POINTS:
         for mode in modes:
-            result = margins(*loop_gain(f"stab.{point}.{key}.{mode}"))
+            result = margins(*loop_gain(f"stab.{point}.{key}.{mode}", mode))
             print(f"{name}_{point}_{mode}_ugb_mhz = {result[0] / 1e6:.3f}")
             print(f"{name}_{point}_{mode}_pm_deg = {result[1]:.2f}")
             print(f"{name}_{point}_{mode}_gm_db = {result[2]:.2f}")

@@ -34,8 +34,8 @@ icm_loop 0 cms dc 0 ac 0
 
 .include trim.inc
 
-* each case writes the driver and load voltages under voltage injection and the
-* cut current under current injection; stab.py forms the loop gain
+* each case writes both sides' driver and load voltages under voltage injection and both
+* cut currents under current injection; stab.py forms the loop gain of the injected mode
 .control
 * one operating point a run: stab.py sets the DAC through idc_p and idc_n and
 * names the point below; a fresh run at each point starts its operating point
@@ -47,6 +47,8 @@ alter idac_n ac = 0
 set loops = ( mir con )
 set drivers = ( bp xp )
 set loads = ( bfbp xfbp )
+set drivers_n = ( bn xn )
+set loads_n = ( bfbn xfbn )
 set modes = ( dm cm )
 set others = ( -1 1 )
 set checknodes = ( vcm vip vin xp xn cms bp bn ib_mp ib_mn ib_cp ib_cn ib_cm xmirror_p.gn xmirror_p.gp xmirror_n.gn xmirror_n.gp )
@@ -61,20 +63,22 @@ foreach which 1 2
   set loop = $loops[$which]
   set driver = $drivers[$which]
   set load = $loads[$which]
+  set driver_n = $drivers_n[$which]
+  set load_n = $loads_n[$which]
   foreach kind 1 2
     set mode = $modes[$kind]
     set other = $others[$kind]
     alter v{$loop}_p ac = 1
     alter v{$loop}_n ac = $other
     ac dec 20 10k 3g
-    wrdata stab.{$point}.{$loop}.{$mode}.v.txt v($driver) v($load)
+    wrdata stab.{$point}.{$loop}.{$mode}.v.txt v($driver) v($driver_n) v($load) v($load_n)
     destroy
     alter v{$loop}_p ac = 0
     alter v{$loop}_n ac = 0
     alter i{$loop}_p ac = 1
     alter i{$loop}_n ac = $other
     ac dec 20 10k 3g
-    wrdata stab.{$point}.{$loop}.{$mode}.i.txt i(v{$loop}_p)
+    wrdata stab.{$point}.{$loop}.{$mode}.i.txt i(v{$loop}_p) i(v{$loop}_n)
     destroy
     alter i{$loop}_p ac = 0
     alter i{$loop}_n ac = 0

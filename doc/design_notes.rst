@@ -235,6 +235,13 @@ Operating points by transient fallback
    the bias lines), and a second run from the same node sets lets the circuit go for 2 us and
    reports the largest move (rows noise_op and stab_op, at most 5 mV); the moves are under 1 uV.
 
+Turn-on peak 0.09% over the settled peak at slow
+   With the mirror of this revision, the wake testbench at slow gives a peak of 1.0009 of the
+   settled record's own peak, 0.45 us after out_en, where the output's amplitude settles onto its
+   final value from above. Enabling the output 0.3 us later (AMP_CYCLES 24 and OUT_CYCLES 30 in
+   place of 16 and 38, ready unchanged) gave 1.0007 and moved the wake-up from 1.76 to 2.04 us, so
+   the sequencer was left as it was. The row stays in signoff/pending.
+
 Sequencer steps at half length
    The adc_bridge that fed the sequencer's inputs in the d_cosim testbenches had two thresholds, and
    a clock edge crossing the band between them counted twice (0 to x, then x to 1). Every step ran
@@ -246,6 +253,72 @@ Sequencer in d_cosim runs once
    Icarus's engine cannot be restarted inside one ngspice process, so a deck with the sequencer
    can hold one analysis only. The full-scale and wake testbenches are Python commands that run the
    trim search, the settled reference and the wake-up in separate ngspice processes.
+
+Crossed corners
+   Run once outside CI on 2026-12-21, with the mirror of this revision and the extracted
+   conditioner, by ``signoff sim`` on a scratch copy of ``signoff/txfilter.toml`` that adds six
+   corners: sf and fs (3.3 V, 27 C, typical passives), ss with bcs passives (3.0 V, -40 C), ff with
+   wcs passives (3.6 V, 125 C), ff at 3.0 V and 125 C with bcs passives (ff low) and ss at 3.6 V and
+   -40 C with wcs passives (ss high). The testbenches were ac, stab, im3 (the plain deck with its
+   in-run trim search), startup and pd, without mismatch samples.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - gain, f3db, 30 MHz attenuation
+        - IM3 (mirror's own), replica margin
+        - loop margins: mirror, conditioner, cmfb
+        - start-up, power-down at 125 C
+      * - sf
+        - 12.01 dB, 5.07 MHz, 45.3 dB
+        - -56.9 (-70.5) dBc, 293 mV
+        - 72.8/13.7, 60.4/12.0, 77.3/13.4
+        - 0.38 us, 0.75 uA
+      * - fs
+        - 12.02 dB, 5.07 MHz, 45.3 dB
+        - -56.2 (-68.8) dBc, 205 mV
+        - 72.5/13.7, 59.6/11.9, 77.5/13.6
+        - 0.39 us, 0.72 uA
+      * - ss, bcs
+        - 12.01 dB, 5.13 MHz, 45.1 dB
+        - -58.0 (-69.8) dBc, 140 mV
+        - 72.7/14.1, 60.5/12.4, 75.6/10.8 (mode read)
+        - 0.39 us, 0.63 uA
+      * - ff, wcs
+        - 12.01 dB, 4.96 MHz, 45.9 dB
+        - -51.6 (-61.1) dBc, 186 mV
+        - 72.5/14.3, 63.5/12.9, 79.4/15.9
+        - 0.38 us, 0.90 uA
+      * - ff low
+        - 11.98 dB, 4.89 MHz, 45.2 dB
+        - -54.0 (-66.8) dBc, 133 mV
+        - 66.0/14.6, 60.7/12.8, 78.9/13.8 (mode read)
+        - 0.41 us, 0.74 uA
+      * - ss high
+        - 12.04 dB, 4.94 MHz, 46.6 dB
+        - -55.2 (-70.9) dBc, 343 mV
+        - 79.6/13.5, 61.6/11.8, 76.2/13.2
+        - 0.36 us, 0.76 uA
+
+   Margins are in degrees and dB, the worst over the quiescent point and both full-scale peaks;
+   every operating point moved by less than 1 uV in its 2 us check. Every row of the
+   specification holds at every crossed corner. What failed: first, the fs runs of ac and stab
+   stopped when a power-up transient's time step collapsed at inp; the same power-up over 4 us in
+   place of 6 us passed (by hand), so the settling runs now try three step limits, and later trim
+   trials start from the first trial's state, with a power-up only where that stalls. Second, at ff low the stability testbench stopped: the
+   conditioner's common-mode loop gain at the negative full-scale peak, read from side p's cut
+   alone, started at -183 deg at 10 kHz, which the margin reader refuses as positive feedback. The
+   whole sign-off run then met the same stop at fast. At a peak the two sides carry unequal bias,
+   so one side's cut sees only part of a common-mode or differential loop; the testbench now
+   records both sides' cuts and reduces them to the injected mode, (p + s n) / 2 with s = +1 or -1
+   (``measure.loop.mode_loop_gain``). Rerun that way, ff low and ss with bcs passives give the
+   figures marked "mode read", and the fast corner 66.6/14.5, 60.7/12.6 and 78.6/14.1. The other
+   crossed rows were read from side p alone; at the quiescent point, where both sides match, the
+   two reads agree. Third, the cmfb gain margin at ss with bcs passives is 10.8 dB, inside the
+   limit but short of the 12 dB design target, and IM3 at ff with wcs passives is -51.6 dBc, inside
+   the limit but short of the 3 dB target; the mirror's share is -61.1 dBc there, so the
+   conditioner's class A/B law sets it.
 
 Layout
 ------

@@ -68,3 +68,33 @@ def worst(results):
     if not results:
         raise MeasureError("no loop-gain results to compare")
     return min(result[1] for result in results), min(result[2] for result in results)
+
+
+def mode_loop_gain(driver, load, cut, sign):
+    """Loop gain of one mode of a differential loop cut on both sides, by Middlebrook's double
+    injection: T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -driver / load under voltage injection
+    and Ti = (1 + cut) / -cut under current injection.
+
+    `driver`, `load` and `cut` are (side p, side n) pairs of complex records, taken with the
+    injection at 1 on side p and `sign` (+1 common mode, -1 differential) on side n. Each pair is
+    reduced to its mode, (p + sign n) / 2, so that the measure holds at a full-scale peak, where
+    the two sides carry unequal bias and a single side's cut sees only part of the loop.
+    """
+    if sign not in (1, -1):
+        raise MeasureError(f"the mode sign must be +1 or -1, not {sign}")
+    parts = []
+    for name, pair in (("driver", driver), ("load", load), ("cut", cut)):
+        if len(pair) != 2:
+            raise MeasureError(f"{name} must be a (side p, side n) pair")
+        p, n = (np.asarray(side, complex) for side in pair)
+        if p.ndim != 1 or p.shape != n.shape or p.size < 1:
+            raise MeasureError(f"the two sides of {name} must be equal 1-D records")
+        parts.append((p + sign * n) / 2)
+    driver_mode, load_mode, cut_mode = parts
+    if driver_mode.shape != load_mode.shape or driver_mode.shape != cut_mode.shape:
+        raise MeasureError("driver, load and cut must be records of one sweep")
+    if np.any(load_mode == 0) or np.any(cut_mode == 0):
+        raise MeasureError("a mode of the load voltage or the cut current is zero")
+    voltage = -driver_mode / load_mode
+    current = (1 + cut_mode) / -cut_mode
+    return (voltage * current - 1) / (voltage + current + 2)

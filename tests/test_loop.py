@@ -68,3 +68,56 @@ def test_phase_that_turns_once_below_crossover():
     assert found[1] == pytest.approx(expected[1], abs=0.01)
     assert found[2] == pytest.approx(expected[2], abs=0.01)
     assert 0 < expected[1] < 90
+
+
+def cut_records(gain, ratio):
+    """Driver, load and cut records of a loop whose amplifier has gain `gain` and whose driver and
+    load impedances stand in `ratio` (Zd / Zl), with the signs of the stability deck; the return
+    ratio is gain / (1 + ratio)."""
+    load = 1 / (1 + gain + ratio)
+    driver = load - 1
+    cut = -1 / ((gain + 1) / ratio + 1)
+    return driver, load, cut
+
+
+def test_mode_loop_gain_known_loop():
+    from measure.loop import mode_loop_gain
+    gain = np.array([1000.0, 20.0 - 15j, 0.3j])
+    ratio = np.array([0.25, 0.5 + 0.1j, 2.0])
+    expected = gain / (1 + ratio)
+    driver, load, cut = cut_records(gain, ratio)
+    # common mode with equal sides, and differential with the n side inverted, give T back
+    assert np.allclose(mode_loop_gain((driver, driver), (load, load), (cut, cut), 1), expected)
+    assert np.allclose(mode_loop_gain((driver, -driver), (load, -load), (cut, -cut), -1), expected)
+    # a swapped amplifier sign turns the low-frequency phase by half a turn
+    flipped = mode_loop_gain(*((pair, pair) for pair in cut_records(-gain, ratio)), 1)
+    assert abs(np.angle(flipped[0], deg=True)) > 170
+    # the wrong mode sign cancels the mode and must fail rather than give a figure
+    with pytest.raises(MeasureError):
+        mode_loop_gain((driver, driver), (load, load), (cut, cut), -1)
+
+
+def test_mode_loop_gain_unequal_sides_in_both_orders():
+    from measure.loop import mode_loop_gain
+    gain, ratio = np.array([50.0, 2.0 + 1j]), np.array([0.5, 0.5])
+    expected = gain / (1 + ratio)
+    driver, load, cut = cut_records(gain, ratio)
+    # the sides carry the mode unequally (0.5 and 1.5 of it); the mode average is the loop's
+    for first, second in ((0.5, 1.5), (1.5, 0.5)):
+        got = mode_loop_gain((first * driver, second * driver), (first * load, second * load),
+                             (first * cut, second * cut), 1)
+        assert np.allclose(got, expected)
+    # one side alone, as a single-side reading takes it, is off by its share
+    single = mode_loop_gain((0.5 * driver, 0.5 * driver), (0.5 * load, 0.5 * load), (0.5 * cut, 0.5 * cut), 1)
+    assert not np.allclose(single, expected)
+
+
+def test_mode_loop_gain_garbled():
+    from measure.loop import mode_loop_gain
+    one = np.ones(3, complex)
+    with pytest.raises(MeasureError):
+        mode_loop_gain((one,), (one, one), (one, one), 1)
+    with pytest.raises(MeasureError):
+        mode_loop_gain((one, one[:2]), (one, one), (one, one), 1)
+    with pytest.raises(MeasureError):
+        mode_loop_gain((one, one), (one, one), (one, one), 0)

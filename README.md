@@ -32,29 +32,44 @@ change are recorded in doc/design_notes.rst and doc/design_review.rst. outp sink
 
 ## Results
 
-Figures on the schematic, from one `signoff run signoff/txfilter.toml` at the three corners of the
-specification. Each testbench chooses the trim code itself at 27 C and nominal supplies.
+Figures from one `signoff run signoff/txfilter.toml` on 2026-12-21, with the conditioner extracted
+from its layout (capacitance only) and the rest of the macro on its schematic, at the three corners
+of the specification. Where a cell reads "a / b", b is the same testbench with the conditioner on its
+schematic (`signoff sim signoff/txfilter.toml ac noise im3 --schematic`, the same day). Each
+testbench chooses the trim code itself at 27 C and nominal supplies.
 
 | row | limit | tt | slow | fast | testbench |
 |---|---|---|---|---|---|
-| in-band gain at 1 MHz (gain_typ) | 11.79 to 12.29 dB | 12.14, ten mismatch samples 11.86 to 12.24 | 12.11 | 12.25 | ac |
-| -3 dB corner (f3db) | 4.65 to 5.35 MHz | 5.01 | 5.09 | 4.78 | ac |
-| attenuation at 30 MHz | at least 40 dB | 46.7 | 48.6 | 46.0 | ac |
-| output noise at 30 MHz | at most -150 dBc/Hz | -154.2 | -156.6 | -151.7 | noise |
-| two-tone IM3 | at most -50 dBc | -55.9, five mismatch samples -54.6 worst | -49.6 | -49.3 | im3 |
-| quiescent power | at most 9 mW | 6.20 | | | power |
-| power-down current at 125 C | at most 2 uA | 0.41 | 0.35 | 0.56 | pd |
-| wake-up to 1% | at most 3 us | 2.62 | 2.98 | 2.36 | wake |
-| full-scale 2 MHz amplitude | 1.88 to 2.12 mA | 2.014 | 2.016 | 2.007 | fullscale |
-| mirror loops, phase and gain margin | 45 deg, 10 dB | 62.4, 17.4 | 72.5, 19.7 | 62.2, 16.0 | stab |
-| conditioner loops | 45 deg, 10 dB | 58.9, 10.6 | 77.9, 15.9 | 58.1, 10.5 | stab |
-| common-mode loop | 45 deg, 10 dB | 77.5, 11.6 | 76.7, 10.4 | 78.6, 12.4 | stab |
+| in-band gain at 1 MHz | 11.79 to 12.29 dB | 12.02 / 12.01; ten mismatch samples (gain_typ) 11.89 to 12.10 | 12.02 / 12.02 | 11.99 / 11.99 | ac |
+| -3 dB corner (f3db) | 4.65 to 5.35 MHz | 5.07 / 5.05 | 4.97 / 5.10 | 4.89 / 4.86 | ac |
+| attenuation at 30 MHz | at least 40 dB | 45.3 / 46.0 | 46.6 / 46.6 | 45.3 / 46.0 | ac |
+| output noise at 30 MHz | at most -150 dBc/Hz | -154.38 / -154.16 | -156.38 / -156.20 | -152.49 / -152.21 | noise |
+| two-tone IM3 | at most -50 dBc | -56.6 / -56.7; five mismatch samples -54.6 worst | -53.7 / -53.9 | -56.7 / -57.0 | im3 |
+| quiescent power | at most 9 mW | 8.37 | | | power |
+| power-down current at 125 C | at most 2 uA | 0.73 | 0.63 | 0.90 | pd |
+| wake-up to 1% | at most 3 us | 1.76 | 1.76 | 1.74 | wake |
+| full-scale 2 MHz amplitude | 1.88 to 2.12 mA | 1.992 | 1.994 | 1.980 | fullscale |
+| mirror loops, phase and gain margin | 45 deg, 10 dB | 72.7, 13.8 | 77.8, 14.4 | 66.6, 14.5 | stab (see below) |
+| conditioner loops | 45 deg, 10 dB | 62.2, 12.5 | 64.0, 12.7 | 60.7, 12.6 | stab (see below) |
+| common-mode loop | 45 deg, 10 dB | 77.4, 13.5 | 76.4, 12.2 | 78.6, 14.1 | stab (see below) |
 | bias start-up to 95% | at most 1 us | 0.38 | 0.41 | 0.37 | startup |
 
+The project's own rows, from the same run: the operating points of the noise and stability
+testbenches move by less than 1 uV when left to settle for 2 us (noise_op, stab_op, at most 5 mV);
+the output's error at ready's rise is 0.07, 0.024 and 0.048% (wake_ready, at most 1%); the
+turn-on peak is 1.0022, 1.0009 and 1.0011 of the settled peak (wake_peak, at most 1.0, open); a
+full-scale 4.5 MHz tone at slow comes out 4.4% under the AC response with HD3 at -37.4 dBc
+(fullscale_4m5 and hd3_4m5, open). The mirror's own IM3 inside the chain is -70.0, -66.0 and
+-72.9 dBc, with its replicas at least 151 mV in saturation at the peaks.
+
 The slow corner is ss, 3.0 V, -40 C with wcs passives, and the fast corner ff, 3.6 V, 125 C with bcs
-passives. The trim codes chosen were 6 at tt, 1 at slow and 13 at fast. IM3 misses the limit at slow
-and fast. The power-down figure includes the 10 GOhm convergence shunt that every run places on
-every node, so it errs high.
+passives. The trim codes chosen on the extracted core were 5 at tt, 1 at slow and 12 at fast. In
+that run the stability testbench stopped at fast, where a loop read from one side's cut at a
+full-scale peak looked like positive feedback; it now reads each mode from both sides' cuts, and
+the loop rows above come from `signoff sim signoff/txfilter.toml stab --corner ...` runs of that
+testbench (extracted conditioner, 2026-12-21). The crossed corners of the specification's ranges
+are recorded in doc/design_notes.rst. The power-down
+figure includes the 10 GOhm convergence shunt that every run places on every node, so it errs high.
 
 Rows still open, with their best figures, are listed in `signoff/pending`.
 
