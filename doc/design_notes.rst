@@ -357,7 +357,7 @@ above the fold row and C1 starts 6 um over it. xcn and xcsn are aligned with the
    * - wiring at gp_p and gp_n
      - 219.4 and 219.1 fF
    * - noise at 30 MHz (``noise_30m``), tt, slow and fast
-     - -154.39, -156.39 and -152.49 dBc/Hz
+     - -154.38, -156.38 and -152.49 dBc/Hz (``signoff sim signoff/conditioner.toml noise``, 2026-12-21, with the mirror of this revision)
 
 The node figures are sums of the coupling capacitors on each net in the netlist that pex writes.
 Before the output was folded, gp carried 140 fF of wiring with 12 gate fingers on its line,
