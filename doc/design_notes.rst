@@ -1,10 +1,12 @@
 Design notes
 ============
 
-Each entry is a failure met while building the design, with its cause and the fix. Every figure
-is from the schematic. Figures of a single block come from its testbench under ``benches/block``,
-and figures of the whole chain from the signoff testbench named in the entry (``signoff sim`` at
-tt while designing, ``signoff run`` for the slow and fast corners).
+Each entry is a failure met while building the design, with its cause and the fix. Figures are
+from the schematic, except where an entry names the extracted conditioner (every whole-chain
+testbench has simulated the extracted core since the layout was merged, with the rest of the macro
+on its schematic). Figures of a single block come from its testbench under ``benches/block``, and
+figures of the whole chain from the signoff testbench named in the entry (``signoff sim`` while
+designing, ``signoff run`` for the whole set).
 
 Mirror
 ------
@@ -241,6 +243,14 @@ Turn-on peak 0.09% over the settled peak at slow
    final value from above. Enabling the output 0.3 us later (AMP_CYCLES 24 and OUT_CYCLES 30 in
    place of 16 and 38, ready unchanged) gave 1.0007 and moved the wake-up from 1.76 to 2.04 us, so
    the sequencer was left as it was. The row stays in signoff/pending.
+
+HD3 -37 dBc of a full-scale 4.5 MHz tone at slow
+   The 4.5 MHz rows at slow read -4.4% and -37.4 dBc with this revision's mirror (fullscale_4m5
+   testbench, extracted conditioner), against -6.9% and -41.3 dBc with the previous one. The same
+   deck run by hand with the mirror's replica currents saved gives -54.4 dBc of HD3 in the mirror's
+   output current, while the differential X node already carries -39.1 dBc. Through the run ngspice
+   warns that the 180 Ohm gate-zero resistors on gp of both conditioner OTAs exceed their model's
+   vmax, so the OTA's gp path is where the next attempt starts. Both rows stay in signoff/pending.
 
 Sequencer steps at half length
    The adc_bridge that fed the sequencer's inputs in the d_cosim testbenches had two thresholds, and
