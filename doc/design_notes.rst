@@ -242,7 +242,10 @@ Turn-on peak 0.09% over the settled peak at slow
    settled record's own peak, 0.45 us after out_en, where the output's amplitude settles onto its
    final value from above. Enabling the output 0.3 us later (AMP_CYCLES 24 and OUT_CYCLES 30 in
    place of 16 and 38, ready unchanged) gave 1.0007 and moved the wake-up from 1.76 to 2.04 us, so
-   the sequencer was left as it was. The row stays in signoff/pending.
+   the sequencer was left as it was. In the CI run's tt record the wake-up's amplitude settles
+   0.055% above the settled run's and stays there to 6.5 us, so the two runs end in different
+   states rather than on a slow tail; a node set by leakage, such as an off trim unit's bottom
+   plate, is the suspect. The row stays in signoff/pending.
 
 HD3 -37 dBc of a full-scale 4.5 MHz tone at slow
    The 4.5 MHz rows at slow read -4.4% and -37.4 dBc with this revision's mirror (fullscale_4m5
