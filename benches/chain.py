@@ -214,11 +214,3 @@ def corner_nodes(name, text, code):
     if at_nominal() and code in SEARCHED and plain_macro:
         return SEARCHED[code][1]
     return settled(name, text, start=SEARCHED[code][1] if code in SEARCHED and plain_macro else None)
-
-
-def printed_code(output):
-    """The one code that a run of trim.inc printed."""
-    found = re.findall(r"^trim_code = (\d+)\s*$", output, re.M)
-    if len(found) != 1:
-        sys.exit("the trim search printed no code")
-    return int(found[0])

@@ -17,7 +17,7 @@ xln1 vdda vcm sn vss sg13_hv_nmos w=4u l=1u               $ 5 uA
 xln2 sn ib vss vss sg13_hv_nmos w=2u l=1u               $ 10 uA
 xln3 vbnc vbnc sn vss sg13_hv_nmos w=10u l=1u             $ vbnc 15 to 55 mV below vcm
 xln4 vbnc vbp vdda vdda sg13_hv_pmos w=2u l=1u           $ 5 uA
-xlp1 vss vcm sp vdda sg13_hv_pmos w=8u l=1u
+xlp1 vss vcm sp vdda sg13_hv_pmos w=8u l=1u               $ follower, 5 uA
 xlp2 sp vbp vdda vdda sg13_hv_pmos w=4u l=1u            $ 10 uA
 xlp3 vbpc vbpc sp vdda sg13_hv_pmos w=8u l=1u             $ vbpc 20 to 90 mV below vcm
 xlp4 vbpc ib vss vss sg13_hv_nmos w=1u l=1u              $ 5 uA
@@ -27,9 +27,9 @@ xlp4 vbpc ib vss vss sg13_hv_nmos w=1u l=1u              $ 5 uA
 * DAC's 200 kOhm takes 0.8% of the input from the 1.6 kOhm pole resistor and
 * the cmfb sense legs take 0.9% at v_in, so the ratio restores the gain of 4
 xrn repn gn vss vss sg13_hv_nmos w=69.13u l=0.85u ng=61   $ 183 uA
-xrnc vo vbnc repn vss sg13_hv_nmos w=146.4u l=0.675u ng=12
+xrnc vo vbnc repn vss sg13_hv_nmos w=146.4u l=0.675u ng=12 $ 61/30 of xonc, same density
 xrp repp gp vdda vdda sg13_hv_pmos w=138.27u l=0.7u ng=61  $ 183 uA
-xrpc vo vbpc repp vdda sg13_hv_pmos w=130.1u l=0.4u ng=16
+xrpc vo vbpc repp vdda sg13_hv_pmos w=130.1u l=0.4u ng=16  $ 61/30 of xopc, same density
 
 * common-mode sink, b is held at vcm so no cascode is needed
 xcms b cms vss vss sg13_hv_nmos w=24u l=1u ng=2          $ 0.24 mA at cms 1.05 V, gm/ID 4.7

@@ -49,13 +49,12 @@ xabp2 vabp vabp abp vdda sg13_hv_pmos w=8u l=0.4u
 xabp1 abp abp vdda vdda sg13_hv_pmos w=7.56u l=0.7u
 
 * output stage, Iq 90 uA, 0.3 mA peak each way
-* Half the gate area of the first cut. The gate charge of these devices and of the
-* replicas is what the first stage must deliver, and the mirror's share of the gain
-* spread stays near 0.025 dB against about 0.12 dB from the conditioner.
+* Half the gate area of the first cut: the gate charge of these devices and of the
+* replicas is what the first stage must deliver at 2 MHz.
 xon outn gn vss vss sg13_hv_nmos w=34u l=0.85u ng=30     $ gm/ID 9, vds 0.5 V, 30 unit fingers
 xop outp gp vdda vdda sg13_hv_pmos w=68u l=0.7u ng=30    $ gm/ID 8, 30 unit fingers
 xonc out casn outn vss sg13_hv_nmos w=72u l=0.675u ng=6  $ long for the replica's output resistance
-xopc out casp outp vdda sg13_hv_pmos w=64u l=0.4u ng=8
+xopc out casp outp vdda sg13_hv_pmos w=64u l=0.4u ng=8   $ short and wide, so the output PMOS keeps its vsd at peak current
 
 * miller compensation
 * The 4 kOhm puts the zero near 250 MHz. The gp-gn capacitor hands the fast gp path to gn
