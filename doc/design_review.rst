@@ -7,7 +7,10 @@ review. A second reading of the plan added cases 10 and 11. The first cut was th
 netlists and a whole sign-off run (cases 12 to 19), and the plan for the drawn core by one more
 reviewer (cases 20 to 24). The folded output stage replaced the N-only output after three recorded
 N-only attempts, and its plan was reviewed once more by a reviewer who had only the specification and
-the changed plan (cases 25 to 29). Each row names the testbench and figure that covers the case.
+the changed plan (cases 25 to 29). The mirror's cascode lines were then moved onto vcm, and that
+change was reviewed by one more reviewer with only the specification and a description of the change,
+who worked cases with small ngspice decks of assumed sizes (cases 30 to 32). Each row names the
+testbench and figure that covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -180,3 +183,18 @@ the changed plan (cases 25 to 29). Each row names the testbench and figure that 
      - medium
      - The departure is stated plainly in the README and the design notes with its reason (IM3 at every corner) and the three recorded N-only attempts. The output still sinks only, through NMOS devices. outp sinks more as inp rises.
      - ``fullscale.amp_ma``, ``ac.gain_db``
+   * - 30
+     - With a PMOS line generator whose follower is the smaller device, vbpc sits 73 to 107 mV above vcm rather than below it, and at ss, 125 C, 3.0 V the P replica enters triode (-43 mV) at 0.55 mA.
+     - medium
+     - The generator as built has follower and diode of equal size at equal current (8u/1u, 5 uA each). The chain's operating points put vbpc 46, 87 and 20 mV below vcm at tt, slow and fast (ac testbench node sets, CI run of 2026-12-21).
+     - ``im3.mirror_sat_margin_v`` (at least 151 mV at tt, slow and fast, 133 mV at the crossed corners)
+   * - 31
+     - The NMOS line sits up to 70 mV below vcm at ss, 125 C, 3.0 V, which leaves the N replica +79 mV at 0.55 mA and under 50 mV above 0.61 mA at v_in = 0.79 V; the description gave no peak replica current.
+     - low
+     - Peak replica current is about 0.55 mA at full scale (183 uA quiescent). The chain has not been run at ss, 125 C, 3.0 V; the nearest runs (ss at -40 C and 3.0 V, ff at 125 C and 3.0 V) give 151 and 133 mV.
+     - ``im3.mirror_sat_margin_v``; ss at 125 C and 3.0 V not run yet
+   * - 32
+     - If vcm came from a divider left on in power-down, 200 kOhm to vss would draw 18 uA at 3.6 V, and the OTA and both cascode lines wait for vcm at wake-up.
+     - low
+     - The vcm ladder is opened by its enable switches in power-down (bias block), and the wake-up includes vcm's return.
+     - ``pd.idd_ua``, ``wake.wake_us``
