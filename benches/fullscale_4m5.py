@@ -1,8 +1,9 @@
-"""Full-scale 4.5 MHz tone near the band edge, against the AC response at the same code."""
+"""Full-scale 4.5 MHz tone near the band edge, against the AC response at the same code; both
+analyses start from node sets taken at the end of a transient of the same deck."""
 
 import numpy as np
 
-from chain import STATIC_ENABLES, deck, folder, run, trim_code
+from chain import STATIC_ENABLES, corner_nodes, deck, folder, run, trim_code
 
 from measure.data import read_complex, read_wrdata
 from measure.response import level_db, response_error_pct
@@ -29,7 +30,10 @@ for index, device in enumerate(MIRROR):
 saved = " ".join(parameter(device, name) for device in MIRROR for name in ("vds", "vdss"))
 
 code = trim_code()
-body = [f".param code={code} itone1=0.25m ftone1=4.5meg"] + STATIC_ENABLES
+after = [f".param code={code}"]
+title = "txfilter full-scale tone at 4.5 MHz"
+nodes = corner_nodes("edge_settle", deck(title, STATIC_ENABLES, ["op"], after=after), code)
+body = [".param itone1=0.25m ftone1=4.5meg"] + STATIC_ENABLES + nodes
 control = ["ac lin 3 4.4meg 4.6meg",
            "let gain = (vmix_n#branch - vmix_p#branch) / 2",
            "wrdata edge_ac.txt gain",
@@ -41,7 +45,7 @@ control = ["ac lin 3 4.4meg 4.6meg",
            "wrdata edge_out.txt iout v(xdut.vip) v(xdut.xp)",
            *margins,
            "wrdata edge_sat.txt " + " ".join(f"sat{index}" for index in range(len(margins)))]
-run("edge", deck("txfilter full-scale tone at 4.5 MHz", body, control))
+run("edge", deck(title, body, control, after=after))
 
 frequency, (gain,) = read_complex(folder() / "edge_ac.txt", 1)
 gain_db = level_db(frequency, 20 * np.log10(np.abs(gain)), FREQUENCY)

@@ -1,11 +1,11 @@
 """Wake-up from power-down with a full-scale 2 MHz tone already running.
 
 The final amplitude comes from a second run at the same corner and code with the
-enables held on from the operating point, so a slow tail in the wake record
-cannot pass for the final value.
+enables held on from the operating point (node sets from a settled transient of the
+same deck), so a slow tail in the wake record cannot pass for the final value.
 """
 
-from chain import STATIC_ENABLES, clock_pulses, deck, folder, run, trim_code
+from chain import STATIC_ENABLES, clock_pulses, corner_nodes, deck, folder, run, trim_code
 
 from measure.data import read_wrdata
 from measure.settling import error_from, first_rise, peak, peak_share, settling_time
@@ -19,7 +19,9 @@ code = trim_code()
 tone_params = f".param code={code} itone1=0.25m ftone1=2meg"
 record = ["let iout = vmix_n#branch - vmix_p#branch"]
 
-settled = deck("txfilter settled tone", [tone_params] + STATIC_ENABLES,
+nodes = corner_nodes("settled_settle", deck("txfilter settled tone", STATIC_ENABLES, ["op"], after=[f".param code={code}"]),
+                     code)
+settled = deck("txfilter settled tone", [tone_params] + STATIC_ENABLES + nodes,
                ["save vmix_p#branch vmix_n#branch", "tran 5n 4u 0 5n"] + record + ["wrdata wake_settled.txt iout"])
 run("settled", settled)
 

@@ -2,14 +2,14 @@
 
 * active inductor biquad, f0 5 MHz, Q 1, side p
 xr1_p vip xfbp vss rppd w=2u l=6.7u                        $ 0.9 kOhm
-xc1_p vip vss vss t0 t1 t2 t3 cap_bank c=28.4p             $ four units a step
-xc2_p vip pp vss t0 t1 t2 t3 cap_bank c=7.1p               $ switches at the p end
+xc1_p vip vss vss vdda t0 t1 t2 t3 cap_bank c=28.4p             $ four units a step
+xc2_p vip pp vss vdda t0 t1 t2 t3 cap_bank c=7.1p               $ switches at the p end
 xr2_p pp vcm vss rppd w=1u l=21.5u                         $ (1 + c)^2 / c x R1 for c = 0.25, 5.6 kOhm
 
 * side n
 xr1_n vin xfbn vss rppd w=2u l=6.7u
-xc1_n vin vss vss t0 t1 t2 t3 cap_bank c=28.4p
-xc2_n vin pn vss t0 t1 t2 t3 cap_bank c=7.1p
+xc1_n vin vss vss vdda t0 t1 t2 t3 cap_bank c=28.4p
+xc2_n vin pn vss vdda t0 t1 t2 t3 cap_bank c=7.1p
 xr2_n pn vcm vss rppd w=1u l=21.5u
 
 * followers, each output stage absorbs its R1 current
@@ -35,6 +35,8 @@ xmqc_n tq_n qc sq_n vdda sg13_hv_pmos w=430u l=0.4u ng=24
 xqd qc qc vcm vdda sg13_hv_pmos w=37u l=0.4u ng=2             $ 10 uA, cascode density at Iq
 xqr qc qe vss rppd w=0.5u l=125u
 xqe qe en vss vss sg13_hv_nmos w=2u l=0.45u
+xqo qc oen vdda vdda sg13_hv_pmos w=2u l=0.4u ng=2           $ p cascodes off until out_en, so no p current
+*                                                              charges tq before the turnarounds conduct
 
 * turnarounds, p current of side p into outp and of side n into outn
 * The diode and the output device see the same current through equal cascodes, so their

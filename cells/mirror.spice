@@ -2,7 +2,7 @@
 
 * real pole
 xrm a b vss rppd w=2u l=12.1u                            $ 1.6 kOhm
-xcm a vss vss t0 t1 t2 t3 cap_bank c=19.9p
+xcm a vss vss vdda t0 t1 t2 t3 cap_bank c=19.9p
 
 * boosted diode, output stage drains at b
 xota vdda vss vcm bfb b gn gp ib vbp vbnc vbpc en enb mirror_ota

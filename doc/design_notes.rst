@@ -237,23 +237,111 @@ Operating points by transient fallback
    the bias lines), and a second run from the same node sets lets the circuit go for 2 us and
    reports the largest move (rows noise_op and stab_op, at most 5 mV); the moves are under 1 uV.
 
-Turn-on peak 0.09% over the settled peak at slow
-   With the mirror of this revision, the wake testbench at slow gives a peak of 1.0009 of the
-   settled record's own peak, 0.45 us after out_en, where the output's amplitude settles onto its
-   final value from above. Enabling the output 0.3 us later (AMP_CYCLES 24 and OUT_CYCLES 30 in
-   place of 16 and 38, ready unchanged) gave 1.0007 and moved the wake-up from 1.76 to 2.04 us, so
-   the sequencer was left as it was. In the CI run's tt record the wake-up's amplitude settles
-   0.055% above the settled run's and stays there to 6.5 us, so the two runs end in different
-   states rather than on a slow tail; a node set by leakage, such as an off trim unit's bottom
-   plate, is the suspect. The row stays in signoff/pending.
+Trim steps' bottom plates left to leakage
+   An off step of a trim bank left its capacitor's bottom plate on an off switch, so the plate's
+   voltage came from whatever had charged it last. Comparing the last points of a settled run and
+   a wake-up run at tt (wake testbench decks, extracted conditioner, all nodes saved) showed the
+   plates of the off steps near 0 V in the first (its operating point) and at 1.4 to 2.1 V in the
+   second (charged through the capacitor at power-up), with the output's amplitude 0.055% apart
+   between the two after 6.5 us. Each step now has a minimum PMOS from its bottom plate to the
+   bank's top plate, gated by the step's own bit, so an off step holds no charge (cells/cap_bank.spice,
+   drawn in the conditioner's PMOS row). Hand runs of the same decks at tt with the conditioner on
+   its schematic: the two runs' final amplitudes 0.068% apart before and 0.018% after, the error
+   at ready 0.073% before and 0.025% after. The ties lower the corner by about 0.4% at every code
+   (the off plates' parasitics now sit on the top plate), and the trim search for slow now picks
+   code 0 (5.106 MHz, 4.881 MHz at code 1) where it picked code 1 (5.115 and 4.901 MHz before);
+   trim trials of the fullscale_4m5 testbench, extracted conditioner.
+
+Turn-on peak over the settled peak
+   With the previous mirror's revision the wake testbench gave turn-on peaks of 1.0022, 1.0009 and
+   1.0011 of the settled record's peak at tt, slow and fast (CI run, extracted conditioner). Three
+   attempts are recorded:
+
+   1. Output enabled 0.3 us later (AMP_CYCLES 24 and OUT_CYCLES 30 in place of 16 and 38, ready
+      unchanged): 1.0007 at slow, wake-up 2.04 us; not kept at the time.
+   2. The trim steps' bottom plates tied (entry above) and the P replicas' cascodes held off until
+      out_en (xqo pulls qc to vdda), so the P replicas no longer charge a turnaround diode's gate
+      to 3.1 V against its clamp before the output turns on (tq_p, tt, schematic hand run):
+      1.0010, 1.0014 and 1.0011
+      (wake testbench, extracted conditioner). The end states of the two runs now agree, and the
+      excess sits in the first peak after out_en.
+   3. The wake record compared with the settled record point by point (hand runs at tt, schematic,
+      both with the tone from t = 0): averaged over the tone period around out_en, vcm was still
+      30 mV above its final value, the common mode of v_in 229 mV below and cms 177 mV below, and
+      over the next period 7.5, 48 and 30 mV, a time constant near 0.3 us, which is the
+      common-mode loop's 0.5 MHz unity-gain frequency. Meanwhile the output differs from the
+      settled record by up to 15 uA at the class A/B crossings. The
+      sequencer now gives the amplifiers 32 cycles before out_en (1.86 us after en) and the output
+      22 before ready, which stays 2.7 us after en. Hand run at tt: every interpolated crest after
+      out_en at or under the settled crest, wake-up 2.38 us.
+
+   The peak of each record is now read through a parabola at its largest sample
+   (``measure.settling.peak_share``): at 5 ns steps a sampled 2 MHz crest reads up to 0.05% low by
+   its phase, and the settled record's crests read 0.013% low against the wake record's 0.002% at
+   tt, which alone gave 1.0001. With all three changes the wake testbench gives 0.99995, 0.99990 and
+   1.000002 at tt, slow and fast (records of ``signoff sim ... wake --corner tt,slow,fast``, extracted
+   conditioner, read with the interpolated peak); the output approaches its settled crest from
+   below and ends within 2 ppm of it at fast, printed as 1.0000 against the limit of 1.0. The
+   wake-up is 2.36 to 2.38 us.
+
+Operating point of the 4.5 MHz deck
+   The full-scale 4.5 MHz testbench started its AC and transient analyses from a plain operating
+   point. With the trim plate ties it found none at slow (gmin stepping, source stepping and the
+   transient fallback all failed). It now takes node sets from the trim search's settled
+   transient, as the ac testbench does, and so does the settled reference run of the wake
+   testbench. In the work tree's sign-off run with the ties, tt's mismatch sample 5 found no
+   power-up transient in the ac and im3 testbenches: the time step collapsed at inp 0.36 us into
+   the ramp at 50, 20 and 7 ns step limits. Hand runs of that deck passed with a 3 ns limit, and
+   with the ties left out of the mirror's bank only; the settling runs now try 3 ns as well, and
+   the sample gives 11.97 dB.
+
+Gain spread of the mismatch samples
+   To find which device pair sets gain_typ's spread, the ten mismatch samples of the ac
+   testbench at tt (``signoff sim ... ac --corner tt --samples 10 --schematic``, 11.87 to
+   12.13 dB, standard deviation 0.078 dB) were each run once more by hand for the small-signal gm
+   of every replica and the device it copies. A gain error of a quarter of each copy's ratio
+   error (each side's N or P half carries about half of its side's current, and the output is the
+   difference of the sides) predicts the samples' gains with a correlation of 0.99 and a residual
+   of 0.013 dB. The shares of the spread, in dB of standard deviation: the mirror's N replica
+   against its output NMOS (xrn, xon; 1.1% ratio spread a side) 0.045, the mirror's P pair 0.027,
+   the turnarounds (xmu, xmt) 0.029, the conditioner's N replica 0.024 and its P replica 0.017. The
+   samples sit 0.08 dB above the low limit and 0.16 dB under the high one on the schematic, and
+   with the extracted conditioner and the trim plate ties (``signoff run`` in the work tree, and
+   sample 5 from ``signoff sim``) 11.92 to 12.14 dB, 0.13 and 0.15 dB inside, so the 0.05 dB design
+   target holds at both ends and no pair was resized; a wider margin would start with xrn and xon.
 
 HD3 -37 dBc of a full-scale 4.5 MHz tone at slow
    The 4.5 MHz rows at slow read -4.4% and -37.4 dBc with this revision's mirror (fullscale_4m5
    testbench, extracted conditioner), against -6.9% and -41.3 dBc with the previous one. The same
    deck run by hand with the mirror's replica currents saved gives -54.4 dBc of HD3 in the mirror's
-   output current, while the differential X node already carries -39.1 dBc. Through the run ngspice
-   warns that the 180 Ohm gate-zero resistors on gp of both conditioner OTAs exceed their model's
-   vmax, so the OTA's gp path is where the next attempt starts. Both rows stay in signoff/pending.
+   output current, while the differential X node already carries -39.1 dBc.
+
+   Hand runs of the same deck at slow (conditioner on its schematic, code 1, before the trim plate
+   ties below) with the conditioner OTA's currents saved place the error in the follower: the
+   R2 C2 node that X should follow carries -54.4 dBc, X -39.4 dBc, and the difference between
+   them, 17 mV at the fundamental, carries a third harmonic 10.5 dB below its fundamental. The
+   error is a sawtooth whose steps fall where the output stage passes from N to P and the
+   floating class A/B devices turn off in turn; the gate lines step by 0.35 V in about 80 ns there.
+   The chain's output HD3 in each variant, against -37.9 dBc as drawn:
+
+   * quiescent current of the output stage (class A/B stack devices narrowed): 1.3 times
+     -39.7 dBc, 1.5 times -41.1, twice -44.1, twice with the gate capacitors halved -44.1;
+   * the OTA's first stage and compensation at the same quiescent current: input pair current
+     twice (folding sources grown with it) -42.7, 1.4 times -37.2; gate capacitors half -38.7,
+     a quarter -40.0; the gp-gn capacitor removed -35.2 (with the gate capacitors grown to
+     keep the total, -32.7); folding branches twice with the floating devices grown to keep the
+     quiescent current -35.1; output devices and replicas twice as wide at the same current
+     -37.1.
+
+   So the HD3 falls about 6 dB for each doubling of the output stage's quiescent current and 5 dB
+   for each doubling of the input pair's, and the compensation changes it by 2 dB at most.
+   -50 dBc needs about 12 dB, for example both currents doubled: 480 uA more in the output
+   stages and P replicas and 570 uA more in the input pairs and folding sources, 3.4 mW at tt
+   against the 0.6 mW left under the 9 mW row. With the trim plate ties the slow corner's code
+   moved from 1 to 0 and the rows read -3.9% and -35.1 dBc (fullscale_4m5 testbench, extracted
+   conditioner). Both rows stay in signoff/pending as out of reach within the power row. Not
+   tried: a class A/B control that holds the off device at a larger minimum current, which would
+   cut the gate step at the crossing without more quiescent current.
 
 Sequencer steps at half length
    The adc_bridge that fed the sequencer's inputs in the d_cosim testbenches had two thresholds, and
@@ -332,6 +420,15 @@ Crossed corners
    limit but short of the 12 dB design target, and IM3 at ff with wcs passives is -51.6 dBc, inside
    the limit but short of the 3 dB target; the mirror's share is -61.1 dBc there, so the
    conditioner's class A/B law sets it.
+
+   A seventh crossing, ss at 3.0 V and 125 C with wcs passives, was run afterwards with the trim
+   plate ties (im3 testbench, extracted conditioner, ``signoff sim`` on a scratch configuration
+   with that corner added): IM3 -51.4 dBc, the mirror's own -61.9 dBc, and the mirror replicas'
+   margin 42 mV, under the 50 mV design target. The five mismatch samples that the testbench's
+   sampled row adds there gave -52.5 to -49.99 dBc; the worst, -49.993 dBc with a 23 mV margin,
+   lies 0.007 dB outside the limit (the NMOS cascode line sits lowest against vcm at ss and
+   125 C, as review case 31 worked out). The row holds at the nominal crossing; the margin and
+   the sample are listed in signoff/pending.
 
 Layout
 ------

@@ -106,7 +106,7 @@ testbench and figure that covers the case.
    * - 14
      - At out_en the output jumps to 1.75 times the full-scale amplitude and stays distorted for about 1 us (wake testbench at slow).
      - medium
-     - Turnaround diodes held at vss until out_en, replica cascode gates released from a settled line, peak printed and limited to the full-scale amplitude.
+     - Turnaround diodes held at vss until out_en, replica cascode gates released from a settled line, peak printed and limited to the full-scale amplitude. Later: the P replicas' cascodes held off until out_en, the off trim steps' plates tied, and out_en moved to 1.86 us after en, once the common-mode loop has settled (design notes, turn-on peak).
      - ``wake.peak_share`` (project row), ``wake.ready_error_pct``
    * - 15
      - Margins at the edge: conditioner loop 10.5 dB at fast, cmfb 10.4 dB at slow, wake-up 2.98 us at slow, noise -151.7 dBc/Hz at fast, all before layout.
@@ -191,8 +191,8 @@ testbench and figure that covers the case.
    * - 31
      - The NMOS line sits up to 70 mV below vcm at ss, 125 C, 3.0 V, which leaves the N replica +79 mV at 0.55 mA and under 50 mV above 0.61 mA at v_in = 0.79 V; the description gave no peak replica current.
      - low
-     - Peak replica current is about 0.55 mA at full scale (183 uA quiescent). The chain has not been run at ss, 125 C, 3.0 V; the nearest runs (ss at -40 C and 3.0 V, ff at 125 C and 3.0 V) give 151 and 133 mV.
-     - ``im3.mirror_sat_margin_v``; ss at 125 C and 3.0 V not run yet
+     - Peak replica current is about 0.55 mA at full scale (183 uA quiescent). Run at ss, 125 C, 3.0 V with wcs passives outside CI (im3 testbench, extracted conditioner, with the trim plate ties): margin 42 mV and IM3 -51.4 dBc, and over five mismatch samples -52.5 to -49.99 dBc, the worst with 23 mV, 0.007 dB outside the limit, so the case stands; listed in signoff/pending (design notes, crossed corners).
+     - ``im3.mirror_sat_margin_v`` at ss, 125 C, 3.0 V on a scratch configuration
    * - 32
      - If vcm came from a divider left on in power-down, 200 kOhm to vss would draw 18 uA at 3.6 V, and the OTA and both cascode lines wait for vcm at wake-up.
      - low

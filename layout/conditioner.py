@@ -388,7 +388,7 @@ def build_rows(devices):
     row.tap(4)
     rows["output"] = row
 
-    # folding sources interleaved, folding cascodes, pmos bias and power-down
+    # folding sources interleaved, folding cascodes, pmos bias, power-down and trim plate ties
     row = Row(devices, "p")
     row.tap(4)
     strips = ["vdda", "vdda"]
@@ -407,6 +407,11 @@ def build_rows(devices):
     row.segment(1, 0.4, ["vcp", "vdda", "vbp"], ["en", "en"])
     row.segment(2, 0.4, ["vdda", "gp"], ["en"])
     row.segment(2, 0.4, ["vdda", "vr"], ["enb"])
+    row.segment(1, 0.4, ["vdda", "qc"], ["oen"])
+    row.tap(4)
+    # ties of the off trim steps' bottom plates to vi, one finger for C1's step and one for C2's
+    for bit in range(4):
+        row.segment(1, 0.4, [f"c1s{bit}", "vi", f"c2s{bit}"], [f"t{bit}", f"t{bit}"])
     row.tap(4)
     rows["fold"] = row
 

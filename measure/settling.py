@@ -39,12 +39,19 @@ def error_from(ends, amplitudes, final, at):
 
 
 def peak(time, value, start, stop):
-    """Largest magnitude of `value` between `start` and `stop`."""
+    """Largest magnitude of `value` between `start` and `stop`, interpolated as in peak_share."""
     return peak_share(time, value, 1.0, start, stop)
 
 
 def peak_share(time, value, final, start, stop):
-    """Largest magnitude of `value` between `start` and `stop`, as a share of `final`."""
+    """Largest magnitude of `value` between `start` and `stop`, as a share of `final`.
+
+    Where the largest sample is a strict local maximum with a neighbour on each side inside the
+    window, the peak is the vertex of the parabola through the three, so that a tone's crest read
+    from a sampled record does not come out low by the sampling phase (up to 0.05% for a 2 MHz
+    tone at 5 ns steps). At the window's edge or on a flat top it is the largest sample, and so it
+    is where the parabola rises further above it than it could over a sampled sine.
+    """
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
         raise MeasureError("time and value must be equal 1-D records")
@@ -55,7 +62,22 @@ def peak_share(time, value, final, start, stop):
     inside = (time >= start) & (time <= stop)
     if stop <= start or start < time[0] or stop > time[-1] or inside.sum() < 2:
         raise MeasureError(f"window {start:g} to {stop:g} s lies outside the record")
-    return float(np.max(np.abs(value[inside])) / final)
+    index = np.nonzero(inside)[0]
+    magnitude = np.abs(value)
+    top = index[np.argmax(magnitude[index])]
+    crest = magnitude[top]
+    if top - 1 >= index[0] and top + 1 <= index[-1]:
+        times, values = time[top - 1:top + 2], magnitude[top - 1:top + 2]
+        if values[1] > values[0] and values[1] > values[2]:
+            curve, slope, level = np.polyfit(times - times[1], values, 2)
+            if curve < 0:
+                vertex = -slope / (2 * curve)
+                rise = level - slope * slope / (4 * curve) - crest
+                # on a sampled sine the rise is at most an eighth of the drop to the lower
+                # neighbour; a larger one is not a tone's crest, and the sample stands
+                if times[0] - times[1] <= vertex <= times[2] - times[1] and rise <= (crest - values.min()) / 4:
+                    crest += max(rise, 0.0)
+    return float(crest / final)
 
 
 def first_rise(time, value, level):

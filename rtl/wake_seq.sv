@@ -2,10 +2,12 @@
 
 module wake_seq #(
     parameter int BIAS_CYCLES = 14,
-    parameter int AMP_CYCLES = 16,
-    // ready rises 2.7 us after en, behind the output's 1 % settling, which the wake
-    // testbench shows at 2.14 us after en at slow
-    parameter int OUT_CYCLES = 38
+    // out_en comes 1.86 us after en: the common-mode loop (0.5 MHz unity gain) has then
+    // settled for 1.2 us after amp_en, so the output's first peaks stay under its settled
+    // peak (16 cycles gave 0.10 to 0.14 % over at tt, slow and fast)
+    parameter int AMP_CYCLES = 32,
+    // ready rises 2.7 us after en, behind the output's 1 % settling
+    parameter int OUT_CYCLES = 22
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -149,3 +149,41 @@ def test_peak_fails_outside_the_record():
     t = np.linspace(0, 1e-6, 11)
     with pytest.raises(MeasureError):
         peak(t, np.ones(11), 0.5e-6, 2e-6)
+
+
+def test_peak_is_read_between_samples():
+    # a 2 MHz tone at 5 ns steps whose crests fall between samples: the largest sample is
+    # 0.05% low, the parabola's vertex within 1e-6
+    t = np.arange(0, 2e-6, 5e-9) + 2e-9
+    y = 2e-3 * np.sin(2 * np.pi * 2e6 * t)
+    assert np.max(np.abs(y)) < 2e-3 * (1 - 3e-4)
+    assert peak(t, y, t[0], 1.9e-6) == pytest.approx(2e-3, rel=1e-6)
+    assert peak(t, -y, t[0], 1.9e-6) == pytest.approx(2e-3, rel=1e-6)
+    assert peak_share(t, y, 1e-3, t[0], 1.9e-6) == pytest.approx(2.0, rel=1e-6)
+
+
+def test_peak_picks_the_larger_crest_in_either_order():
+    t = np.arange(0, 1e-6, 5e-9) + 2e-9
+    first = np.where(t < 0.5e-6, 1.0, 1.01)
+    y = first * np.sin(2 * np.pi * 2e6 * t)
+    assert peak(t, y, t[0], 0.99e-6) == pytest.approx(1.01, rel=1e-6)
+    second = np.where(t < 0.5e-6, 1.01, 1.0)
+    assert peak(t, second * np.sin(2 * np.pi * 2e6 * t), t[0], 0.99e-6) == pytest.approx(1.01, rel=1e-6)
+
+
+def test_peak_at_the_window_edge_is_the_sample():
+    # a rising edge cut by the window: no extrapolation past the last sample inside it
+    t = np.arange(0, 1e-6, 5e-9)
+    y = 2e-3 * np.sin(2 * np.pi * 2e6 * t)
+    inside = t <= 0.1e-6
+    assert peak(t, y, 0, 0.1e-6) == pytest.approx(np.max(y[inside]), rel=1e-12)
+
+
+def test_peak_of_a_kink_stays_under_its_apex():
+    # a triangle whose apex falls between samples, at every sampling phase: the reading lies
+    # between the largest sample and the apex, never above it
+    for offset in np.linspace(0, 5e-9, 11):
+        t = np.arange(0, 1e-6, 5e-9) + offset
+        y = 1.0 - np.abs(t - 0.5e-6) / 0.5e-6
+        reading = peak(t, y, t[0], 0.99e-6)
+        assert np.max(y) - 1e-12 <= reading <= 1.0 + 1e-12

@@ -32,44 +32,46 @@ change are recorded in doc/design_notes.rst and doc/design_review.rst. outp sink
 
 ## Results
 
-Figures from one `signoff run signoff/txfilter.toml` on 2026-12-21, with the conditioner extracted
-from its layout (capacitance only) and the rest of the macro on its schematic, at the three corners
-of the specification. Where a cell reads "a / b", b is the same testbench with the conditioner on its
-schematic (`signoff sim signoff/txfilter.toml ac noise im3 --schematic`, the same day). Each
-testbench chooses the trim code itself at 27 C and nominal supplies.
+Figures from one `signoff run signoff/txfilter.toml` in the work tree on 2026-12-21, with the
+conditioner extracted from its layout (capacitance only) and the rest of the macro on its schematic,
+at the three corners of the specification. Each testbench chooses the trim code itself at 27 C and
+nominal supplies (5 at tt, 0 at slow, 12 at fast).
 
 | row | limit | tt | slow | fast | testbench |
 |---|---|---|---|---|---|
-| in-band gain at 1 MHz | 11.79 to 12.29 dB | 12.02 / 12.01; ten mismatch samples (gain_typ) 11.89 to 12.10 | 12.02 / 12.02 | 11.99 / 11.99 | ac |
-| -3 dB corner (f3db) | 4.65 to 5.35 MHz | 5.07 / 5.05 | 4.97 / 5.10 | 4.89 / 4.86 | ac |
-| attenuation at 30 MHz | at least 40 dB | 45.3 / 46.0 | 46.6 / 46.6 | 45.3 / 46.0 | ac |
-| output noise at 30 MHz | at most -150 dBc/Hz | -154.38 / -154.16 | -156.38 / -156.20 | -152.49 / -152.21 | noise |
-| two-tone IM3 | at most -50 dBc | -56.6 / -56.7; five mismatch samples -54.6 worst | -53.7 / -53.9 | -56.7 / -57.0 | im3 |
+| in-band gain at 1 MHz | 11.79 to 12.29 dB | 12.02; mismatch samples (gain_typ) 11.92 to 12.14, see below | 12.02 | 11.99 | ac |
+| -3 dB corner (f3db) | 4.65 to 5.35 MHz | 5.04 | 5.17 | 4.87 | ac |
+| attenuation at 30 MHz | at least 40 dB | 45.4 | 45.9 | 45.4 | ac |
+| output noise at 30 MHz | at most -150 dBc/Hz | -154.39 | -156.40 | -152.50 | noise |
+| two-tone IM3 | at most -50 dBc | -57.4; mismatch samples -55.4 worst, see below | -54.8 | -57.0 | im3 |
 | quiescent power | at most 9 mW | 8.37 | | | power |
-| power-down current at 125 C | at most 2 uA | 0.73 | 0.63 | 0.90 | pd |
-| wake-up to 1% | at most 3 us | 1.76 | 1.76 | 1.74 | wake |
-| full-scale 2 MHz amplitude | 1.88 to 2.12 mA | 1.992 | 1.994 | 1.980 | fullscale |
-| mirror loops, phase and gain margin | 45 deg, 10 dB | 72.7, 13.8 | 77.8, 14.4 | 66.6, 14.5 | stab (see below) |
-| conditioner loops | 45 deg, 10 dB | 62.2, 12.5 | 64.0, 12.7 | 60.7, 12.6 | stab (see below) |
-| common-mode loop | 45 deg, 10 dB | 77.4, 13.5 | 76.4, 12.2 | 78.6, 14.1 | stab (see below) |
+| power-down current at 125 C | at most 2 uA | 0.78 | 0.68 | 0.97 | pd |
+| wake-up to 1% | at most 3 us | 2.36 | 2.38 | 2.36 | wake |
+| full-scale 2 MHz amplitude | 1.88 to 2.12 mA | 1.993 | 1.996 | 1.980 | fullscale |
+| mirror loops, phase and gain margin | 45 deg, 10 dB | 72.7, 13.8 | 77.8, 14.4 | 66.6, 14.5 | stab |
+| conditioner loops | 45 deg, 10 dB | 63.5, 12.6 | 65.2, 12.7 | 61.9, 12.7 | stab |
+| common-mode loop | 45 deg, 10 dB | 77.4, 13.5 | 76.6, 12.6 | 78.6, 14.1 | stab |
 | bias start-up to 95% | at most 1 us | 0.38 | 0.41 | 0.37 | startup |
+
+In that run one mismatch sample of tt (sample 5) found no power-up transient in the ac and im3
+testbenches (ngspice's time step collapsed at inp at 50, 20 and 7 ns step limits), so the gain_typ
+and im3 sample figures above come from nine and four samples. The settling runs now also try a
+3 ns limit, with which sample 5 gives 11.97 dB (`signoff sim signoff/txfilter.toml ac --corner tt
+--samples 5`, extracted conditioner); its im3 run was not repeated.
 
 The project's own rows, from the same run: the operating points of the noise and stability
 testbenches move by less than 1 uV when left to settle for 2 us (noise_op, stab_op, at most 5 mV);
-the output's error at ready's rise is 0.07, 0.024 and 0.048% (wake_ready, at most 1%); the
-turn-on peak is 1.0022, 1.0009 and 1.0011 of the settled peak (wake_peak, at most 1.0, open); a
-full-scale 4.5 MHz tone at slow comes out 4.4% under the AC response with HD3 at -37.4 dBc
-(fullscale_4m5 and hd3_4m5, open). The mirror's own IM3 inside the chain is -70.0, -66.0 and
--72.9 dBc, with its replicas at least 151 mV in saturation at the peaks.
+the output's error at ready's rise is 0.021, 0.024 and 0.019% (wake_ready, at most 1%); the
+largest output current during the wake-up is 1.0000, 0.9999 and 1.0000 of the settled crest
+(wake_peak, at most 1.0: the output approaches its settled crest from below, within 2 ppm of it at
+fast); a full-scale 4.5 MHz tone at slow comes out 3.9% under the AC response with HD3 at
+-35.1 dBc (fullscale_4m5 and hd3_4m5, open). The mirror's own IM3 inside the chain is -70.9, -66.1
+and -76.2 dBc, with its replicas at least 150 mV in saturation at the peaks.
 
 The slow corner is ss, 3.0 V, -40 C with wcs passives, and the fast corner ff, 3.6 V, 125 C with bcs
-passives. The trim codes chosen on the extracted core were 5 at tt, 1 at slow and 12 at fast. In
-that run the stability testbench stopped at fast, where a loop read from one side's cut at a
-full-scale peak looked like positive feedback; it now reads each mode from both sides' cuts, and
-the loop rows above come from `signoff sim signoff/txfilter.toml stab --corner ...` runs of that
-testbench (extracted conditioner, 2026-12-21). The crossed corners of the specification's ranges
-are recorded in doc/design_notes.rst. The power-down
-figure includes the 10 GOhm convergence shunt that every run places on every node, so it errs high.
+passives. The crossed corners of the specification's ranges are recorded in doc/design_notes.rst.
+The power-down figure includes the 10 GOhm convergence shunt that every run places on every node,
+so it errs high. The sequencer enables the output 1.86 us after en and raises ready 2.7 us after en.
 
 Rows still open, with their best figures, are listed in `signoff/pending`.
 
