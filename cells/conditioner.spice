@@ -2,8 +2,8 @@
 
 * active inductor biquad, f0 5 MHz, Q 1, side p
 xr1_p vip xfbp vss rppd w=2u l=6.7u                        $ 0.9 kOhm
-xc1_p vip vss vss vdda t0 t1 t2 t3 cap_bank c=28.4p             $ four units a step
-xc2_p vip pp vss vdda t0 t1 t2 t3 cap_bank c=7.1p               $ switches at the p end
+xc1_p vip vss vss vdda t0 t1 t2 t3 cap_bank c=28.4p        $ four units a step
+xc2_p vip pp vss vdda t0 t1 t2 t3 cap_bank c=7.1p          $ switches at the p end
 xr2_p pp vcm vss rppd w=1u l=21.5u                         $ (1 + c)^2 / c x R1 for c = 0.25, 5.6 kOhm
 
 * side n
@@ -36,7 +36,8 @@ xqd qc qc vcm vdda sg13_hv_pmos w=37u l=0.4u ng=2             $ 10 uA, cascode d
 xqr qc qe vss rppd w=0.5u l=125u
 xqe qe en vss vss sg13_hv_nmos w=2u l=0.45u
 xqo qc oen vdda vdda sg13_hv_pmos w=2u l=0.4u ng=2           $ p cascodes off until out_en, so no p current
-*                                                              charges tq before the turnarounds conduct
+* charges tq before the turnarounds conduct; one 1 um finger in each layout half holds qc
+* within 0.1 V of vdda against xqr's current (tt, schematic wake-up record)
 
 * turnarounds, p current of side p into outp and of side n into outn
 * The diode and the output device see the same current through equal cascodes, so their

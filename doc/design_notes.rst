@@ -444,30 +444,32 @@ fingers a unit. The output PMOS and its P replica (12 and 24 fingers) share one 
 PMOS row over the output NMOS, so X and the gp run to the replica stay short. Each output joins the
 N replica of one half and the turnaround of the other, so the two output lanes cross at the axis,
 one through Metal2 and the other through Metal4. The shared qc bias is drawn once where it can be:
-its 125 um resistor sits in the centre block as six segments, while the diode and the enable switch
-are split into two parallel halves, one in each half of the layout.
+its 125 um resistor sits in the centre block as six segments, while the diode, the enable switch
+and the out_en pull-up (xqo) are split into two parallel halves, one in each half of the layout.
+The trim steps' plate ties sit at the end of the fold row, one two-finger PMOS a bit and half, its
+fingers joining the C1 and C2 steps of that bit to vi.
 
 The amplifier's MIM capacitors are placed over the rows, and each drops its terminals to the
 channel below it. xcf and xcp lie over the mirror, cascode and output rows, so no capacitor reaches
 above the fold row and C1 starts 6 um over it. xcn and xcsn are aligned with the outer edge of C1.
 
-.. list-table:: Extracted core, from one whole sign-off run
+.. list-table:: Extracted core, from the CI run of 2026-12-21 on commit 2c83c2c (``signoff run signoff/conditioner.toml``)
    :header-rows: 1
 
    * - figure
      - value
    * - area (``conditioner.area_um2``)
-     - 143,233 um^2
+     - 144,955 um^2
    * - wiring capacitance (``conditioner.wiring_fF``)
-     - 5853 fF
+     - 6264 fF
    * - wiring at xp and xn
-     - 43.9 fF each
+     - 44.5 fF each
    * - wiring at pp and pn
-     - 212.5 and 213.4 fF
+     - 211.6 and 212.4 fF
    * - wiring at gp_p and gp_n
-     - 219.4 and 219.1 fF
+     - 223.8 and 223.5 fF
    * - noise at 30 MHz (``noise_30m``), tt, slow and fast
-     - -154.38, -156.38 and -152.49 dBc/Hz (``signoff sim signoff/conditioner.toml noise``, 2026-12-21, with the mirror of this revision)
+     - -154.39, -156.40 and -152.50 dBc/Hz
 
 The node figures are sums of the coupling capacitors on each net in the netlist that pex writes.
 Before the output was folded, gp carried 140 fF of wiring with 12 gate fingers on its line,
