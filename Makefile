@@ -6,9 +6,9 @@ CONFIG := signoff/txfilter.toml
 BUILD := build
 MAIN_BENCHES := ac noise im3 fullscale power
 
-.PHONY: all rtl layout tables spiceinit test typical signoff hand check clean
+.PHONY: all rtl layout extract tables spiceinit test typical signoff hand check clean
 
-all: rtl layout
+all: rtl layout extract
 
 rtl: $(BUILD)/wake_seq
 
@@ -18,6 +18,13 @@ $(BUILD)/wake_seq: rtl/wake_seq.sv benches/wake_seq_cosim.sv
 
 layout:
 	python3 layout/conditioner.py
+
+# the simulated extraction: Magic's, with each device's fingers merged (same nets and capacitance)
+extract: $(BUILD)/extracted/conditioner_merged.spice
+
+$(BUILD)/extracted/conditioner_merged.spice: $(BUILD)/layout/conditioner.gds tools/merge_fingers.py
+	signoff extract signoff/conditioner.toml conditioner
+	python3 tools/merge_fingers.py $(BUILD)/extracted/conditioner.spice $@
 
 tables:
 	python3 tools/gmid.py --out tools/gmid
@@ -49,7 +56,7 @@ clean:
 	rm -rf $(BUILD)
 
 # the project's test command: measurement tests, then signoff on every configuration
-check: rtl layout
+check: rtl layout extract
 	python3 -m pytest -q tests
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

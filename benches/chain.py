@@ -20,6 +20,8 @@ MACRO = "xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 tr
 STATIC_ENABLES = ["vctl_bias ctl_bias 0 {vddl}", "vctl_amp ctl_amp 0 {vddl}", "vctl_out ctl_out 0 {vddl}"]
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|failed!|could not be simulated",
                      re.M | re.I)
+# ngspice's notes when Newton's method alone found no operating point
+STEPPED = re.compile(r"Starting (dynamic gmin|true gmin|spice3 gmin|source) stepping|Transient op started")
 
 
 CLOCK_START = 10e-9
@@ -172,18 +174,69 @@ def at_nominal():
 
 
 SEARCHED = {}
+# the trim banks' switched plates, in the mirror's schematic and the conditioner's extraction
+BANK_PLATE = re.compile(r"^(xdut\.xmirror_[pn]\.xcm\.s|xdut\.xcond\.xc[12]_[pn]_s)(\d)$")
+NODESET = re.compile(r"^\.nodeset v\((\S+)\)=(\S+)$")
+
+
+def recoded(lines, old, new):
+    """Node sets of trim code `old` moved to code `new`, or None when a bit of `new` has a state
+    that no bit of `old` shows.
+
+    A flipped bit's buffer, level shifter and bank plates take the values of a bit that already
+    holds the new state; every other node keeps its value. Newton's method then converges from
+    them in about 20 iterations, where a settling transient from the old code takes a minute.
+    """
+    nodes = {}
+    for line in lines:
+        match = NODESET.match(line)
+        if not match:
+            sys.exit(f"not a node set: {line}")
+        nodes[match.group(1)] = float(match.group(2))
+    moved = dict(nodes)
+    for bit in range(4):
+        state = (new >> bit) & 1
+        if (old >> bit) & 1 == state:
+            continue
+        like = [other for other in range(4) if (old >> other) & 1 == state]
+        if not like:
+            return None
+        names = {f"trim{bit}_in": f"trim{like[0]}_in", f"trim{bit}": f"trim{like[0]}",
+                 f"xdut.t{bit}": f"xdut.t{like[0]}", f"xdut.t{bit}b": f"xdut.t{like[0]}b"}
+        for node in nodes:
+            if node.startswith((f"xbuf_t{bit}.", f"xdut.xls_t{bit}.")):
+                names[node] = node.replace(f"_t{bit}.", f"_t{like[0]}.", 1)
+            plate = BANK_PLATE.match(node)
+            if plate and int(plate.group(2)) == bit:
+                names[node] = plate.group(1) + str(like[0])
+        for node, source in names.items():
+            if node in nodes and source in nodes:
+                moved[node] = nodes[source]
+    return [f".nodeset v({node})={value:.9g}" for node, value in sorted(moved.items())]
+
+
+def converged(name, text):
+    """True when deck `text` ran and found its operating point by Newton's method alone."""
+    output = attempt(name, text)
+    return output is not None and not STEPPED.search(output)
 
 
 def search_f3(code):
     """The corner frequency at trim code `code`, at 27 C and nominal supplies."""
     if code not in SEARCHED:
         after = [f".param code={code}", *NOMINAL]
-        base = deck(f"txfilter trim trial {code}", STATIC_ENABLES, ["op"], after=after)
-        first = next(iter(SEARCHED.values()))[1] if SEARCHED else None
-        nodes = settled(f"trim{code}_settle", base, nominal=True, start=first)
         control = [SEARCH_TEMP, "ac dec 40 1meg 12meg", "let gain = (vmix_n#branch - vmix_p#branch) / 2",
                    f"wrdata trim{code}_ac.txt gain"]
-        run(f"trim{code}", deck(f"txfilter trim trial {code}", STATIC_ENABLES + nodes, control, after=after))
+        nodes = None
+        if SEARCHED:
+            first, (_, first_nodes) = next(iter(SEARCHED.items()))
+            nodes = recoded(first_nodes, first, code)
+        trial = deck(f"txfilter trim trial {code}", STATIC_ENABLES + (nodes or []), control, after=after)
+        if nodes is None or not converged(f"trim{code}", trial):
+            base = deck(f"txfilter trim trial {code}", STATIC_ENABLES, ["op"], after=after)
+            first = next(iter(SEARCHED.values()))[1] if SEARCHED else None
+            nodes = settled(f"trim{code}_settle", base, nominal=True, start=first)
+            run(f"trim{code}", deck(f"txfilter trim trial {code}", STATIC_ENABLES + nodes, control, after=after))
         frequency, (gain,) = read_complex(folder() / f"trim{code}_ac.txt", 1)
         SEARCHED[code] = (corner(frequency, 20 * np.log10(np.abs(gain)), 1e6), nodes)
     return SEARCHED[code][0]
@@ -208,10 +261,20 @@ def trim_code():
 
 
 def corner_nodes(name, text, code):
-    """Node sets for deck `text` at the run's corner. For the plain macro they are the trim trial's
-    own when the corner is the search's condition, else the trial's state settled at the corner;
-    any other deck (the stability deck's cut loops, a DAC at a peak) powers up on its own."""
+    """Node sets for deck `text` at the run's corner, from the trim trial's own settled state.
+
+    They serve as they are when the deck's operating point converges from them by Newton's
+    method alone, which a quick operating point run checks; otherwise the plain macro settles
+    from the trial's state at the corner, and any other deck (the stability deck's cut loops, a
+    DAC at a peak) powers up on its own.
+    """
     plain_macro = "\nxdut " in text and "idc_p=" not in text
-    if at_nominal() and code in SEARCHED and plain_macro:
-        return SEARCHED[code][1]
-    return settled(name, text, start=SEARCHED[code][1] if code in SEARCHED and plain_macro else None)
+    if code not in SEARCHED:
+        return settled(name, text)
+    nodes = SEARCHED[code][1]
+    if at_nominal() and plain_macro:
+        return nodes
+    check = "\n".join([netlist_only(text).rstrip(), *nodes, ".control", "op", ".endc", ".end"]) + "\n"
+    if converged(f"{name}_direct", check):
+        return nodes
+    return settled(name, text, start=nodes if plain_macro else None)

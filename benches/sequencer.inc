@@ -17,3 +17,7 @@ aseq [seq_en seq_rst_n seq_clk] [seq_ready seq_out seq_amp seq_bias] wake_seq
 aseq_out [seq_bias seq_amp seq_out seq_ready] [ctl_bias ctl_amp ctl_out ready] seq_dac
 .model seq_dac dac_bridge out_low=0 out_high=1.2 t_rise=0.3n t_fall=0.3n
 rready ready 0 1meg
+
+* ngspice cuts the truncation tolerance to 1 once XSPICE devices are present; the default of 7
+* ran the tt wake-up 30% faster with the same figures (2.36 us, 0.018 against 0.021% at ready)
+.options xtrtol=7
