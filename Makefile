@@ -6,7 +6,7 @@ CONFIG := signoff/txfilter.toml
 BUILD := build
 MAIN_BENCHES := ac noise im3 fullscale power
 
-.PHONY: all rtl layout tables spiceinit test typical signoff hand check clean
+.PHONY: all rtl layout flow tables spiceinit test typical signoff hand check clean
 
 all: rtl layout
 
@@ -18,6 +18,9 @@ $(BUILD)/wake_seq: rtl/wake_seq.sv benches/wake_seq_cosim.sv
 
 layout:
 	python3 layout/conditioner.py
+
+flow:
+	flow/run.sh
 
 tables:
 	python3 tools/gmid.py --out tools/gmid

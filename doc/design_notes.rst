@@ -520,3 +520,14 @@ Latch-up spacing in the output pair
    P replica, first drawn as one piece of 38 fingers. The pair is now two pieces
    of 18 fingers and two dummies on either side of an n tap. Each piece holds the pattern q x q
    three times, so both pieces are in common centroid.
+
+Sequencer flow
+--------------
+
+wake_seq is placed and routed by ``flow/run.sh`` (``make flow``), and the figures below come from
+that script.
+
+Power grid wider than the core
+   At 30% core utilisation the core was 53 um wide, and the stock grid's TopMetal2 straps (40 um
+   of strap width at a 13.6 um offset) did not fit, so pdngen stopped with PDN-0185. The core
+   utilisation is now 20%, which gives a core of 68 by 64 um inside a 103.5 um die.

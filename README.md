@@ -78,7 +78,8 @@ Rows still open, with their best figures, are listed in `signoff/pending`.
 ## Use
 
 The tools the project needs are ngspice 45, Icarus Verilog, Python 3 with the packages of
-`requirements.txt`, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command. Only a
+`requirements.txt`, the IHP SG13G2 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME`
+(with OpenROAD, Yosys and KLayout), and `signoff`, the sign-off command. Only a
 `signoff` run whose last line reads SIGNOFF PASS is signed off.
 
 ```
@@ -89,6 +90,12 @@ make check      # the tests: pytest, then signoff run on every configuration
 `make hand BENCH=noise` runs one testbench deck at tt outside signoff, and `make tables` rebuilds the
 gm/ID tables in `tools/gmid` from ngspice sweeps.
 
+`make flow` places and routes wake_seq with the stock OpenROAD-flow-scripts flow (`FLOW_HOME`,
+platform ihp-sg13g2) through `flow/run.sh`, the same script as the signoff testbench `flow`. It
+times the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together with a 5%
+derate, and prints the detailed router's violation count and the worst setup and hold slack. A run
+takes about two minutes on two threads and leaves the GDS, databases and logs in `build/flow`.
+
 ## Contents
 
 | folder | contents |
@@ -96,6 +103,7 @@ gm/ID tables in `tools/gmid` from ngspice sweeps.
 | cells | one SPICE subcircuit a block, and the top `txfilter` |
 | benches | signoff testbenches (decks and Python commands), block testbenches in `benches/block` |
 | rtl | `wake_seq`, the wake-up sequencer |
+| flow | the sequencer's OpenROAD flow: configuration, constraints and run script |
 | measure | measurement code used by the testbenches, tested in `tests` |
 | signoff | the configuration, the locked limits and the pending list |
 | tools | the gm/ID table generator and its tables |
