@@ -6,7 +6,7 @@ CONFIG := signoff/txfilter.toml
 BUILD := build
 MAIN_BENCHES := ac noise im3 fullscale power
 
-.PHONY: all rtl layout extract tables spiceinit test typical signoff hand check clean
+.PHONY: all rtl layout extract flow tables spiceinit test typical signoff hand check clean
 
 all: rtl layout extract
 
@@ -19,12 +19,15 @@ $(BUILD)/wake_seq: rtl/wake_seq.sv benches/wake_seq_cosim.sv
 layout:
 	python3 layout/conditioner.py
 
-# the simulated extraction: Magic's, with each device's fingers merged (same nets and capacitance)
+# the simulated extraction: Magic's, with each device's fingers as copies (same nets and capacitance)
 extract: $(BUILD)/extracted/conditioner_merged.spice
 
 $(BUILD)/extracted/conditioner_merged.spice: $(BUILD)/layout/conditioner.gds tools/merge_fingers.py
 	signoff extract signoff/conditioner.toml conditioner
 	python3 tools/merge_fingers.py $(BUILD)/extracted/conditioner.spice $@
+
+flow:
+	flow/run.sh
 
 tables:
 	python3 tools/gmid.py --out tools/gmid
