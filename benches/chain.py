@@ -260,13 +260,14 @@ def trim_code():
     return best
 
 
-def corner_nodes(name, text, code):
+def corner_nodes(name, text, code, moved=True):
     """Node sets for deck `text` at the run's corner, from the trim trial's own settled state.
 
-    They serve as they are when the deck's operating point converges from them by Newton's
-    method alone, which a quick operating point run checks; otherwise the plain macro settles
-    from the trial's state at the corner, and any other deck (the stability deck's cut loops, a
-    DAC at a peak) powers up on its own.
+    They serve when the deck's operating point converges from them by Newton's method alone,
+    which a quick operating point run checks; otherwise the plain macro settles from the trial's
+    state at the corner, and any other deck powers up on its own. A deck far from the trial's
+    state (a DAC at a full-scale peak) passes moved=False and powers up at once, because a
+    failed check spends minutes in ngspice's fallbacks before it gives up.
     """
     plain_macro = "\nxdut " in text and "idc_p=" not in text
     if code not in SEARCHED:
@@ -274,7 +275,11 @@ def corner_nodes(name, text, code):
     nodes = SEARCHED[code][1]
     if at_nominal() and plain_macro:
         return nodes
+    if "\nxdut " not in text:
+        # a deck that wires the blocks itself names the macro's nets without the instance; its
+        # cuts are joined by zero-volt sources, so their far ends need no node set of their own
+        nodes = [line.replace(".nodeset v(xdut.", ".nodeset v(", 1) for line in nodes]
     check = "\n".join([netlist_only(text).rstrip(), *nodes, ".control", "op", ".endc", ".end"]) + "\n"
-    if converged(f"{name}_direct", check):
+    if moved and converged(f"{name}_direct", check):
         return nodes
     return settled(name, text, start=nodes if plain_macro else None)

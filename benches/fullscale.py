@@ -6,13 +6,13 @@ from measure.data import read_wrdata
 from measure.spectrum import tone
 
 ENABLE = 0.2e-6
-START, STOP = 5.5e-6, 7.5e-6
+START, STOP = 3.5e-6, 5.5e-6
 
 code = trim_code()
 steps = step_cycles()
 # The clock stops once out_en is up, which the sequencer holds without one, because a clock
-# running on to ready would double the CPU time. The window opens 5.3 us after en, past the
-# slowest settling that the wake testbench shows (4.6 us at slow). KLU only because the run
+# running on to ready would double the CPU time. The window opens 3.3 us after en, past the
+# slowest settling that the wake testbench shows (2.38 us at slow). KLU only because the run
 # starts with uic, since its operating points fail where the default solver's converge.
 pulses = clock_pulses(ENABLE, steps["BIAS"] + steps["AMP"])
 body = [f".param code={code} supply_start=0 itone1=0.25m ftone1=2meg clk_pulses={pulses}",

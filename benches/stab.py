@@ -24,7 +24,8 @@ for point in POINTS:
     positive, negative = DAC[point]
     text = text.replace("set point = quiescent\n", f"set point = {point}\n")
     text = text.replace("\n.end\n", f"\n.param idc_p={positive:g} idc_n={negative:g}\n.end\n")
-    run(f"stab_{point}", with_lines(text, corner_nodes(f"stab_{point}_settle", text, code)))
+    nodes = corner_nodes(f"stab_{point}_settle", text, code, moved=point == "quiescent")
+    run(f"stab_{point}", with_lines(text, nodes))
 print(f"trim_code = {code}")
 
 

@@ -27,8 +27,8 @@ run("settled", settled)
 
 wake = deck("txfilter wake-up", [tone_params, f".param supply_start=0 clk_pulses={clock_pulses(ENABLE)}",
                                  f"ven en_src 0 pwl(0 0 {ENABLE * 1e9:g}n 0 {ENABLE * 1e9 + 2:g}n {{vddl}})"],
-            ["option klu", "save vmix_p#branch vmix_n#branch ready ctl_out", f"tran 5n {RECORD * 1e6:g}u 0 5n uic"]
-            + record + ["wrdata wake_out.txt iout v(ready) v(ctl_out)"],
+            ["option klu", "save vmix_p#branch vmix_n#branch ready ctl_bias ctl_amp ctl_out", f"tran 5n {RECORD * 1e6:g}u 0 5n uic"]
+            + record + ["wrdata wake_out.txt iout v(ready) v(ctl_out) v(ctl_bias) v(ctl_amp)"],
             sequencer=True)
 run("wake", wake)
 
@@ -36,7 +36,7 @@ time, (current,) = read_wrdata(folder() / "wake_settled.txt", 1)
 final = tone(time, current, TONE, 2.5e-6, 4e-6)
 # the settled record's own peak carries its harmonics and offset, which a clean turn-on reaches too
 settled_peak = peak(time, current, 2.5e-6, 4e-6)
-time, (current, ready, out_enable) = read_wrdata(folder() / "wake_out.txt", 3)
+time, (current, ready, out_enable, _, _) = read_wrdata(folder() / "wake_out.txt", 5)
 ready_at = first_rise(time, ready, 0.6)
 ends, amplitudes = envelope(time, current, TONE, ENABLE, time[-1], step=20e-9)
 wake_time = settling_time(ends, amplitudes, final, 0.01, start=ENABLE)

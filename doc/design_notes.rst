@@ -531,3 +531,46 @@ Power grid wider than the core
    At 30% core utilisation the core was 53 um wide, and the stock grid's TopMetal2 straps (40 um
    of strap width at a 13.6 um offset) did not fit, so pdngen stopped with PDN-0185. The core
    utilisation is now 20%, which gives a core of 68 by 64 um inside a 103.5 um die.
+
+Verification run time
+---------------------
+
+CI ran 54 min on 8 cores before the changes below (fresh clone on commit 37aeb3b), against the
+30 min that it must keep. Every whole-chain transient spent about 85% of its CPU time in the
+device models, and the extracted conditioner held 646 MOS instances, one a finger, against 151
+devices of its schematic.
+
+Fingers simulated one by one
+   ``make extract`` now merges each group of equal fingers on the same nets into one device with
+   m copies (``tools/merge_fingers.py``), and both configurations simulate that netlist through
+   the cell's ``extracted`` key. Copies scale every current, charge and noise source as parallel
+   devices do, and their one mismatch draw has the spread of the group's whole area. A first
+   merge into one device of the summed width and finger count raised the conditioner's gate, bulk
+   and well resistance noise five times and the output noise at 30 MHz by 0.26 dB, so it was
+   dropped. With copies, the tt noise figure is the same as with single fingers (-154.39 dBc/Hz,
+   noise testbench) and the full-scale 2 MHz tone moved by 0.01%, while a full-scale run took
+   245 s against 457 s.
+
+Settling runs before every analysis
+   Each testbench searched the trim with a settling transient for every trial code (45 to 60 s
+   each) and settled again at its own corner. A trial code now starts from the first trial's node
+   sets with each flipped bit's buffer, level shifter and bank plates moved to the values of a
+   bit that already holds the new state; the operating point converges from them in about 20
+   Newton iterations, and the trial's AC response matched the settled one to nine digits (tt, code
+   6 to 5). A corner's analysis uses the same node sets when a quick operating point run finds
+   its point without gmin stepping or the transient fallback, and settles as before otherwise.
+   A deck far from the quiescent point (the stability testbench's full-scale peaks) powers up at
+   once: a failed check spent almost 5 min in ngspice's fallbacks.
+
+Truncation tolerance in mixed runs
+   ngspice lowers the truncation tolerance from 7 to 1 once XSPICE devices are present. The wake,
+   full-scale and power-down decks restore 7 (``xtrtol``): the tt wake-up ran in 602 s against
+   840 s with the same wake time (2.36 us) and an error at ready of 0.018 against 0.021%.
+
+Power-down current and the convergence shunt
+   The power-down current at tt and 125 C fell from 0.78 to 0.47 uA with the merged netlist (pd
+   testbench). Every node carries the 10 GOhm shunt of the run's options, 0.33 nA at vdda, and the
+   merged netlist has 3862 fewer circuit equations, most of them model-internal nodes of single
+   fingers; about 940 of those near vdda would account for the difference. The source of the
+   difference was not traced further. The figure still includes the shunts of the remaining nodes,
+   so it errs high.
