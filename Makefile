@@ -22,8 +22,12 @@ layout:
 # the simulated extraction: Magic's, with each device's fingers as copies (same nets and capacitance)
 extract: $(BUILD)/extracted/conditioner_merged.spice
 
+# signoff extract reads the configuration, which names the merged file, so it is given a copy
+# without that key
 $(BUILD)/extracted/conditioner_merged.spice: $(BUILD)/layout/conditioner.gds tools/merge_fingers.py
-	signoff extract signoff/conditioner.toml conditioner
+	mkdir -p $(BUILD)/extracted
+	grep -v '^extracted = ' signoff/conditioner.toml > $(BUILD)/extracted/magic.toml
+	signoff extract $(BUILD)/extracted/magic.toml conditioner
 	python3 tools/merge_fingers.py $(BUILD)/extracted/conditioner.spice $@
 
 flow:
