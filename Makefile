@@ -65,8 +65,17 @@ clean:
 # the project's test command: measurement tests, then signoff on every configuration
 check: rtl layout extract
 	python3 -m pytest -q tests
-	status=0; for config in signoff/*.toml; do \
+	# the configurations run side by side, each into its own log, so the short one fills the
+	# cores that the long one's last testbenches leave idle
+	rm -rf $(BUILD)/check && mkdir -p $(BUILD)/check
+	status=0; names=""; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); names="$$names $$name"; \
+	  (signoff run $$config > $(BUILD)/check/$$name.log 2>&1; echo $$? > $(BUILD)/check/$$name.status) & \
+	done; \
+	wait; \
+	for name in $$names; do \
+	  echo "== signoff run signoff/$$name.toml"; cat $(BUILD)/check/$$name.log; \
+	  [ "$$(cat $(BUILD)/check/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
