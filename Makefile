@@ -6,9 +6,9 @@ CONFIG := signoff/txfilter.toml
 BUILD := build
 MAIN_BENCHES := ac noise im3 fullscale power
 
-.PHONY: all rtl layout tables spiceinit test typical signoff hand check clean
+.PHONY: all rtl layout model tables spiceinit test typical signoff hand check clean
 
-all: rtl layout
+all: rtl layout model
 
 rtl: $(BUILD)/wake_seq
 
@@ -18,6 +18,12 @@ $(BUILD)/wake_seq: rtl/wake_seq.sv benches/wake_seq_cosim.sv
 
 layout:
 	python3 layout/conditioner.py
+
+model: $(BUILD)/txfilter.osdi
+
+$(BUILD)/txfilter.osdi: model/txfilter.va
+	mkdir -p $(BUILD)
+	openvaf -o $@ model/txfilter.va
 
 tables:
 	python3 tools/gmid.py --out tools/gmid
@@ -49,7 +55,7 @@ clean:
 	rm -rf $(BUILD)
 
 # the project's test command: measurement tests, then signoff on every configuration
-check: rtl layout
+check: rtl layout model
 	python3 -m pytest -q tests
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
