@@ -19,39 +19,41 @@ module txfilter_va(vdda, vddl, vss, inp, inn, outp, outn, bias_en, amp_en, out_e
     electrical vi, p, f1, f2, x;
     branch (x, vss) drive;
 
+    // defaults are the typical corner's (tt, 3.3 V, 27 C, trim code 5), from the model testbench's tt run
+
     // real pole and mirror
-    parameter real r_m = 1.6e3 from (0:inf);
-    parameter real c_m_bank = 19.9e-12 from (0:inf);
-    parameter real v_b = 1.6;
-    parameter real gain_m = 2.0;
-    parameter real f_m = 150e6 from (0:inf);
-    parameter real q_m = 0.7 from (0:inf);
-    parameter real tau_zm = 0.0;
+    parameter real r_m = 1598.6 from (0:inf);
+    parameter real c_m_bank = 1.9919e-11 from (0:inf);
+    parameter real v_b = 1.6232;
+    parameter real gain_m = 2.0506;
+    parameter real f_m = 1.6501e+08 from (0:inf);
+    parameter real q_m = 0.7514 from (0:inf);
+    parameter real tau_zm = 7.1756e-10;
 
     // biquad and output
-    parameter real r1 = 0.9e3 from (0:inf);
-    parameter real r2 = 5.6e3 from (0:inf);
-    parameter real c1_bank = 28.4e-12 from (0:inf);
-    parameter real c2_bank = 7.1e-12 from (0:inf);
-    parameter real c1_wire = 0.0;
-    parameter real c2_wire = 0.0;
-    parameter real c_p = 0.2e-12 from [0:inf);
-    parameter real c_x = 0.2e-12 from [0:inf);
-    parameter real gain_f = 1.0;
-    parameter real f_f = 300e6 from (0:inf);
-    parameter real q_f = 0.5 from (0:inf);
-    parameter real tau_zf = 0.0;
-    parameter real gain_out = 2.0;
-    parameter real i_q = 0.3e-3 from [0:inf);
+    parameter real r1 = 900.81 from (0:inf);
+    parameter real r2 = 5593.7 from (0:inf);
+    parameter real c1_bank = 2.8423e-11 from (0:inf);
+    parameter real c2_bank = 7.1114e-12 from (0:inf);
+    parameter real c1_wire = 7.2551e-13;
+    parameter real c2_wire = 1.0702e-13;
+    parameter real c_p = 2.7754e-13 from [0:inf);
+    parameter real c_x = 1.6702e-13 from [0:inf);
+    parameter real gain_f = 1.0555;
+    parameter real f_f = 2.6671e+08 from (0:inf);
+    parameter real q_f = 0.37863 from (0:inf);
+    parameter real tau_zf = 1.5192e-09;
+    parameter real gain_out = 1.9924;
+    parameter real i_q = 0.00031443 from [0:inf);
 
     // noise: OTA input voltage per side, replicas' differential output current
-    parameter real en2 = 2.0e-17 from [0:inf);
-    parameter real irep2 = 3.0e-22 from [0:inf);
+    parameter real en2 = 2.2871e-17 from [0:inf);
+    parameter real irep2 = 2.7487e-22 from [0:inf);
 
     // enable settling
-    parameter real tau_bias = 0.2e-6 from (0:inf);
-    parameter real tau_amp = 0.15e-6 from (0:inf);
-    parameter real tau_out = 0.15e-6 from (0:inf);
+    parameter real tau_bias = 7.3882e-08 from (0:inf);
+    parameter real tau_amp = 1.6055e-07 from (0:inf);
+    parameter real tau_out = 1.1714e-08 from (0:inf);
     parameter real logic_width = 0.03 from (0:inf);
 
     parameter real r_scale = 1e3 from (0:inf);
