@@ -6,7 +6,7 @@ CONFIG := signoff/txfilter.toml
 BUILD := build
 MAIN_BENCHES := ac noise im3 fullscale power
 
-.PHONY: all rtl layout model tables spiceinit test typical signoff hand check clean
+.PHONY: all rtl layout model records tables spiceinit test typical signoff hand check clean
 
 all: rtl layout model
 
@@ -24,6 +24,14 @@ model: $(BUILD)/txfilter.osdi
 $(BUILD)/txfilter.osdi: model/txfilter.va
 	mkdir -p $(BUILD)
 	openvaf -o $@ model/txfilter.va
+
+# records too long for CI, on the model: the trim table and the noise spectrum at every corner
+# A corner whose model testbench fails leaves no parameters, and the record then stops.
+records: rtl layout model spiceinit
+	for corner in tt slow fast; do \
+	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out $(BUILD)/records/$$corner; \
+	done; \
+	SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/spice python3 tools/model_records.py --runs $(BUILD)/records --out doc/records
 
 tables:
 	python3 tools/gmid.py --out tools/gmid

@@ -9,14 +9,14 @@ import sys
 
 import numpy as np
 
-from chain import (MACRO, ROOT, STATIC_ENABLES, clock_pulses, corner_nodes, deck, folder, plain, run, trim_code,
-                   with_lines)
+from chain import (CLOCK_PERIOD, MACRO, ROOT, STATIC_ENABLES, clock_pulses, corner_nodes, deck, folder, plain, run,
+                   step_cycles, trim_code, with_lines)
 
 from measure import MeasureError
 from measure.chain_model import fit_second_order, front, ota_noise, output_noise
 from measure.data import read_complex, read_wrdata
 from measure.response import attenuation, corner, level_db
-from measure.settling import settling_time
+from measure.settling import settling_time, step_settling
 from measure.spectrum import envelope, tone
 
 MODEL_LINE = "xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 txfilter_model"
@@ -24,7 +24,13 @@ BANK_SCALE = (0.815, 0.03135)
 DAC = {"r_dac": 200e3, "c_dac": 1e-12}
 FIT_TOP = 100e6
 FIT_LIMIT_DB = 0.3
-BIAS_AT, AMP_AT, OUT_AT, END = 0.1, 0.9, 1.7, 2.6
+# the mirror fit is judged up to twice the stopband frequency, where it sets the attenuation
+JUDGED_TO = 60e6
+# enable steps in us, spaced as the sequencer spaces them
+BIAS_AT = 0.1
+AMP_AT = BIAS_AT + step_cycles()["BIAS"] * CLOCK_PERIOD * 1e6
+OUT_AT = AMP_AT + step_cycles()["AMP"] * CLOCK_PERIOD * 1e6
+END = OUT_AT + 0.9
 WAKE_ENABLE, WAKE_RECORD, TONE = 0.5e-6, 6.5e-6, 2e6
 
 # parameters printed in the units of the field, as name, factor
@@ -35,9 +41,10 @@ PRINTED = {"r_m": ("r_m_ohm", 1), "c_m_bank": ("c_m_bank_pf", 1e12), "v_b": ("v_
            "i_q": ("i_q_ma", 1e3), "en2": ("en_nv_rthz", None), "irep2": ("irep_pa_rthz", None),
            "tau_bias": ("tau_bias_us", 1e6), "tau_amp": ("tau_amp_us", 1e6), "tau_out": ("tau_out_us", 1e6)}
 
-# devices as the cells draw them
-RESISTORS = {"r_m": "w=2u l=12.1u", "r1": "w=2u l=6.7u", "r2": "w=1u l=21.5u"}
-BANKS = {"c_m": ("19.9p", 1.9, 0.0), "c1": ("28.4p", 1.5, 0.0), "c2": ("7.1p", 1.5, 1.5)}
+# passives: cell, instance, and for banks the DC levels of their two plates
+RESISTORS = {"r_m": ("mirror", "xrm"), "r1": ("conditioner", "xr1_p"), "r2": ("conditioner", "xr2_p")}
+BANKS = {"c_m": ("mirror", "xcm", 1.9, 0.0), "c1": ("conditioner", "xc1_p", 1.6, 0.0),
+         "c2": ("conditioner", "xc2_p", 1.6, 1.6)}
 
 
 def block(title, body, control):
@@ -74,15 +81,28 @@ def checked(output, names):
     return values
 
 
+def drawn(cell, instance, pattern):
+    """The size of an instance as its cell gives it, for a lone copy of the device."""
+    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+        if line.split()[:1] == [instance]:
+            found = re.search(pattern, line.split("$")[0])
+            if found:
+                return found.group(1)
+    sys.exit(f"cells/{cell}.spice has no {instance} of the form {pattern}")
+
+
 def passives(code):
-    """Resistors and trim banks at the corner and code, from a lone device each at 1 MHz."""
+    """Resistors and trim banks at the corner and code, from a lone device each at 1 MHz, sized
+    as the cells draw them."""
     body = ["vdda vdda 0 {vdd}", *trim_sources(code)]
     control = ["ac lin 1 1meg 1meg"]
-    for name, size in RESISTORS.items():
+    for name, (cell, instance) in RESISTORS.items():
+        size = drawn(cell, instance, r"\brppd\s+(w=\S+\s+l=\S+)")
         body += [f"vs_{name} a_{name} 0 dc 0 ac 1", f"x_{name} a_{name} 0 0 rppd {size}"]
         control.append(f"let {name} = 1 / real(-i(vs_{name}))")
         control.append(f"print {name}")
-    for name, (unit, level, bottom) in BANKS.items():
+    for name, (cell, instance, level, bottom) in BANKS.items():
+        unit = drawn(cell, instance, r"\bcap_bank\s+c=(\S+)")
         body += [f"vs_{name} a_{name} 0 dc {level} ac 1", f"vb_{name} b_{name} 0 {bottom}",
                  f"x_{name} a_{name} b_{name} 0 vdda t0 t1 t2 t3 cap_bank c={unit}"]
         control.append(f"let {name} = imag(-i(vs_{name})) / (2 * pi * 1meg)")
@@ -109,11 +129,12 @@ def mirror_section(code, values):
     section = current / front(frequency, {**values, **DAC})
     section *= np.sign(section[0].real)
     try:
-        gain, f0, q, tau_zero, error_db = fit_second_order(frequency, section)
+        gain, f0, q, tau_zero, error_db = fit_second_order(frequency, section, judged_to=JUDGED_TO)
     except MeasureError as error:
         sys.exit(f"mirror fit: {error}")
     if error_db > FIT_LIMIT_DB:
-        sys.exit(f"mirror fit: {error_db:.2f} dB from the block's response, more than {FIT_LIMIT_DB} dB")
+        sys.exit(f"mirror fit: {error_db:.2f} dB from the block's response up to {JUDGED_TO / 1e6:g} MHz, "
+                 f"more than {FIT_LIMIT_DB} dB")
     return {"gain_m": gain, "f_m": f0, "q_m": q, "tau_zm": tau_zero}, error_db
 
 
@@ -180,21 +201,9 @@ def conditioner_block(code, values, temperature):
     return found
 
 
-def settling(time, value, start, tolerance):
-    """How long after `start` the record last lies outside `tolerance` of its final value, as a
-    share of the step it makes from `start`."""
-    after = time >= start
-    time, value = time[after], value[after]
-    final, initial = value[-1], value[0]
-    step = abs(final - initial)
-    if time.size < 10 or step == 0:
-        raise MeasureError("the record makes no step after its start")
-    outside = np.nonzero(np.abs(value - final) > tolerance * step)[0]
-    if outside.size == 0:
-        return 0.0
-    if outside[-1] >= time.size - 2:
-        raise MeasureError("the record has not settled by its end")
-    return time[outside[-1] + 1] - start
+def edge(source, at, rising):
+    low, high = ("0", "{vdd}") if rising else ("{vdd}", "0")
+    return [f"{source} pwl(0 {low} {at:.4f}u {low} {at + 0.002:.4f}u {high})"]
 
 
 def enable_settling(code):
@@ -203,12 +212,9 @@ def enable_settling(code):
     each in its own window as the sequencer spaces them. A DC input current gives the output a
     step to settle."""
     body = ["vdda vdda 0 {vdd}", *trim_sources(code),
-            f"vben ben 0 pwl(0 0 {BIAS_AT}u 0 {BIAS_AT + 0.002}u {{vdd}})",
-            f"vbenb benb 0 pwl(0 {{vdd}} {BIAS_AT}u {{vdd}} {BIAS_AT + 0.002}u 0)",
-            f"ven en 0 pwl(0 0 {AMP_AT}u 0 {AMP_AT + 0.002}u {{vdd}})",
-            f"venb enb 0 pwl(0 {{vdd}} {AMP_AT}u {{vdd}} {AMP_AT + 0.002}u 0)",
-            f"voen oen 0 pwl(0 0 {OUT_AT}u 0 {OUT_AT + 0.002}u {{vdd}})",
-            f"voenb oenb 0 pwl(0 {{vdd}} {OUT_AT}u {{vdd}} {OUT_AT + 0.002}u 0)",
+            *edge("vben ben 0", BIAS_AT, True), *edge("vbenb benb 0", BIAS_AT, False),
+            *edge("ven en 0", AMP_AT, True), *edge("venb enb 0", AMP_AT, False),
+            *edge("voen oen 0", OUT_AT, True), *edge("voenb oenb 0", OUT_AT, False),
             "xbias vdda 0 ben benb vcm ib1 ib2 ib3c ib4 ib5 bias",
             *[f"xload{name} {name} {name} 0 0 sg13_hv_nmos w=2u l=1u" for name in ("ib1", "ib2", "ib5")],
             "vib ib3c ib3 0",
@@ -216,7 +222,7 @@ def enable_settling(code):
             "xcond vdda 0 vip vin xp xn xp xn outp outn vcm ib3 ib4 en enb oen oenb t0 t1 t2 t3 conditioner",
             "rmix_p outp mix_p 25 noisy=0", "rmix_n outn mix_n 25 noisy=0", "cmix_p outp 0 2p", "cmix_n outn 0 2p",
             "vmix_p mix_p 0 1.2", "vmix_n mix_n 0 1.2"]
-    control = ["save i(vib) v(xp) v(xn) vmix_p#branch vmix_n#branch", f"tran 2n {END}u 0 5n",
+    control = ["save i(vib) v(xp) v(xn) vmix_p#branch vmix_n#branch", f"tran 2n {END:.4f}u 0 5n",
                "let bias_current = i(vib)", "let common = (v(xp) + v(xn)) / 2",
                "let out = vmix_n#branch - vmix_p#branch",
                "wrdata model_wake.txt bias_current common out"]
@@ -224,10 +230,10 @@ def enable_settling(code):
     time, (bias_current, common, out) = read_wrdata(folder() / "model_wake.txt", 3)
     try:
         window = time <= AMP_AT * 1e-6
-        bias = settling(time[window], bias_current[window], BIAS_AT * 1e-6, 0.05)
+        bias = step_settling(time[window], bias_current[window], BIAS_AT * 1e-6, 0.05)
         window = time <= OUT_AT * 1e-6
-        amplifiers = settling(time[window], common[window], AMP_AT * 1e-6, 0.01)
-        output = settling(time, out, OUT_AT * 1e-6, 0.01)
+        amplifiers = step_settling(time[window], common[window], AMP_AT * 1e-6, 0.01)
+        output = step_settling(time, out, OUT_AT * 1e-6, 0.01)
     except MeasureError as error:
         sys.exit(f"enable settling: {error}")
     return {"tau_bias": bias / math.log(20), "tau_amp": amplifiers / math.log(100), "tau_out": output / math.log(100)}

@@ -22,9 +22,10 @@ def second_order(frequency, gain, f0, q, tau_zero):
     return gain * (1 + s * tau_zero) / (1 + s / (w0 * q) + (s / w0) ** 2)
 
 
-def fit_second_order(frequency, response, iterations=8):
-    """(gain, f0, q, tau_zero) of the section that fits a complex response, by Levy's linear least
-    squares, reweighted by the denominator of the previous pass (Sanathanan-Koerner)."""
+def fit_second_order(frequency, response, judged_to=None, iterations=8):
+    """(gain, f0, q, tau_zero, error_db) of the section that fits a complex response, by Levy's
+    linear least squares, reweighted by the denominator of the previous pass (Sanathanan-Koerner).
+    error_db is the largest magnitude error up to `judged_to` (default: the whole record)."""
     frequency = _frequency(frequency)
     response = np.asarray(response, complex)
     if response.shape != frequency.shape or frequency.size < 8 or not np.all(np.isfinite(response)):
@@ -47,8 +48,11 @@ def fit_second_order(frequency, response, iterations=8):
         raise MeasureError(f"the fit has no stable second-order denominator (a1 {a1:g}, a2 {a2:g})")
     w0 = 1 / np.sqrt(a2)
     gain, f0, q, tau_zero = b0, w0 * scale / (2 * np.pi), 1 / (a1 * w0), b1 / b0 / scale
-    fitted = second_order(frequency, gain, f0, q, tau_zero)
-    error_db = np.max(np.abs(20 * np.log10(np.abs(fitted / response))))
+    judged = frequency <= (frequency[-1] if judged_to is None else judged_to)
+    if not judged.any():
+        raise MeasureError("no point of the record lies in the judged band")
+    fitted = second_order(frequency[judged], gain, f0, q, tau_zero)
+    error_db = np.max(np.abs(20 * np.log10(np.abs(fitted / response[judged]))))
     return gain, f0, q, tau_zero, error_db
 
 

@@ -127,3 +127,26 @@ def settled_average(time, value, windows, tolerance):
         raise MeasureError(f"the last two windows average {previous:.4g} and {last:.4g}, more than "
                            f"{tolerance:.0%} apart, so the record has not settled")
     return last
+
+
+def step_settling(time, value, start, tolerance):
+    """Time after `start` from which a step response stays within `tolerance` (a fraction of the
+    step) of its last value. The record must hold that value over its last tenth at least."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or not np.all(np.isfinite(value)):
+        raise MeasureError("time and value must be equal 1-D records of finite values")
+    if not 0 < tolerance < 1:
+        raise MeasureError("tolerance must be a fraction")
+    after = time >= start
+    time, value = time[after], value[after]
+    if time.size < 10:
+        raise MeasureError("the record holds too few points after its start")
+    final = value[-1]
+    step = abs(final - value[0])
+    if step == 0:
+        raise MeasureError("the record makes no step after its start")
+    outside = np.nonzero(np.abs(value - final) > tolerance * step)[0]
+    settled = time[outside[-1] + 1] if outside[-1] + 1 < time.size else time[-1]
+    if time[-1] - settled < 0.1 * (time[-1] - start):
+        raise MeasureError("the record has not settled by its last tenth")
+    return settled - start

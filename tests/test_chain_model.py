@@ -22,6 +22,17 @@ def test_fit_recovers_section():
         assert error_db < 1e-6
 
 
+def test_fit_error_judged_in_band():
+    frequency = np.logspace(5, 8, 121)
+    response = second_order(frequency, 2.0, 80e6, 0.5, 4e-9)
+    response[frequency > 70e6] *= 1.2
+    whole = fit_second_order(frequency, response)[4]
+    in_band = fit_second_order(frequency, response, judged_to=60e6)[4]
+    assert in_band < whole
+    with pytest.raises(MeasureError):
+        fit_second_order(frequency, response, judged_to=1e3)
+
+
 def test_fit_keeps_sign():
     frequency = np.logspace(5, 8, 61)
     gain, *_ = fit_second_order(frequency, second_order(frequency, -2.0, 90e6, 0.7, 0.0))

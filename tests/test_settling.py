@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.settling import average, error_from, first_rise, peak, peak_share, settled_average, settling_time
+from measure.settling import (average, error_from, first_rise, peak, peak_share, settled_average, settling_time,
+                              step_settling)
 
 
 def test_exponential_settling():
@@ -187,3 +188,25 @@ def test_peak_of_a_kink_stays_under_its_apex():
         y = 1.0 - np.abs(t - 0.5e-6) / 0.5e-6
         reading = peak(t, y, t[0], 0.99e-6)
         assert np.max(y) - 1e-12 <= reading <= 1.0 + 1e-12
+
+
+def test_step_settling_of_exponentials():
+    t = np.arange(0, 3000) * 1e-9
+    for tau, sign in ((50e-9, 1), (120e-9, -1)):
+        value = 1.6 + sign * 0.3 * (1 - np.exp(-np.clip(t - 0.2e-6, 0, None) / tau))
+        assert step_settling(t, value, 0.2e-6, 0.01) == pytest.approx(tau * np.log(100), abs=2e-9)
+        assert step_settling(t, value, 0.2e-6, 0.05) == pytest.approx(tau * np.log(20), abs=2e-9)
+
+
+def test_step_settling_refuses_bad_records():
+    t = np.arange(0, 1000) * 1e-9
+    with pytest.raises(MeasureError):
+        step_settling(t, np.ones(t.size), 0.0, 0.01)
+    with pytest.raises(MeasureError):
+        step_settling(t, t / t[-1], 0.0, 0.01)
+    broken = 1 - np.exp(-t / 50e-9)
+    broken[100] = np.nan
+    with pytest.raises(MeasureError):
+        step_settling(t, broken, 0.0, 0.01)
+    with pytest.raises(MeasureError):
+        step_settling(t[:-1], broken, 0.0, 0.01)

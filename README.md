@@ -77,7 +77,7 @@ Rows still open, with their best figures, are listed in `signoff/pending`.
 
 ## Use
 
-The tools the project needs are ngspice 45, Icarus Verilog, Python 3 with the packages of
+The tools the project needs are ngspice 45, Icarus Verilog, OpenVAF, Python 3 with the packages of
 `requirements.txt`, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command. Only a
 `signoff` run whose last line reads SIGNOFF PASS is signed off.
 
@@ -87,7 +87,9 @@ make check      # the tests: pytest, then signoff run on every configuration
 ```
 
 `make hand BENCH=noise` runs one testbench deck at tt outside signoff, and `make tables` rebuilds the
-gm/ID tables in `tools/gmid` from ngspice sweeps.
+gm/ID tables in `tools/gmid` from ngspice sweeps. `make model` compiles the Verilog-A model into
+`build/txfilter.osdi`, and `make records` runs the model testbench at every corner and then the
+model's trim table and noise spectrum, which are too long for CI, into `doc/records`.
 
 ## Contents
 
@@ -96,6 +98,7 @@ gm/ID tables in `tools/gmid` from ngspice sweeps.
 | cells | one SPICE subcircuit a block, and the top `txfilter` |
 | benches | signoff testbenches (decks and Python commands), block testbenches in `benches/block` |
 | rtl | `wake_seq`, the wake-up sequencer |
+| model | the Verilog-A model of the chain and its SPICE wrapper |
 | measure | measurement code used by the testbenches, tested in `tests` |
 | signoff | the configuration, the locked limits and the pending list |
 | tools | the gm/ID table generator and its tables |
