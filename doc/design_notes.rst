@@ -520,3 +520,37 @@ Latch-up spacing in the output pair
    P replica, first drawn as one piece of 38 fingers. The pair is now two pieces
    of 18 fingers and two dummies on either side of an n tap. Each piece holds the pattern q x q
    three times, so both pieces are in common centroid.
+
+Model
+-----
+
+Figures in this section come from the model testbench (``signoff sim ... model --corner tt``) on the
+extracted conditioner, with the model beside the transistor chain at trim code 5.
+
+Attenuation 6 dB high with a single-pole follower
+   The first model held X at the OTA's positive input through one pole at about 300 MHz. Its 5.7 deg
+   of lag at 30 MHz leaves R1 a current that the biquad otherwise cancels, and the model gave 51.4 dB
+   at 30 MHz against the transistors' 45.4 dB. The extracted follower has a gain of 1.0555 below
+   10 MHz and 0.9 deg of lag at 30 MHz. The model now takes the follower's closed loop as a
+   second-order section fitted to V_X / V_p of the extracted conditioner, and gives 45.97 dB.
+
+Model corner 1.7% high
+   C1 and C2 from lone banks put the model's corner at 5.13 MHz against 5.04 MHz. The extracted
+   conditioner has 0.73 pF more at v_in and 0.11 pF more in the C2 branch than the lone banks. The
+   model adds them as fixed capacitance beside the trimmed banks and gives 5.042 MHz.
+
+Conditioner loop gain through the X and XFB link
+   A voltage source between X and XFB, with v_in driven by a current source, gave 81 dB at 1 MHz and
+   no unity crossing, because R1 also drives v_in, which reaches the positive input through C2. The
+   follower's closed loop is read from V_X / V_p instead.
+
+Mirror fit with C_M slipped
+   With the planted C_M of 1.99 pF, the mirror's second-order section missed the block's response by
+   0.45 dB at 100 MHz and the testbench stopped. The fit is judged up to 60 MHz, where it sets the
+   attenuation at 30 MHz, and misses there by 0.08 dB with the fault and 0.11 dB as drawn.
+
+Compensation fault too small to move the model
+   The mirror OTA's Miller capacitors at a quarter (6 um square) take its loop to 150 to 170 MHz with
+   46 deg and 9.2 dB (stab testbench, tt), so gm_mirror fails, but the attenuation at 30 MHz moves by
+   0.03 dB in the model and 0.02 dB on transistors, because the loop peaks above 100 MHz. The
+   model-moving fault is the C_M slip instead.

@@ -34,9 +34,9 @@ module txfilter_va(vdda, vddl, vss, inp, inn, outp, outn, bias_en, amp_en, out_e
     parameter real r1 = 900.81 from (0:inf);
     parameter real r2 = 5593.7 from (0:inf);
     parameter real c1_bank = 2.8423e-11 from (0:inf);
-    parameter real c2_bank = 7.1114e-12 from (0:inf);
-    parameter real c1_wire = 7.2551e-13;
-    parameter real c2_wire = 1.0702e-13;
+    parameter real c2_bank = 7.1115e-12 from (0:inf);
+    parameter real c1_wire = 7.254e-13;
+    parameter real c2_wire = 1.0689e-13;
     parameter real c_p = 2.7754e-13 from [0:inf);
     parameter real c_x = 1.6702e-13 from [0:inf);
     parameter real gain_f = 1.0555;
@@ -51,9 +51,9 @@ module txfilter_va(vdda, vddl, vss, inp, inn, outp, outn, bias_en, amp_en, out_e
     parameter real irep2 = 2.7487e-22 from [0:inf);
 
     // enable settling
-    parameter real tau_bias = 7.3882e-08 from (0:inf);
-    parameter real tau_amp = 1.6055e-07 from (0:inf);
-    parameter real tau_out = 1.1714e-08 from (0:inf);
+    parameter real tau_bias = 7.5551e-08 from (0:inf);
+    parameter real tau_amp = 1.5847e-07 from (0:inf);
+    parameter real tau_out = 1.1301e-08 from (0:inf);
     parameter real logic_width = 0.03 from (0:inf);
 
     parameter real r_scale = 1e3 from (0:inf);

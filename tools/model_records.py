@@ -85,18 +85,18 @@ def trim_rows(work, corner_name, header, record):
 def noise_rows(work, corner_name, header, record):
     name = f"{corner_name}_noise"
     simulate(work, name, header, record, record["code"],
-             ["noise v(outp,outn) idac_p dec 20 1meg 100meg",
+             ["noise v(outp,outn) idac_p dec 20 1meg 100meg", "setplot noise1",
               "let zmix = 25 / sqrt(1 + (2 * pi * frequency * 25 * 2p) ^ 2)",
               "let dbc = 10 * log10((onoise_spectrum / zmix) ^ 2 / ((2m) ^ 2 / 2))",
               f"wrdata {name}.txt dbc"])
     frequency, (dbc,) = read_wrdata(work / f"{name}.txt", 1)
-    rows = []
-    for value, level in zip(frequency, dbc):
-        at_row = abs(value - 30e6) / 30e6 < 1e-3
-        verdict = ("meets" if level <= NOISE_MAX else "misses") if at_row else ""
-        rows.append(f"{corner_name},{record['code']},{value / 1e6:.4f},{level:.2f},{verdict}")
-    if not any(row.endswith(("meets", "misses")) for row in rows):
-        sys.exit(f"{name}: the sweep holds no point at 30 MHz")
+    rows = [f"{corner_name},{record['code']},{value / 1e6:.4f},{level:.2f}," for value, level in zip(frequency, dbc)]
+    try:
+        at_30m = level_db(frequency, dbc, 30e6)
+    except MeasureError as error:
+        sys.exit(f"{name}: {error}")
+    verdict = "meets" if at_30m <= NOISE_MAX else "misses"
+    rows.append(f"{corner_name},{record['code']},30 (interpolated),{at_30m:.2f},{verdict}")
     return rows
 
 
