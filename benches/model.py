@@ -178,8 +178,11 @@ def conditioner_block(code, values, temperature):
     c_x = ((link[at] - stage) / x[at]).imag / omega
     c_xfb = (((vi[at] - xfb[at]) / values["r1"] - link[at]) / xfb[at]).imag / omega
 
+    # below 1 MHz V_p is small and R1's current through the follower's output impedance swamps it
+    # (1.17 at 100 kHz, fast corner), so the follower is fitted from 1 MHz up
+    band = frequency >= 1e6
     try:
-        gain_f, f_f, q_f, tau_zf, error_db = fit_second_order(frequency, x / node_p)
+        gain_f, f_f, q_f, tau_zf, error_db = fit_second_order(frequency[band], (x / node_p)[band])
     except MeasureError as error:
         sys.exit(f"follower fit: {error}")
     if error_db > FIT_LIMIT_DB:
