@@ -106,8 +106,8 @@ at code 5, so a deck that gives no parameters gets the typical chain.
        gain_out, and the capacitive part of R1's current at XFB, at 30 MHz
      - 0.167 pF
    * - gain_f, f_f, q_f, tau_zf
-     - Extracted conditioner, V_X / V_p fitted up to 100 MHz
-     - 1.0555, 266.7 MHz, 0.379, 1.519 ns
+     - Extracted conditioner, V_X / V_p fitted from 1 to 100 MHz
+     - 1.0555, 265.7 MHz, 0.375, 1.540 ns
    * - gain_out
      - Extracted conditioner, output current over the current through the X and XFB link at 1 MHz
      - 1.9924

@@ -40,15 +40,15 @@ module txfilter_va(vdda, vddl, vss, inp, inn, outp, outn, bias_en, amp_en, out_e
     parameter real c_p = 2.7754e-13 from [0:inf);
     parameter real c_x = 1.6702e-13 from [0:inf);
     parameter real gain_f = 1.0555;
-    parameter real f_f = 2.6671e+08 from (0:inf);
-    parameter real q_f = 0.37863 from (0:inf);
-    parameter real tau_zf = 1.5192e-09;
+    parameter real f_f = 2.6574e+08 from (0:inf);
+    parameter real q_f = 0.37537 from (0:inf);
+    parameter real tau_zf = 1.5396e-09;
     parameter real gain_out = 1.9924;
     parameter real i_q = 0.00031443 from [0:inf);
 
     // noise: OTA input voltage per side, replicas' differential output current
-    parameter real en2 = 2.2871e-17 from [0:inf);
-    parameter real irep2 = 2.7487e-22 from [0:inf);
+    parameter real en2 = 2.2867e-17 from [0:inf);
+    parameter real irep2 = 2.7486e-22 from [0:inf);
 
     // enable settling
     parameter real tau_bias = 7.5551e-08 from (0:inf);
