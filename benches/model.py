@@ -9,8 +9,8 @@ import sys
 
 import numpy as np
 
-from chain import (CLOCK_PERIOD, MACRO, ROOT, STATIC_ENABLES, clock_pulses, corner_nodes, deck, folder, plain, run,
-                   step_cycles, trim_code, with_lines)
+from chain import (CLOCK_PERIOD, MACRO, ROOT, STATIC_ENABLES, clock_pulses, corner_nodes, deck, folder, run, step_cycles,
+                   trim_code)
 
 from measure import MeasureError
 from measure.chain_model import fit_second_order, front, ota_noise, output_noise
@@ -295,12 +295,11 @@ def main():
     # transistors
     text = deck("txfilter model: transistor chain", STATIC_ENABLES, ["op"], after=after)
     nodes = corner_nodes("model_chain_settle", text, code)
-    run("transistor", deck("txfilter model: transistor chain", STATIC_ENABLES + nodes,
-                           [*AC_CONTROL, "wrdata transistor_out.txt gain"], after=after))
+    output = run("transistor", deck("txfilter model: transistor chain", STATIC_ENABLES + nodes,
+                                    [*AC_CONTROL, "wrdata transistor_out.txt gain", "destroy all", *NOISE_CONTROL],
+                                    after=after))
     transistor = response("transistor")
-    noise_text = plain("noise", code)
-    noise_output = run("transistor_noise", with_lines(noise_text, corner_nodes("noise_settle", noise_text, code)))
-    transistor_noise = checked(noise_output, ["out_dbc_hz"])["out_dbc_hz"]
+    transistor_noise = checked(output, ["out_dbc_hz"])["out_dbc_hz"]
     levels = {line.split("=")[0][len(".nodeset v("):-1]: float(line.split("=")[1]) for line in nodes}
     try:
         quiescent = {"i_q": (1.2 - levels["outp"]) / 25, "v_b": levels["xdut.bp"]}
