@@ -544,6 +544,12 @@ Conditioner loop gain through the X and XFB link
    no unity crossing, because R1 also drives v_in, which reaches the positive input through C2. The
    follower's closed loop is read from V_X / V_p instead.
 
+Follower fit at the fast corner
+   At ff, 125 C, V_X / V_p rose to 1.17 at 100 kHz, where V_p is small and R1's current through the
+   follower's output impedance dominates X, and the second-order fit missed by 1.03 dB, so the
+   testbench stopped. The follower is fitted from 1 MHz up, which leaves 0.04 dB at fast and moves
+   the typical attenuation by 0.007 dB.
+
 Mirror fit with C_M slipped
    With the planted C_M of 1.99 pF, the mirror's second-order section missed the block's response by
    0.45 dB at 100 MHz and the testbench stopped. The fit is judged up to 60 MHz, where it sets the

@@ -135,27 +135,47 @@ Agreement
 The same testbench runs the transistor chain (extracted conditioner, the rest on its schematic) and
 the model in the fixture at the same code, and prints ``atten_error_db``, the magnitude of their
 difference in attenuation at 30 MHz, for the row ``model_atten`` (at most 1.5 dB). Figures of
-``signoff sim signoff/txfilter.toml model --corner CORNER`` on the commit that adds this page:
+``signoff sim signoff/txfilter.toml model --corner CORNER`` on commit 48a2edd:
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 24 24 24
+   :widths: 10 8 22 20 22 18
 
    * - Corner
      - Code
      - Attenuation at 30 MHz, model / transistors (dB)
      - f3dB, model / transistors (MHz)
      - Noise at 30 MHz, model / transistors (dBc/Hz)
+     - Wake-up, model (us)
    * - tt
      - 5
-     - 45.97 / 45.37
+     - 45.96 / 45.37
      - 5.042 / 5.041
      - -154.45 / -154.39
+     - 2.36
+   * - slow
+     - 0
+     - 46.53 / 45.90
+     - 5.138 / 5.174
+     - -156.46 / -156.40
+     - 2.38
+   * - fast
+     - 12
+     - 45.89 / 45.37
+     - 4.948 / 4.874
+     - -152.55 / -152.50
+     - 2.36
 
-The model's in-band gain is 12.17 dB against the transistors' 12.02 dB at tt, because the cmfb's
-sense legs at v_in are not modelled and the mirror's fit leans on its peaking. The model's wake-up in
-the wake testbench's deck and measure is printed as ``model_wake_us`` (2.36 us at tt, the transistors'
-wake figure in the same commit's CI run being 2.36 us).
+The wake-up is the model's, in the wake testbench's deck and measure. The wake testbench gave 2.36,
+2.38 and 2.36 us on transistors in the CI run of the commit before the model. The model's in-band
+gain is 12.17 dB against the transistors' 12.02 dB at tt, because the cmfb's sense legs at v_in are
+not modelled and the mirror's fit leans on its peaking. The model's noise holds R1, R2, the OTA and
+the replicas only, so below the corner, where R_M and the mirror add noise, it reads low.
+
+The planted fault ``mirror_cm_decimal`` draws the mirror's C_M bank with c=1.99p. At tt the trim
+search then picks code 13, the transistors' attenuation at 30 MHz falls from 45.37 to 35.55 dB (ac
+testbench), so ``atten_30m`` fails, and the model follows from 45.96 to 36.07 dB with an error of
+0.52 dB (model testbench, patch applied to a copy).
 
 Records
 -------
@@ -163,4 +183,7 @@ Records
 ``make records`` runs the model testbench at every corner and then ``tools/model_records.py``, which
 writes two generated files under ``doc/records``: ``model_trim_table.csv``, the model's gain, f3dB and
 attenuation at every trim code and corner, and ``model_noise_spectrum.csv``, the model's output noise
-from 1 to 100 MHz at each corner's code. Rows that miss a limit are kept and marked.
+from 1 to 100 MHz at each corner's code. A code meets when its f3dB lies within 4.65 to 5.35 MHz and
+its attenuation is at least 40 dB, and the noise record marks its value at 30 MHz against
+-150 dBc/Hz. Rows that miss are kept and marked. The committed files come from the three runs of the
+table above.
