@@ -6,9 +6,9 @@ CONFIG := signoff/txfilter.toml
 BUILD := build
 MAIN_BENCHES := ac noise im3 fullscale power
 
-.PHONY: all rtl layout model records tables spiceinit test typical signoff hand check clean
+.PHONY: all rtl layout extract flow model records tables spiceinit test typical signoff hand check clean
 
-all: rtl layout model
+all: rtl layout extract model
 
 rtl: $(BUILD)/wake_seq
 
@@ -19,6 +19,20 @@ $(BUILD)/wake_seq: rtl/wake_seq.sv benches/wake_seq_cosim.sv
 layout:
 	python3 layout/conditioner.py
 
+# the simulated extraction: Magic's, with each device's fingers as copies (same nets and capacitance)
+extract: $(BUILD)/extracted/conditioner_merged.spice
+
+# signoff extract reads the configuration, which names the merged file, so it is given a copy
+# without that key
+$(BUILD)/extracted/conditioner_merged.spice: $(BUILD)/layout/conditioner.gds tools/merge_fingers.py
+	mkdir -p $(BUILD)/extracted
+	grep -v '^extracted = ' signoff/conditioner.toml > $(BUILD)/extracted/magic.toml
+	signoff extract $(BUILD)/extracted/magic.toml conditioner
+	python3 tools/merge_fingers.py $(BUILD)/extracted/conditioner.spice $@
+
+flow:
+	flow/run.sh
+
 model: $(BUILD)/txfilter.osdi
 
 $(BUILD)/txfilter.osdi: model/txfilter.va
@@ -27,7 +41,7 @@ $(BUILD)/txfilter.osdi: model/txfilter.va
 
 # records too long for CI, on the model: the trim table and the noise spectrum at every corner
 # A corner whose model testbench fails leaves no parameters, and the record then stops.
-records: rtl layout model spiceinit
+records: rtl layout extract model spiceinit
 	for corner in tt slow fast; do \
 	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out $(BUILD)/records/$$corner; \
 	done; \
@@ -63,10 +77,19 @@ clean:
 	rm -rf $(BUILD)
 
 # the project's test command: measurement tests, then signoff on every configuration
-check: rtl layout model
+check: rtl layout extract model
 	python3 -m pytest -q tests
-	status=0; for config in signoff/*.toml; do \
+	# the configurations run side by side, each into its own log, so the short one fills the
+	# cores that the long one's last testbenches leave idle
+	rm -rf $(BUILD)/check && mkdir -p $(BUILD)/check
+	status=0; names=""; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); names="$$names $$name"; \
+	  (signoff run $$config > $(BUILD)/check/$$name.log 2>&1; echo $$? > $(BUILD)/check/$$name.status) & \
+	done; \
+	wait; \
+	for name in $$names; do \
+	  echo "== signoff run signoff/$$name.toml"; cat $(BUILD)/check/$$name.log; \
+	  [ "$$(cat $(BUILD)/check/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
