@@ -90,7 +90,7 @@ at code 5, so a deck that gives no parameters gets the typical chain.
      - 1598.6, 900.81, 5593.7 Ohm
    * - c_m_bank, c1_bank, c2_bank
      - A lone cap_bank of each cell's size at the code, at 1 MHz, divided by the code's scale
-     - 19.919, 28.424, 7.1115 pF
+     - 19.919, 28.423, 7.1115 pF
    * - c1_wire, c2_wire
      - Capacitance of v_in and of the C2 branch in the extracted conditioner above the lone banks
      - 0.725, 0.107 pF
@@ -107,21 +107,21 @@ at code 5, so a deck that gives no parameters gets the typical chain.
      - 0.167 pF
    * - gain_f, f_f, q_f, tau_zf
      - Extracted conditioner, V_X / V_p fitted from 1 to 100 MHz
-     - 1.0555, 265.7 MHz, 0.375, 1.540 ns
+     - 1.0555, 265.7 MHz, 0.375, 1.541 ns
    * - gain_out
      - Extracted conditioner, output current over the current through the X and XFB link at 1 MHz
-     - 1.9924
+     - 1.9925
    * - en2, irep2
      - Extracted conditioner, .noise at 30 MHz at X and at the output, less what R1, R2 and the OTA
        give through the model's own transfer functions
      - (4.78 nV)^2/Hz, (16.6 pA)^2/Hz
    * - i_q, v_b
      - The transistor chain's settled operating point
-     - 0.3144 mA, 1.6232 V
+     - 0.3146 mA, 1.6232 V
    * - tau_bias, tau_amp, tau_out
      - Transient of the bias cell and the extracted conditioner with the enables stepped as the
        sequencer spaces them: bias current to 5%, common mode of X to 1%, output current to 1%
-     - 75.6, 158.5, 11.3 ns
+     - 75.9, 157.7, 11.4 ns
 
 The conditioner's follower has a gain of 1.0555 below 10 MHz on the schematic and on the extraction
 alike, so its closed loop is taken as measured rather than as a single pole at the loop's unity-gain

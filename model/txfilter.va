@@ -35,25 +35,25 @@ module txfilter_va(vdda, vddl, vss, inp, inn, outp, outn, bias_en, amp_en, out_e
     parameter real r2 = 5593.7 from (0:inf);
     parameter real c1_bank = 2.8423e-11 from (0:inf);
     parameter real c2_bank = 7.1115e-12 from (0:inf);
-    parameter real c1_wire = 7.254e-13;
-    parameter real c2_wire = 1.0689e-13;
-    parameter real c_p = 2.7754e-13 from [0:inf);
-    parameter real c_x = 1.6702e-13 from [0:inf);
+    parameter real c1_wire = 7.2537e-13;
+    parameter real c2_wire = 1.0693e-13;
+    parameter real c_p = 2.7755e-13 from [0:inf);
+    parameter real c_x = 1.6721e-13 from [0:inf);
     parameter real gain_f = 1.0555;
-    parameter real f_f = 2.6574e+08 from (0:inf);
-    parameter real q_f = 0.37537 from (0:inf);
-    parameter real tau_zf = 1.5396e-09;
-    parameter real gain_out = 1.9924;
-    parameter real i_q = 0.00031443 from [0:inf);
+    parameter real f_f = 2.6565e+08 from (0:inf);
+    parameter real q_f = 0.37532 from (0:inf);
+    parameter real tau_zf = 1.5407e-09;
+    parameter real gain_out = 1.9925;
+    parameter real i_q = 0.00031457 from [0:inf);
 
     // noise: OTA input voltage per side, replicas' differential output current
-    parameter real en2 = 2.2867e-17 from [0:inf);
-    parameter real irep2 = 2.7486e-22 from [0:inf);
+    parameter real en2 = 2.2857e-17 from [0:inf);
+    parameter real irep2 = 2.7511e-22 from [0:inf);
 
     // enable settling
-    parameter real tau_bias = 7.5551e-08 from (0:inf);
-    parameter real tau_amp = 1.5847e-07 from (0:inf);
-    parameter real tau_out = 1.1301e-08 from (0:inf);
+    parameter real tau_bias = 7.593e-08 from (0:inf);
+    parameter real tau_amp = 1.5768e-07 from (0:inf);
+    parameter real tau_out = 1.1391e-08 from (0:inf);
     parameter real logic_width = 0.03 from (0:inf);
 
     parameter real r_scale = 1e3 from (0:inf);
