@@ -296,15 +296,14 @@ def main():
     text = deck("txfilter model: transistor chain", STATIC_ENABLES, ["op"], after=after)
     nodes = corner_nodes("model_chain_settle", text, code)
     output = run("transistor", deck("txfilter model: transistor chain", STATIC_ENABLES + nodes,
-                                    [*AC_CONTROL, "wrdata transistor_out.txt gain", "destroy all", *NOISE_CONTROL],
+                                    ["op", "let quiescent_outp = v(outp)", "let quiescent_bp = v(xdut.bp)",
+                                     "print quiescent_outp quiescent_bp", "destroy all", *AC_CONTROL,
+                                     "wrdata transistor_out.txt gain", "destroy all", *NOISE_CONTROL],
                                     after=after))
     transistor = response("transistor")
-    transistor_noise = checked(output, ["out_dbc_hz"])["out_dbc_hz"]
-    levels = {line.split("=")[0][len(".nodeset v("):-1]: float(line.split("=")[1]) for line in nodes}
-    try:
-        quiescent = {"i_q": (1.2 - levels["outp"]) / 25, "v_b": levels["xdut.bp"]}
-    except KeyError as error:
-        sys.exit(f"the settled chain has no node {error}")
+    levels = checked(output, ["quiescent_outp", "quiescent_bp", "out_dbc_hz"])
+    transistor_noise = levels["out_dbc_hz"]
+    quiescent = {"i_q": (1.2 - levels["quiescent_outp"]) / 25, "v_b": levels["quiescent_bp"]}
 
     # blocks
     values = passives(code)
