@@ -609,6 +609,12 @@ Mirror fit with C_M slipped
    0.45 dB at 100 MHz and the testbench stopped. The fit is judged up to 60 MHz, where it sets the
    attenuation at 30 MHz, and misses there by 0.08 dB with the fault and 0.11 dB as drawn.
 
+Quiescent output current from node sets
+   The model's output quiescent current and node B were first read from the node sets of the
+   transistor run. Once the trim trial's node sets served the corner directly, fast gave 0.374 mA
+   and 1.634 V, the trial's values at 27 C, against 0.559 mA and 1.776 V settled at the corner. Both
+   are now read from the chain's operating point at the corner.
+
 Compensation fault too small to move the model
    The mirror OTA's Miller capacitors at a quarter (6 um square) take its loop to 150 to 170 MHz with
    46 deg and 9.2 dB (stab testbench, tt), so gm_mirror fails, but the attenuation at 30 MHz moves by

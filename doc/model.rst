@@ -135,7 +135,7 @@ Agreement
 The same testbench runs the transistor chain (extracted conditioner, the rest on its schematic) and
 the model in the fixture at the same code, and prints ``atten_error_db``, the magnitude of their
 difference in attenuation at 30 MHz, for the row ``model_atten`` (at most 1.5 dB). Figures of
-``signoff sim signoff/txfilter.toml model --corner CORNER`` on commit 48a2edd:
+``signoff sim signoff/txfilter.toml model --corner CORNER`` on commit feed792:
 
 .. list-table::
    :header-rows: 1
@@ -150,14 +150,14 @@ difference in attenuation at 30 MHz, for the row ``model_atten`` (at most 1.5 dB
    * - tt
      - 5
      - 45.96 / 45.37
-     - 5.042 / 5.041
+     - 5.042 / 5.040
      - -154.45 / -154.39
      - 2.36
    * - slow
      - 0
      - 46.53 / 45.90
-     - 5.138 / 5.174
-     - -156.46 / -156.40
+     - 5.138 / 5.173
+     - -156.45 / -156.40
      - 2.38
    * - fast
      - 12
@@ -175,7 +175,8 @@ the replicas only, so below the corner, where R_M and the mirror add noise, it r
 The planted fault ``mirror_cm_decimal`` draws the mirror's C_M bank with c=1.99p. At tt the trim
 search then picks code 13, the transistors' attenuation at 30 MHz falls from 45.37 to 35.55 dB (ac
 testbench), so ``atten_30m`` fails, and the model follows from 45.96 to 36.07 dB with an error of
-0.52 dB (model testbench, patch applied to a copy).
+0.52 dB (model testbench). Each run had the patch applied to a copy. The mirror's loops stay within
+their rows with the fault (64.7 deg and 13.6 dB at tt, stab testbench on a copy of commit 26b9536).
 
 Records
 -------
