@@ -6,9 +6,9 @@ CONFIG := signoff/txfilter.toml
 BUILD := build
 MAIN_BENCHES := ac noise im3 fullscale power
 
-.PHONY: all rtl layout extract flow tables spiceinit test typical signoff hand check clean
+.PHONY: all rtl layout extract flow model records tables spiceinit test typical signoff hand check clean
 
-all: rtl layout extract
+all: rtl layout extract model
 
 rtl: $(BUILD)/wake_seq
 
@@ -32,6 +32,20 @@ $(BUILD)/extracted/conditioner_merged.spice: $(BUILD)/layout/conditioner.gds too
 
 flow:
 	flow/run.sh
+
+model: $(BUILD)/txfilter.osdi
+
+$(BUILD)/txfilter.osdi: model/txfilter.va
+	mkdir -p $(BUILD)
+	openvaf -o $@ model/txfilter.va
+
+# records too long for CI, on the model: the trim table and the noise spectrum at every corner
+# A corner whose model testbench fails leaves no parameters, and the record then stops.
+records: rtl layout extract model spiceinit
+	for corner in tt slow fast; do \
+	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out $(BUILD)/records/$$corner; \
+	done; \
+	SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/spice python3 tools/model_records.py --runs $(BUILD)/records --out doc/records
 
 tables:
 	python3 tools/gmid.py --out tools/gmid
@@ -63,7 +77,7 @@ clean:
 	rm -rf $(BUILD)
 
 # the project's test command: measurement tests, then signoff on every configuration
-check: rtl layout extract
+check: rtl layout extract model
 	python3 -m pytest -q tests
 	# the configurations run side by side, each into its own log, so the short one fills the
 	# cores that the long one's last testbenches leave idle
