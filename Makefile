@@ -6,15 +6,21 @@ CONFIG := signoff/txfilter.toml
 BUILD := build
 MAIN_BENCHES := ac noise im3 fullscale power
 
-.PHONY: all rtl layout extract flow tables spiceinit test typical signoff hand check clean
+.PHONY: all rtl model layout extract flow tables spiceinit test typical signoff hand check clean
 
-all: rtl layout extract
+all: rtl model layout extract
 
 rtl: $(BUILD)/wake_seq
 
 $(BUILD)/wake_seq: rtl/wake_seq.sv benches/wake_seq_cosim.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ benches/wake_seq_cosim.sv rtl/wake_seq.sv
+
+model: $(BUILD)/txfilter.osdi
+
+$(BUILD)/txfilter.osdi: model/txfilter.va
+	mkdir -p $(BUILD)
+	openvaf -o $@ model/txfilter.va
 
 layout:
 	python3 layout/conditioner.py
@@ -59,7 +65,7 @@ clean:
 	rm -rf $(BUILD)
 
 # the project's test command: measurement tests, then signoff on every configuration
-check: rtl layout extract
+check: rtl model layout extract
 	python3 -m pytest -q tests
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

@@ -57,11 +57,11 @@ def folder():
     return pathlib.Path(os.environ["SIGNOFF_DIR"])
 
 
-def deck(title, body, control, sequencer=False, after=()):
+def deck(title, body, control, sequencer=False, after=(), macro=MACRO):
     """A deck of the macro in its fixture. The corner's header comes after the body, so its
     parameters win over the fixture's; `after` follows the header and wins over both."""
     lines = [title, f'.include "{os.environ["SIGNOFF_NETLIST"]}"', f'.include "{ROOT / "cells/txfilter.spice"}"',
-             f'.include "{STDCELL}"', f'.include "{ROOT / "benches/fixture.inc"}"', MACRO]
+             f'.include "{STDCELL}"', f'.include "{ROOT / "benches/fixture.inc"}"', macro]
     if sequencer:
         text = (ROOT / "benches/sequencer.inc").read_text().replace("$ROOT", str(ROOT))
         lines.append(text)
