@@ -1,5 +1,4 @@
-"""wake_seq in d_cosim driving the chain model's enables through a scripted run of en and rst_n,
-checked against the sequence expected from the RTL's step lengths, and the Icarus reset test."""
+"""wake_seq in d_cosim around the chain model, and its Icarus reset test."""
 
 import re
 import subprocess
@@ -28,7 +27,8 @@ FIRST_EDGE = 3
 DELAY = 1e-9
 GUARD = 3e-9
 HOLD = 4
-TOLERANCE = 1.0
+# percent of the settled amplitude
+AMPLITUDE_LIMIT = 1.0
 OUTPUTS = ["bias_en", "amp_en", "out_en", "ready"]
 
 
@@ -52,14 +52,21 @@ class Script:
         self.now += cycles
 
 
+def rise_edges(steps):
+    """The rising clock edge, counted from en and rst_n both high, at which each output rises."""
+    edges = {"bias_en": FIRST_EDGE}
+    edges["amp_en"] = edges["bias_en"] + steps["BIAS"]
+    edges["out_en"] = edges["amp_en"] + steps["AMP"]
+    edges["ready"] = edges["out_en"] + steps["OUT"]
+    return edges
+
+
 def plan(steps):
     """The scripted run for step lengths `steps` (BIAS, AMP, OUT in cycles)."""
-    bias_edge = FIRST_EDGE
-    amp_edge = bias_edge + steps["BIAS"]
-    out_edge = amp_edge + steps["AMP"]
-    ready_edge = out_edge + steps["OUT"]
-    inside = [("synchroniser", FIRST_EDGE - 1), ("bias", bias_edge + steps["BIAS"] // 2),
-              ("amplifier", amp_edge + steps["AMP"] // 2), ("output", out_edge + steps["OUT"] // 2)]
+    edges = rise_edges(steps)
+    ready_edge = edges["ready"]
+    inside = [("synchroniser", FIRST_EDGE - 1), ("bias", edges["bias_en"] + steps["BIAS"] // 2),
+              ("amplifier", edges["amp_en"] + steps["AMP"] // 2), ("output", edges["out_en"] + steps["OUT"] // 2)]
     script = Script()
 
     script.wait(1)
@@ -78,14 +85,15 @@ def plan(steps):
     script.set("en", 1)
     script.wait(ready_edge + HOLD)
 
-    # the clock stops after the edge at the span's start and resumes 10 cycles later
+    # ten clock edges are left out, so en falls from the woken state with no clock, and the
+    # sequence that en starts with the clock stopped must count from the edges after it
     script.begin("en toggling with the clock stopped")
     script.stopped.update(range(script.now + 1, script.now + 11))
     for cycles, signal, level in [(1, "en", 0), (2, "en", 1), (2, "en", 0), (1, "en", 1), (1, "rst_n", 0),
-                                  (1, "rst_n", 1), (1, "en", 0)]:
+                                  (1, "rst_n", 1), (5, "en", 0)]:
         script.wait(cycles)
         script.set(signal, level)
-    script.wait(4)
+    script.wait(3)
 
     for step, edges in inside:
         script.begin(f"en falling in the {step} step")
@@ -129,14 +137,14 @@ def sources(script):
     """Voltage sources of the clock and the scripted inputs, with the fixture's edges."""
     # one pulse source in series for every stretch of running clock, since a long pwl source
     # costs a quarter more CPU time than the pulses
-    runs, cycle = [], 0
-    while cycle < script.now:
+    runs = []
+    for cycle in range(script.now):
         if cycle in script.stopped:
-            cycle += 1
             continue
-        count = next(number for number in range(cycle, script.now + 1) if number in script.stopped or number == script.now)
-        runs.append((cycle, count - cycle))
-        cycle = count
+        if runs and sum(runs[-1]) == cycle:
+            runs[-1] = (runs[-1][0], runs[-1][1] + 1)
+        else:
+            runs.append((cycle, 1))
     lines = []
     for number, (cycle, count) in enumerate(runs):
         low = "0" if number == len(runs) - 1 else f"clk_run{number + 1}"
@@ -186,11 +194,10 @@ def reset_unknowns(stretch):
 def main():
     for path in (MODEL, OSDI):
         if not path.is_file():
-            sys.exit(f"{path} is missing: the chain model is needed (make model)")
+            sys.exit(f"{path} is missing: the testbench runs the sequencer around the chain model "
+                     "(model/txfilter_model.spice, and build/txfilter.osdi from make model)")
     steps = step_cycles()
-    first = {"bias_en": FIRST_EDGE, "amp_en": FIRST_EDGE + steps["BIAS"]}
-    first["out_en"] = first["amp_en"] + steps["AMP"]
-    first["ready"] = first["out_en"] + steps["OUT"]
+    first = rise_edges(steps)
     unknowns = reset_unknowns(first["ready"] + 30)
 
     script = plan(steps)
@@ -284,11 +291,11 @@ def judge(script, first, time, records, final):
             seen = [when for when, level in observed if level and due <= when <= due + DELAY]
             try:
                 if not seen:
-                    raise MeasureError("ready did not rise")
+                    raise MeasureError("ready did not rise in its cycle")
                 last = min([end] + [when for when in changes if when > seen[0]])
                 ends, amplitudes = envelope(time, current, TONE, seen[0] - 1 / TONE, last, step=20e-9)
                 error = error_from(ends, amplitudes, final, seen[0])
-                problems = [] if error <= TOLERANCE else [f"{error:.3f}% off the settled amplitude"]
+                problems = [] if error <= AMPLITUDE_LIMIT else [f"{error:.3f}% off the settled amplitude"]
                 print(f"      {name}: output amplitude {error:.3f}% off over the windows from ready's rise "
                       f"({seen[0] * 1e6:.4f} us) to {last * 1e6:.4f} us")
             except MeasureError as error:

@@ -20,9 +20,9 @@ module wake_seq_reset #(
     return 10.0 + 15.0 * sequence_of[order][event_index];
   endfunction
 
-  // Each case starts with clk, rst_n and en unknown. rst_n low, en set and clk started come in one
-  // of six orders or all at once, with en low or high, clk starting low or high, and rst_n driven
-  // high first or not. Every clock period from rst_n's first fall with an output at X or Z counts.
+  // every case starts with clk, rst_n and en unknown; rst_n low, en set and clk started come in
+  // one of six orders or all at once, with en low or high, clk starting low or high, and rst_n
+  // driven high first or not
   for (genvar index = 0; index < CASES; index++) begin : trial
     localparam int ORDER = index % ORDERS;
     localparam bit EN_LEVEL = (index / ORDERS) % 2;
@@ -88,7 +88,8 @@ module wake_seq_reset #(
     end
   end
 
-  // sampling clock of its own, since a case's clk may be unknown or not yet running
+  // one count for every clock period after rst_n's first fall with an output at X or Z; the
+  // periods are timed here because a case's own clk may be unknown or not yet running
   initial begin
     unknowns = 0;
     checked = 0;

@@ -8,7 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 from chain import CLOCK_PERIOD, step_cycles  # noqa: E402
-from logic import FIRST_EDGE, at, plan, sources  # noqa: E402
+from logic import FIRST_EDGE, at, plan, rise_edges, sources  # noqa: E402
 
 from measure.sequence import expected, high_intervals  # noqa: E402
 
@@ -17,7 +17,7 @@ RISES = {
     "reset release": [],
     "clean wake-up": ["bias_en", "amp_en", "out_en", "ready"],
     "power-down and second wake-up": ["bias_en", "amp_en", "out_en", "ready"],
-    "en toggling with the clock stopped": [],
+    "en toggling with the clock stopped": ["bias_en"],
     "en falling in the synchroniser step": [],
     "en falling in the bias step": ["bias_en"],
     "en falling in the amplifier step": ["bias_en", "amp_en"],
@@ -43,9 +43,7 @@ def rises_by_event(steps):
     script = plan(steps)
     edges, signals = ideal(script)
     intervals = high_intervals(*signals, stop=at(script.now))
-    first = {"bias_en": FIRST_EDGE, "amp_en": FIRST_EDGE + steps["BIAS"]}
-    first["out_en"] = first["amp_en"] + steps["AMP"]
-    first["ready"] = first["out_en"] + steps["OUT"]
+    first = rise_edges(steps)
     starts = [at(cycle) for _, cycle in script.events] + [at(script.now)]
     found = {name: [] for name, _ in script.events}
     for output, edge in first.items():
@@ -94,3 +92,8 @@ def test_source_without_step_lengths_fails(tmp_path):
     garbled.write_text("module wake_seq #(parameter int BIAS_CYCLES = 14) ();\nendmodule\n")
     with pytest.raises(SystemExit):
         plan(step_cycles(garbled))
+
+
+def test_rise_edges_known_answer():
+    # two synchroniser edges, then the enable registers: bias_en at the third edge
+    assert rise_edges({"BIAS": 14, "AMP": 32, "OUT": 22}) == {"bias_en": 3, "amp_en": 17, "out_en": 49, "ready": 71}
