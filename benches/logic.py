@@ -173,6 +173,10 @@ def sequencer_lines():
         "aseq_out [seq_bias seq_amp seq_out seq_ready] [ctl_bias ctl_amp ctl_out ready] logic_dac",
         ".model logic_dac dac_bridge out_low=0 out_high=1.2 t_rise=0.3n t_fall=0.3n",
         "rready ready 0 1meg",
+        # ngspice cuts the truncation tolerance to 1 once XSPICE devices are present, so its
+        # default of 7 is set again; reltol 1e-3 on top halved the steps but moved the outputs'
+        # delays from 0.45 to 0.7 ns, so the project's reltol stays
+        ".options xtrtol=7",
     ]
 
 
@@ -212,12 +216,10 @@ def main():
     final = tone(time, current, TONE, 2.5e-6, 4e-6)
 
     nodes = "v(clk) v(en) v(rst_n) v(bias_en) v(amp_en) v(out_en) v(ready)"
-    # the buffers' edges set most time steps, and reltol 1e-3 takes half as many as the
-    # project's 1e-4 while the enables' timing moves by picoseconds
     sequence = deck("txfilter sequencer around the model", model + sources(script) + sequencer_lines(),
                     ["save clk en rst_n bias_en amp_en out_en ready vmix_p#branch vmix_n#branch",
                      f"tran 5n {stop * 1e9:.1f}n 0 5n", "let iout = vmix_n#branch - vmix_p#branch",
-                     f"wrdata logic_sequence.txt {nodes} iout"], macro=MODEL_MACRO, after=[".options reltol=1e-3"])
+                     f"wrdata logic_sequence.txt {nodes} iout"], macro=MODEL_MACRO)
     run("sequence", sequence)
     time, records = read_wrdata(folder() / "logic_sequence.txt", 8)
 
