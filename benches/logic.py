@@ -23,9 +23,10 @@ LEVEL = 0.6
 # at the third rising edge after en and rst_n are both high
 FIRST_EDGE = 3
 # the bridges and d_cosim are given 0.1 ns each, so an output follows its clock edge or its
-# clear by about 0.4 ns; 1 ns is far below the 38 ns that a clear waiting for a clock would take
+# clear by about 0.45 ns; 1 ns is far below the 38 ns that a clear waiting for a clock would take
 DELAY = 1e-9
 GUARD = 3e-9
+# cycles that en stays high after ready's edge
 HOLD = 4
 # percent of the settled amplitude
 AMPLITUDE_LIMIT = 1.0
