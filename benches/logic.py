@@ -8,7 +8,7 @@ from chain import CLOCK_PERIOD, CLOCK_START, ROOT, STATIC_ENABLES, deck, folder,
 
 from measure import MeasureError
 from measure.data import read_wrdata
-from measure.sequence import compare, expected, high_intervals, transitions, within
+from measure.sequence import compare, expected, high_intervals, rising, transitions, within
 from measure.settling import error_from
 from measure.spectrum import envelope, tone
 
@@ -250,7 +250,7 @@ def judge(script, first, time, records, final):
     results = []
 
     # stimulus as seen at the sequencer's inputs
-    edges = [when for when, high in transitions(time, clock, LEVEL)[1] if high]
+    edges = rising(time, clock, LEVEL)
     inputs = [transitions(time, enable, LEVEL), transitions(time, reset, LEVEL)]
     pulses = script.now - len(script.stopped)
     problems = [] if len(edges) == pulses else [f"{len(edges)} clock edges where {pulses} were driven"]
