@@ -16,6 +16,12 @@ $(BUILD)/wake_seq: rtl/wake_seq.sv benches/wake_seq_cosim.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ benches/wake_seq_cosim.sv rtl/wake_seq.sv
 
+model: $(BUILD)/txfilter.osdi
+
+$(BUILD)/txfilter.osdi: model/txfilter.va
+	mkdir -p $(BUILD)
+	openvaf -o $@ model/txfilter.va
+
 layout:
 	python3 layout/conditioner.py
 
