@@ -39,12 +39,6 @@ $(BUILD)/extracted/conditioner_merged.spice: $(BUILD)/layout/conditioner.gds too
 flow:
 	flow/run.sh
 
-model: $(BUILD)/txfilter.osdi
-
-$(BUILD)/txfilter.osdi: model/txfilter.va
-	mkdir -p $(BUILD)
-	openvaf -o $@ model/txfilter.va
-
 # records too long for CI, on the model: the trim table and the noise spectrum at every corner
 # A corner whose model testbench fails leaves no parameters, and the record then stops.
 records: rtl layout extract model spiceinit
