@@ -58,7 +58,7 @@ def simulate(work, name, header, record, code, control):
         sys.exit(f"ngspice failed in {path}")
 
 
-def trim_rows(work, corner_name, header, record):
+def trim_rows(work, corner_name, header, record, curves):
     rows = []
     for code in range(16):
         name = f"{corner_name}_code{code}"
@@ -67,6 +67,9 @@ def trim_rows(work, corner_name, header, record):
                   f"wrdata {name}.txt gain"])
         frequency, (gain,) = read_complex(work / f"{name}.txt", 1)
         magnitude = 20 * np.log10(np.abs(gain))
+        # every fifth point, ten a decade, for the datasheet's response plot
+        curves += [f"{corner_name},{code},{value / 1e6:.5g},{level:.3f}"
+                   for value, level in zip(frequency[::5], magnitude[::5])]
         try:
             f3db = corner(frequency, magnitude, 1e6) / 1e6
             atten = attenuation(frequency, magnitude, 30e6, 1e6)
@@ -108,11 +111,13 @@ def main():
 
     trim = [HEADER, "corner,code,chosen,gain_db,f3db_mhz,atten_30m_db,verdict"]
     noise = [HEADER, "corner,code,frequency_mhz,noise_dbc_hz,verdict_at_30mhz"]
+    curves = [HEADER, "corner,code,frequency_mhz,gain_db"]
     for corner_name in CORNERS:
         record, header = parameters(arguments.runs, corner_name)
-        trim += trim_rows(work, corner_name, header, record)
+        trim += trim_rows(work, corner_name, header, record, curves)
         noise += noise_rows(work, corner_name, header, record)
     (arguments.out / "model_trim_table.csv").write_text("\n".join(trim) + "\n")
+    (arguments.out / "model_response.csv").write_text("\n".join(curves) + "\n")
     (arguments.out / "model_noise_spectrum.csv").write_text("\n".join(noise) + "\n")
     misses = sum(line.endswith("misses") for line in trim + noise)
     print(f"model records written to {arguments.out}, {misses} rows miss their limit")
