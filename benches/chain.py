@@ -279,7 +279,11 @@ def corner_nodes(name, text, code, moved=True):
         # a deck that wires the blocks itself names the macro's nets without the instance; its
         # cuts are joined by zero-volt sources, so their far ends need no node set of their own
         nodes = [line.replace(".nodeset v(xdut.", ".nodeset v(", 1) for line in nodes]
+    # Below 27 C no testbench's point converged from the search's node sets, and ngspice's gmin
+    # and source stepping and its transient fallback spent 25 s to 5 min before giving up, so a
+    # colder corner settles at once.
+    colder = float(os.environ.get("SIGNOFF_TEMP", "27")) < 27
     check = "\n".join([netlist_only(text).rstrip(), *nodes, ".control", "op", ".endc", ".end"]) + "\n"
-    if moved and converged(f"{name}_direct", check):
+    if moved and not colder and converged(f"{name}_direct", check):
         return nodes
     return settled(name, text, start=nodes if plain_macro else None)
