@@ -15,7 +15,7 @@ xota vdda vss vcm bfb b gn gp ib vbp vbnc vbpc en enb mirror_ota
 * the operating point was then found only by the transient fallback.
 xln1 vdda vcm sn vss sg13_hv_nmos w=4u l=1u               $ 5 uA
 xln2 sn ib vss vss sg13_hv_nmos w=2u l=1u               $ 10 uA
-xln3 vbnc vbnc sn vss sg13_hv_nmos w=10u l=1u             $ vbnc 15 to 55 mV below vcm
+xln3 vbnc vbnc sn vss sg13_hv_nmos w=5u l=1u              $ vbnc 15 to 25 mV above vcm, for xrn at ss 125 C
 xln4 vbnc vbp vdda vdda sg13_hv_pmos w=2u l=1u           $ 5 uA
 xlp1 vss vcm sp vdda sg13_hv_pmos w=8u l=1u               $ follower, 5 uA
 xlp2 sp vbp vdda vdda sg13_hv_pmos w=4u l=1u            $ 10 uA

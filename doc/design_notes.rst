@@ -425,10 +425,83 @@ Crossed corners
    plate ties (im3 testbench, extracted conditioner, ``signoff sim`` on a scratch configuration
    with that corner added): IM3 -51.4 dBc, the mirror's own -61.9 dBc, and the mirror replicas'
    margin 42 mV, under the 50 mV design target. The five mismatch samples that the testbench's
-   sampled row adds there gave -52.5 to -49.99 dBc; the worst, -49.993 dBc with a 23 mV margin,
-   lies 0.007 dB outside the limit (the NMOS cascode line sits lowest against vcm at ss and
-   125 C, as review case 31 worked out). The row holds at the nominal crossing; the margin and
-   the sample are listed in signoff/pending.
+   sampled row adds there gave -52.5 to -49.99 dBc in the first run, the worst with a 23 mV
+   margin, and -53.1 to -50.7 dBc with 23 to 45 mV when rerun just before the fix below.
+
+   The N replica xrn set that margin. Its drain sits at vbnc less the cascode's vgs, and the N
+   line's diode xln3 (10 um against the follower's 4 um, 1 um long, 5 uA each) held vbnc 50 mV under
+   vcm at the quiescent point, since that vgs difference is largest at ss and 125 C (review case
+   31). The line also dips with the signal, to 70 mV under vcm where xrn peaks at 0.58 mA, while the
+   cascode xrnc kept 218 mV (the testbench's own deck at that crossing, run by hand with the line,
+   vcm and the replica's source saved). The diode now has 5 um. The quiescent vbnc then sits 16 mV
+   over vcm at the crossing and 18 mV over at fast (operating points of the im3 decks), and 22 mV
+   over at tt (the ac testbench's settled node sets), so xrn takes headroom that xrnc did not need.
+   The unchanged P replica xrp now sets the margin at the crossing, and xrnc at fast. One attempt
+   was made. Figures from the im3 testbench (extracted conditioner), before from this revision's
+   runs except at tt and fast, which come from the sign-off run in the README:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - IM3 (mirror's own), replica margin, before
+        - after
+      * - ss, 3.0 V, 125 C, wcs
+        - -51.5 (-61.9) dBc, 42 mV
+        - -51.7 (-62.9) dBc, 83 mV
+      * - same, five mismatch samples
+        - -53.1 to -50.7 dBc, 23 to 45 mV
+        - -53.3 to -51.0 dBc, 70 to 85 mV
+      * - tt
+        - -57.4 (-70.9) dBc, at least 150 mV
+        - -57.4 (-71.2) dBc, 254 mV
+      * - slow
+        - -54.8 (-66.2) dBc, 150 mV
+        - -54.9 (-66.5) dBc, 150 mV
+      * - fast
+        - -57.0 (-76.2) dBc, at least 150 mV
+        - -57.0 (-76.4) dBc, 238 mV
+
+   The other rows after the change (``signoff sim`` on this revision, extracted conditioner):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - testbench
+        - tt
+        - slow
+        - fast
+      * - ac: gain, f3db, 30 MHz attenuation
+        - 12.02 dB, 5.04 MHz, 45.4 dB
+        - 12.02 dB, 5.17 MHz, 45.9 dB
+        - 11.99 dB, 4.87 MHz, 45.4 dB
+      * - im3, five mismatch samples
+        - -59.5 to -57.0 dBc
+        - not run
+        - not run
+      * - noise at 30 MHz
+        - -154.39 dBc/Hz
+        - not run
+        - not run
+      * - stab: mirror, conditioner, cmfb
+        - 72.7/13.8, 63.5/12.6, 77.4/13.5
+        - 77.8/14.4, 65.2/12.7, 76.6/12.6
+        - 66.6/14.5, 61.9/12.7, 78.6/14.1
+      * - fullscale: 2 MHz amplitude
+        - 1.993 mA
+        - not run
+        - not run
+      * - wake: wake-up, error at ready, peak share
+        - 2.36 us, 0.014%, 1.0000
+        - not run
+        - not run
+      * - power, power-down at 125 C
+        - 8.37 mW, 0.47 uA
+        - 0.40 uA
+        - 0.63 uA
+
+   The power-down figure at tt is the same with the 10 um diode (0.47 uA in both runs). The
+   gain_typ mismatch samples and the fullscale_4m5 and startup testbenches were not rerun.
 
 Layout
 ------

@@ -191,7 +191,7 @@ testbench and figure that covers the case.
    * - 31
      - The NMOS line sits up to 70 mV below vcm at ss, 125 C, 3.0 V, which leaves the N replica +79 mV at 0.55 mA and under 50 mV above 0.61 mA at v_in = 0.79 V; the description gave no peak replica current.
      - low
-     - Peak replica current is about 0.55 mA at full scale (183 uA quiescent). Run at ss, 125 C, 3.0 V with wcs passives outside CI (im3 testbench, extracted conditioner, with the trim plate ties): margin 42 mV and IM3 -51.4 dBc, and over five mismatch samples -52.5 to -49.99 dBc, the worst with 23 mV, 0.007 dB outside the limit, so the case stands; listed in signoff/pending (design notes, crossed corners).
+     - Peak replica current is about 0.55 mA at full scale (183 uA quiescent). Run at ss, 125 C, 3.0 V with wcs passives outside CI (im3 testbench, extracted conditioner, with the trim plate ties): margin 42 mV and IM3 -51.4 dBc, and over five mismatch samples -52.5 to -49.99 dBc, the worst with 23 mV, 0.007 dB outside the limit. The N line's diode xln3 now has 5 um in place of 10, which puts vbnc 16 mV above vcm there: margin 83 mV and IM3 -51.7 dBc, five samples 70 to 85 mV and -53.3 to -51.0 dBc (design notes, crossed corners).
      - ``im3.mirror_sat_margin_v`` at ss, 125 C, 3.0 V on a scratch configuration
    * - 32
      - If vcm came from a divider left on in power-down, 200 kOhm to vss would draw 18 uA at 3.6 V, and the OTA and both cascode lines wait for vcm at wake-up.
