@@ -57,11 +57,24 @@ def folder():
     return pathlib.Path(os.environ["SIGNOFF_DIR"])
 
 
+# the macro's blocks in the order that their subcircuits use one another
+BLOCKS = ("cap_bank", "level_shift", "bias", "mirror_ota", "mirror", "conditioner_ota", "conditioner", "cmfb")
+
+
+def netlist():
+    """Include lines of the corner's netlist, of the schematics of the blocks that it does not hold
+    (a configuration that lists the drawn conditioner alone), and of the top and the kit's cells."""
+    text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower()
+    lines = [f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    lines += [f'.include "{ROOT / "cells" / (block + ".spice")}"' for block in BLOCKS
+              if not re.search(rf"^\.subckt {block}\s", text, re.M)]
+    return lines + [f'.include "{ROOT / "cells/txfilter.spice"}"', f'.include "{STDCELL}"']
+
+
 def deck(title, body, control, sequencer=False, after=(), macro=MACRO):
     """A deck of the macro in its fixture. The corner's header comes after the body, so its
     parameters win over the fixture's; `after` follows the header and wins over both."""
-    lines = [title, f'.include "{os.environ["SIGNOFF_NETLIST"]}"', f'.include "{ROOT / "cells/txfilter.spice"}"',
-             f'.include "{STDCELL}"', f'.include "{ROOT / "benches/fixture.inc"}"', macro]
+    lines = [title, *netlist(), f'.include "{ROOT / "benches/fixture.inc"}"', macro]
     if sequencer:
         text = (ROOT / "benches/sequencer.inc").read_text().replace("$ROOT", str(ROOT))
         lines.append(text)
@@ -99,9 +112,7 @@ def plain(name, code):
     and the operating point that follows is then found only by ngspice's slow transient fallback.
     """
     lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
-    netlist = [f'.include "{os.environ["SIGNOFF_NETLIST"]}"', f'.include "{ROOT / "cells/txfilter.spice"}"',
-               f'.include "{STDCELL}"']
-    swaps = {".include cells.inc": netlist, ".include fixture.inc": [f'.include "{ROOT / "benches/fixture.inc"}"'],
+    swaps = {".include cells.inc": netlist(), ".include fixture.inc": [f'.include "{ROOT / "benches/fixture.inc"}"'],
              ".include trim.inc": []}
     body = [lines[0]]
     for line in lines[1:]:

@@ -605,6 +605,18 @@ Power grid wider than the core
    of strap width at a 13.6 um offset) did not fit, so pdngen stopped with PDN-0185. The core
    utilisation is now 20%, which gives a core of 68 by 64 um inside a 103.5 um die.
 
+Sequencer testbenches
+---------------------
+
+The sequencer's self-checking testbench and its reset test run in ``benches/logic.py`` (testbench
+``logic``), and the figures below come from it.
+
+Unknown outputs reported for every case
+   The first reset test counted unknown outputs on the clean RTL. Icarus 13 returns 1 for ``$isunknown`` of a concatenation of bit-selects by a genvar, whatever
+   the bits hold. The outputs of each case are now gathered in a wire of their own, and
+   ``$isunknown`` reads that wire. A copy of the RTL with ready left out of the reset then gave
+   2911 unknowns and one with the counter left out 11039, so the test still sees them.
+
 Verification run time
 ---------------------
 
@@ -639,6 +651,15 @@ Truncation tolerance in mixed runs
    ngspice lowers the truncation tolerance from 7 to 1 once XSPICE devices are present. The wake,
    full-scale and power-down decks restore 7 (``xtrtol``): the tt wake-up ran in 602 s against
    840 s with the same wake time (2.36 us) and an error at ready of 0.018 against 0.021%.
+
+Conditioner noise deck without an operating point at slow
+   After the mirror's NMOS cascode line was resized (xln3), the conditioner configuration's noise
+   deck, a plain deck that searched the trim inside ngspice from a cold operating point, found no
+   point at slow: ngspice's transient fallback stopped with a time step too small after 706 s
+   (``make check`` in the work tree). That configuration now runs the macro's own noise
+   testbench (``benches/noise.py``), which starts from settled node sets and includes the
+   schematics of the blocks that the configuration does not list. It gave -156.40 dBc/Hz at slow
+   in 1 min 46 s (``signoff sim signoff/conditioner.toml noise --corner slow``).
 
 Power-down current and the convergence shunt
    The power-down current at tt and 125 C fell from 0.78 to 0.47 uA with the merged netlist (pd

@@ -97,7 +97,7 @@ at code 5, so a deck that gives no parameters gets the typical chain.
    * - gain_m, f_m, q_m, tau_zm
      - Mirror with R_M and C_M, bias cell and DAC model, AC from the DAC current to the output current
        into a stand-in of v_in, less the passive pole, fitted up to 100 MHz
-     - 2.0506, 165.0 MHz, 0.751, 0.718 ns
+     - 2.0506, 165.2 MHz, 0.751, 0.718 ns
    * - c_p
      - Extracted conditioner, real part of v_in / V_p at 30 MHz
      - 0.278 pF
@@ -182,9 +182,11 @@ Records
 -------
 
 ``make records`` runs the model testbench at every corner and then ``tools/model_records.py``, which
-writes two generated files under ``doc/records``: ``model_trim_table.csv``, the model's gain, f3dB and
-attenuation at every trim code and corner, and ``model_noise_spectrum.csv``, the model's output noise
-from 1 to 100 MHz at each corner's code. A code meets when its f3dB lies within 4.65 to 5.35 MHz and
+writes three generated files under ``doc/records``: ``model_trim_table.csv``, the model's gain, f3dB
+and attenuation at every trim code and corner, ``model_response.csv``, the responses behind that
+table at ten points a decade, and ``model_noise_spectrum.csv``, the model's output noise from 1 to
+100 MHz at each corner's code. A code meets when its f3dB lies within 4.65 to 5.35 MHz and
 its attenuation is at least 40 dB, and the noise record marks its value at 30 MHz against
--150 dBc/Hz. Rows that miss are kept and marked. The committed files come from the three runs of the
-table above.
+-150 dBc/Hz. Rows that miss are kept and marked. The committed files come from one run of these steps on the
+commit that resized the mirror's NMOS cascode line (xln3), with the model testbench at tt, slow
+and fast.

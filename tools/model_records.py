@@ -105,6 +105,8 @@ def main():
     parser.add_argument("--runs", type=pathlib.Path, required=True)
     parser.add_argument("--out", type=pathlib.Path, required=True)
     arguments = parser.parse_args()
+    # the decks include the runs' headers from their own folder, so the path must be absolute
+    arguments.runs = arguments.runs.resolve()
     work = arguments.runs / "records"
     work.mkdir(parents=True, exist_ok=True)
     arguments.out.mkdir(parents=True, exist_ok=True)
