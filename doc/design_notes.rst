@@ -621,7 +621,9 @@ Verification run time
 ---------------------
 
 CI ran 54 min on 8 cores before the changes below (fresh clone on commit 37aeb3b), against the
-30 min that it must keep. Every whole-chain transient spent about 85% of its CPU time in the
+30 min that it must keep. With them, and with the model, sequencer and flow testbenches added, it
+ran 21.5 min (fresh clone on commit 8dc01bb: txfilter spec 989 s and faults 278 s, the conditioner's
+configuration alongside). Every whole-chain transient spent about 85% of its CPU time in the
 device models, and the extracted conditioner held 646 MOS instances, one a finger, against 151
 devices of its schematic.
 

@@ -65,7 +65,7 @@ testbench and figure that covers the case.
      - With clk stopped, a falling en clears only out_en and 2.2 mA keeps flowing.
      - medium
      - A falling en or rst_n clears every enable through the asynchronous reset.
-     - ``pd.idd_ua`` (power-down entered with the clock stopped)
+     - ``pd.idd_ua`` (power-down entered with the clock stopped), ``logic.failures`` (en toggling with the clock stopped, every clear within 1 ns) and the planted fault ``wake_seq_en_clear``
    * - 8
      - The output stage supplies the capacitive current of X and the replica copies it, a stopband
        floor of C_X/C1 that takes attenuation to 40.6 dB at slow.
@@ -141,12 +141,12 @@ testbench and figure that covers the case.
    * - 21
      - A first-order mirror in the model cannot follow the loop's peaking near 30 MHz, and every 0.1 pF at X moves attenuation by about 1 dB.
      - high
-     - The model takes a second-order mirror section and fu, C_X and C_p from block runs through the X and XFB ports.
-     - ``model.atten_error_db`` (model not built yet)
+     - The model takes a second-order mirror section fitted from a mirror AC run with R_M and C_M, and the follower's closed loop, C_X and C_p from the extracted conditioner through its X and XFB ports. The follower's loop gain through the X and XFB link never crosses unity (R1 drives v_in, which reaches the positive input through C2), so its closed loop V_X/V_p is fitted instead of a unity-gain frequency.
+     - ``model.atten_error_db`` at tt, slow and fast
    * - 22
      - A fault patched into the conditioner's schematic never reaches a simulation once it is extracted, and an R2 slip is absorbed by the trim.
      - medium
-     - The model-moving fault is planted in a block that stays on its schematic; the layout fault is caught by LVS.
+     - The model-moving fault is planted in a block that stays on its schematic (the mirror's C_M bank at a tenth, ``mirror_cm_decimal``, which fails ``atten_30m`` and moves the model's attenuation at 30 MHz by 9.9 dB at tt); the layout fault is caught by LVS. The mirror OTA's compensation at a quarter was tried first: it fails ``gm_mirror`` at tt but moves attenuation at 30 MHz by 0.03 dB, because the mirror's loop then peaks above 100 MHz.
      - faults of each configuration
    * - 23
      - Full scale at 4.5 MHz at slow takes v_in to about +-0.62 V and X to +-0.55 V, beyond an OTA range of vcm +-0.5 V.
@@ -156,8 +156,8 @@ testbench and figure that covers the case.
    * - 24
      - ready rises about 1.7 us after en while the output reaches 1% only at 2.4 to 3.0 us.
      - high
-     - ready rises only once the output is within 1%; the sequencer's steps follow the wake runs.
-     - ``wake.ready_error_pct`` (project row)
+     - ready rises only once the output is within 1%; the sequencer's steps follow the wake runs, and the model's enable settling comes from block transients at the corner.
+     - ``wake.ready_error_pct`` (project row), ``logic.failures`` (amplitude at each ready rise, on the model)
    * - 25
      - With the folded output, replica gates held at vss in power-down turn the P replicas fully on (10 to 18 mA from vdda at 125 C).
      - high

@@ -3,6 +3,7 @@
 import numpy as np
 
 from . import MeasureError
+from .settling import finite_record
 
 
 def transitions(time, value, level):
@@ -10,13 +11,7 @@ def transitions(time, value, level):
 
     Each transition is placed where the record crosses `level`, interpolated between samples.
     """
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasureError("time and value must be equal 1-D records")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time is not monotonic")
-    if not np.all(np.isfinite(value)):
-        raise MeasureError("the record holds values that are not finite")
+    time, value = finite_record(time, value)
     high = value > level
     changes = np.nonzero(high[1:] != high[:-1])[0]
     found = []

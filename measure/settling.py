@@ -95,8 +95,8 @@ def first_rise(time, value, level):
     return float(time[index] + share * (time[index + 1] - time[index]))
 
 
-def average(time, value, start, stop):
-    """Time average of a record over [start, stop], whatever its time steps."""
+def finite_record(time, value):
+    """time and value as arrays of one transient record, which must be finite and in time order."""
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
         raise MeasureError("time and value must be equal 1-D records")
@@ -104,6 +104,12 @@ def average(time, value, start, stop):
         raise MeasureError("time is not monotonic")
     if not np.all(np.isfinite(value)):
         raise MeasureError("the record holds values that are not finite")
+    return time, value
+
+
+def average(time, value, start, stop):
+    """Time average of a record over [start, stop], whatever its time steps."""
+    time, value = finite_record(time, value)
     if stop <= start or start < time[0] or stop > time[-1] * (1 + 1e-9):
         raise MeasureError(f"window {start:g} to {stop:g} s lies outside the record {time[0]:g} to {time[-1]:g} s")
     inside = (time > start) & (time < stop)

@@ -1,0 +1,270 @@
+#!/usr/bin/env python3
+"""Datasheet curves and the electrical characteristics table from a signoff run's records.
+
+    python3 doc/datasheet.py --run "CI run of 2026-12-21 on commit abc1234"
+
+It reads build/signoff/txfilter and build/signoff/conditioner (the folders that `signoff run`
+leaves) and doc/records (the model records of `make records`), and writes doc/*.png and
+doc/characteristics.rst.
+"""
+
+import argparse
+import csv
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.data import read_complex, read_wrdata  # noqa: E402
+
+CORNERS = ("tt", "slow", "fast")
+COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
+SIZE = (5.6, 3.4)
+
+# where each testbench's figures come from
+SOURCES = {
+    "ac": "extracted core", "noise": "extracted core", "im3": "extracted core", "fullscale": "extracted core",
+    "wake": "extracted core", "fullscale_4m5": "extracted core", "power": "extracted core",
+    "pd": "extracted core", "stab": "extracted core", "startup": "schematic", "model": "model, extracted core",
+    "logic": "RTL, model", "flow": "routed layout",
+}
+ROW_SOURCES = {"logic_reset": "RTL"}
+
+
+NAMES = {
+    "noise_30m": "output noise at 30 MHz", "atten_30m": "attenuation at 30 MHz", "f3db": "-3 dB corner",
+    "im3": "two-tone IM3", "im3_mismatch": "two-tone IM3, mismatch samples", "power_q": "quiescent power",
+    "pd_current": "power-down current at 125 C", "wake": "wake-up to 1%", "im3_stretch": "two-tone IM3, stretch",
+    "noise_30m_stretch": "output noise at 30 MHz, stretch", "gain_typ": "in-band gain at 1 MHz, mismatch samples",
+    "fullscale": "full-scale 2 MHz amplitude", "pm_mirror": "mirror loops, phase margin",
+    "gm_mirror": "mirror loops, gain margin", "pm_conditioner": "conditioner loops, phase margin",
+    "gm_conditioner": "conditioner loops, gain margin", "pm_cmfb": "common-mode loop, phase margin",
+    "gm_cmfb": "common-mode loop, gain margin", "startup_bias": "bias start-up to 95%",
+    "model_atten": "model against transistors, attenuation at 30 MHz", "logic_bench": "sequencer testbench, failed checks",
+    "logic_reset": "sequencer reset test, unknown outputs", "flow_route": "sequencer layout, route violations",
+    "flow_setup": "sequencer, worst setup slack", "flow_hold": "sequencer, worst hold slack",
+    "wake_peak": "wake-up, largest output against the settled crest", "wake_ready": "wake-up, amplitude error at ready",
+    "fullscale_4m5": "full-scale 4.5 MHz amplitude error", "hd3_4m5": "full-scale 4.5 MHz HD3",
+    "noise_op": "noise testbench, operating point drift", "stab_op": "stability testbench, operating point drift",
+}
+
+
+def trim_code(folder):
+    found = re.findall(r"^trim_code = (\d+)$", (folder / "command.log").read_text(), re.M)
+    if len(found) != 1:
+        sys.exit(f"{folder}: no trim code in command.log")
+    return int(found[0])
+
+
+def record(path):
+    """Rows of a model record, past its comment line."""
+    if not path.is_file():
+        sys.exit(f"{path}: missing; run make records")
+    rows = list(csv.DictReader(line for line in path.read_text().splitlines() if line and not line.startswith("#")))
+    if not rows:
+        sys.exit(f"{path}: no rows")
+    return rows
+
+
+def response(spec, records, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    curves = {}
+    for row in record(records / "model_response.csv"):
+        curves.setdefault((row["corner"], int(row["code"])), []).append(
+            (float(row["frequency_mhz"]), float(row["gain_db"])))
+    for (corner, code), points in sorted(curves.items()):
+        frequency, level = np.array(points).T
+        axes.semilogx(frequency, level, color=COLOURS[corner], linewidth=0.5, alpha=0.25)
+    for corner in CORNERS:
+        folder = spec / "ac" / corner
+        frequency, (gain,) = read_complex(folder / "ac_out.txt", 1)
+        axes.semilogx(frequency / 1e6, 20 * np.log10(np.abs(gain)), color=COLOURS[corner],
+                      label=f"{corner}, code {trim_code(folder)}")
+    axes.set_xlim(0.1, 100)
+    axes.set_ylim(-50, 20)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("current gain (dB)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(loc="lower left")
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+    plt.close(figure)
+
+
+def two_tone(spec, out):
+    time, (current,) = read_wrdata(spec / "im3" / "slow" / "im3_out.txt", 1)
+    start, stop, points = 2e-6, 12e-6, 8192
+    grid = start + (stop - start) * np.arange(points) / points
+    samples = np.interp(grid, time, current)
+    spectrum = np.abs(np.fft.rfft(samples)) * 2 / points
+    frequency = np.fft.rfftfreq(points, (stop - start) / points)
+    reference = np.mean([spectrum[np.argmin(np.abs(frequency - tone))] for tone in (1.9e6, 2.1e6)])
+    figure, axes = plt.subplots(figsize=SIZE)
+    keep = frequency <= 10e6
+    axes.plot(frequency[keep] / 1e6, 20 * np.log10(np.maximum(spectrum[keep], 1e-15) / reference), color="tab:orange")
+    axes.set_xlim(0, 10)
+    axes.set_ylim(-120, 5)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("output (dBc)")
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+    plt.close(figure)
+
+
+def wake(spec, out):
+    folder = spec / "wake" / "tt"
+    time, (current, ready, output, bias, amplifiers) = read_wrdata(folder / "wake_out.txt", 5)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.6, 4.2), sharex=True,
+                                         gridspec_kw={"height_ratios": [3, 2]})
+    top.plot(time * 1e6, current * 1e3, color="tab:blue", linewidth=0.8)
+    top.set_ylabel("output (mA)")
+    top.grid(True, alpha=0.3)
+    names = ("ready", "out_en", "amp_en", "bias_en")
+    for offset, trace in enumerate((ready, output, amplifiers, bias)):
+        bottom.plot(time * 1e6, trace / 1.2 * 0.8 + 1.2 * offset, color="black", linewidth=0.8)
+    bottom.set_yticks([1.2 * offset + 0.4 for offset in range(len(names))], names, fontsize=8)
+    bottom.set_xlabel("time (us)")
+    bottom.set_xlim(0, time[-1] * 1e6)
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+    plt.close(figure)
+
+
+def noise(spec, records, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    data = {}
+    for row in record(records / "model_noise_spectrum.csv"):
+        if row["verdict_at_30mhz"]:
+            continue
+        data.setdefault(row["corner"], []).append((float(row["frequency_mhz"]), float(row["noise_dbc_hz"])))
+    values = figures(spec)
+    for corner in CORNERS:
+        if corner not in data:
+            sys.exit(f"{records}: no {corner} noise spectrum")
+        frequency, level = np.array(sorted(data[corner])).T
+        axes.semilogx(frequency, level, color=COLOURS[corner], label=f"{corner}, model")
+        axes.plot(30, values[("noise_30m", corner)][0], "o", color=COLOURS[corner])
+    axes.axhline(-150, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("output noise (dBc/Hz)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(loc="lower left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+    plt.close(figure)
+
+
+def figures(spec):
+    """{(row, where): (value, unit)} from a run's values.csv."""
+    path = spec / "values.csv"
+    values = {}
+    with path.open() as handle:
+        for row in csv.DictReader(handle):
+            values[(row["row"], row["where"])] = (float(row["value"]), row["unit"])
+    if not values:
+        sys.exit(f"{path}: no figures")
+    return values
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    return f"at most {row['max']:g}{unit}"
+
+
+def number(value):
+    return f"{value:.2f}" if abs(value) >= 10 else f"{value:.4g}"
+
+
+def cell(values, name, where):
+    found = [value for (row, place), (value, _) in values.items() if row == name and place.split()[0] == where]
+    if not found:
+        return ""
+    if len(found) == 1:
+        return number(found[0])
+    return f"{number(min(found))} to {number(max(found))} ({len(found)} samples)"
+
+
+def characteristics(run, out):
+    rows = []
+    for config in ("txfilter", "conditioner"):
+        spec = ROOT / "build/signoff" / config / "spec"
+        values = figures(spec)
+        table = tomllib.loads((ROOT / f"signoff/{config}.limits.toml").read_text())["spec"]
+        own = tomllib.loads((ROOT / f"signoff/{config}.toml").read_text()).get("spec", [])
+        for row in table + own:
+            bench = row["figure"].split(".")[0]
+            name = NAMES.get(row["name"], row["name"])
+            if config != "txfilter":
+                name += ", drawn conditioner's configuration"
+            limit = limit_text(row)
+            if row.get("stretch"):
+                limit += " (stretch)"
+            if row.get("out_of_reach"):
+                limit += " (open, out of reach)"
+            places = [cell(values, row["name"], corner) for corner in CORNERS]
+            source = ROW_SOURCES.get(row["name"], SOURCES.get(bench, "extracted core"))
+            rows.append([f"{name} (``{row['name']}``)", limit, *places, source, bench])
+    lines = [f".. generated by doc/datasheet.py from the {run}; do not edit", "",
+             ".. list-table::", "   :header-rows: 1", "   :widths: 18 16 12 12 12 16 10", "",
+             "   * - row", "     - limit", "     - tt", "     - slow", "     - fast", "     - source",
+             "     - testbench"]
+    for row in rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {entry}" for entry in row[1:]]
+    out.write_text("\n".join(lines) + "\n")
+
+
+def trim_table(records, out):
+    rows = record(records / "model_trim_table.csv")
+    corners = {}
+    for row in rows:
+        corners.setdefault(int(row["code"]), {})[row["corner"]] = row
+    lines = [".. generated by doc/datasheet.py from doc/records/model_trim_table.csv; do not edit", "",
+             ".. list-table:: -3 dB corner by code at each corner (model, MHz), with the code that the "
+             "testbenches choose at 27 C in bold", "   :header-rows: 1", "", "   * - code", "     - C scale",
+             *[f"     - {corner}" for corner in CORNERS]]
+    for code in sorted(corners):
+        lines.append(f"   * - {code}")
+        lines.append(f"     - {0.815 + 0.03135 * code:.4f}")
+        for corner in CORNERS:
+            row = corners[code].get(corner)
+            if row is None:
+                sys.exit(f"model_trim_table.csv: no {corner} row for code {code}")
+            text = f"{float(row['f3db_mhz']):.2f}"
+            lines.append(f"     - **{text}**" if row["chosen"] == "yes" else f"     - {text}")
+    out.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", required=True, help="the run that made the records, as the docs name it")
+    options = parser.parse_args()
+    spec = ROOT / "build/signoff/txfilter/spec"
+    records = ROOT / "doc/records"
+    doc = ROOT / "doc"
+    response(spec, records, doc / "response.png")
+    noise(spec, records, doc / "noise.png")
+    two_tone(spec, doc / "two_tone.png")
+    wake(spec, doc / "wake.png")
+    characteristics(options.run, doc / "characteristics.rst")
+    trim_table(records, doc / "trim_table.rst")
+    subprocess.run(["klayout", "-zz", "-r", str(doc / "conditioner_layout.py")], check=True)
+
+
+if __name__ == "__main__":
+    main()

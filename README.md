@@ -32,41 +32,48 @@ change are recorded in doc/design_notes.rst and doc/design_review.rst. outp sink
 
 ## Results
 
-Figures from one `signoff run signoff/txfilter.toml` in the work tree on 2026-12-21, with the
-conditioner extracted from its layout (capacitance only) and the rest of the macro on its schematic,
-at the three corners of the specification. Each testbench chooses the trim code itself at 27 C and
-nominal supplies (5 at tt, 0 at slow, 12 at fast).
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), lists every row of the specification and of
+the project's own checks at every corner, with its source and run, and shows the main curves. The
+figures below come from the same run, the CI run of 2026-12-21 on commit 8dc01bb (`.ci/run` in a
+fresh clone, `signoff run` on both configurations). The whole chain is simulated with the
+conditioner extracted from its layout (capacitance only) and the other blocks from their schematics.
+Each testbench chooses the trim code itself at 27 C and nominal supplies (5 at tt, 0 at slow, 12 at
+fast).
 
 | row | limit | tt | slow | fast | testbench |
 |---|---|---|---|---|---|
-| in-band gain at 1 MHz | 11.79 to 12.29 dB | 12.02; mismatch samples (gain_typ) 11.92 to 12.14, see below | 12.02 | 11.99 | ac |
+| in-band gain at 1 MHz | 11.79 to 12.29 dB | 12.02; ten mismatch samples (gain_typ) 11.92 to 12.11 | 12.02 | 11.99 | ac |
 | -3 dB corner (f3db) | 4.65 to 5.35 MHz | 5.04 | 5.17 | 4.87 | ac |
 | attenuation at 30 MHz | at least 40 dB | 45.4 | 45.9 | 45.4 | ac |
 | output noise at 30 MHz | at most -150 dBc/Hz | -154.39 | -156.40 | -152.50 | noise |
-| two-tone IM3 | at most -50 dBc | -57.4; mismatch samples -55.4 worst, see below | -54.8 | -57.0 | im3 |
+| two-tone IM3 | at most -50 dBc | -57.4; five mismatch samples -59.5 to -57.0 | -54.9 | -57.0 | im3 |
 | quiescent power | at most 9 mW | 8.37 | | | power |
-| power-down current at 125 C | at most 2 uA | 0.78 | 0.68 | 0.97 | pd |
+| power-down current at 125 C | at most 2 uA | 0.47 | 0.40 | 0.63 | pd |
 | wake-up to 1% | at most 3 us | 2.36 | 2.38 | 2.36 | wake |
 | full-scale 2 MHz amplitude | 1.88 to 2.12 mA | 1.993 | 1.996 | 1.980 | fullscale |
 | mirror loops, phase and gain margin | 45 deg, 10 dB | 72.7, 13.8 | 77.8, 14.4 | 66.6, 14.5 | stab |
 | conditioner loops | 45 deg, 10 dB | 63.5, 12.6 | 65.2, 12.7 | 61.9, 12.7 | stab |
 | common-mode loop | 45 deg, 10 dB | 77.4, 13.5 | 76.6, 12.6 | 78.6, 14.1 | stab |
 | bias start-up to 95% | at most 1 us | 0.38 | 0.41 | 0.37 | startup |
+| model against transistors, attenuation at 30 MHz | at most 1.5 dB | 0.59 | 0.63 | 0.53 | model |
+| sequencer testbench, failed checks | 0 | 0 of 59 | | | logic |
+| sequencer reset test, unknown outputs | 0 | 0 | | | logic |
+| sequencer layout: route violations, worst setup and hold slack | 0, at least 0 ns | 0, 28.96 ns, 0.113 ns | | | flow |
+| output noise at 30 MHz, drawn conditioner's configuration | at most -150 dBc/Hz | -154.39 | -156.40 | -152.50 | noise |
 
-In that run one mismatch sample of tt (sample 5) found no power-up transient in the ac and im3
-testbenches (ngspice's time step collapsed at inp at 50, 20 and 7 ns step limits), so the gain_typ
-and im3 sample figures above come from nine and four samples. The settling runs now also try a
-3 ns limit, with which sample 5 gives 11.97 dB (`signoff sim signoff/txfilter.toml ac --corner tt
---samples 5`, extracted conditioner); its im3 run was not repeated.
+The Verilog-A model (doc/model.rst) gives 45.96, 46.53 and 45.89 dB of attenuation at 30 MHz, -3 dB
+corners of 5.04, 5.14 and 4.95 MHz and -154.45, -156.45 and -152.55 dBc/Hz of noise at 30 MHz at
+tt, slow and fast, beside the transistors' figures above. The flow's slack is the worst of the
+slow and fast Liberty corners.
 
 The project's own rows, from the same run: the operating points of the noise and stability
 testbenches move by less than 1 uV when left to settle for 2 us (noise_op, stab_op, at most 5 mV);
-the output's error at ready's rise is 0.021, 0.024 and 0.019% (wake_ready, at most 1%); the
+the output's error at ready's rise is 0.014, 0.013 and 0.020% (wake_ready, at most 1%); the
 largest output current during the wake-up is 1.0000, 0.9999 and 1.0000 of the settled crest
-(wake_peak, at most 1.0: the output approaches its settled crest from below, within 2 ppm of it at
-fast); a full-scale 4.5 MHz tone at slow comes out 3.9% under the AC response with HD3 at
--35.1 dBc (fullscale_4m5 and hd3_4m5, open). The mirror's own IM3 inside the chain is -70.9, -66.1
-and -76.2 dBc, with its replicas at least 150 mV in saturation at the peaks.
+(wake_peak, at most 1.0); a full-scale 4.5 MHz tone at slow comes out 3.9% under the AC response
+with HD3 at -35.1 dBc (fullscale_4m5 and hd3_4m5, open and out of reach within the power row, with
+their three attempts in doc/attempts). The mirror's own IM3 inside the chain is -71.2, -66.5 and
+-76.4 dBc, with its replicas at least 149.7 mV in saturation at the peaks (slow).
 
 The slow corner is ss, 3.0 V, -40 C with wcs passives, and the fast corner ff, 3.6 V, 125 C with bcs
 passives. The crossed corners of the specification's ranges are recorded in doc/design_notes.rst.
@@ -88,9 +95,15 @@ make check      # the tests: pytest, then signoff run on every configuration
 ```
 
 `make hand BENCH=noise` runs one testbench deck at tt outside signoff, and `make tables` rebuilds the
-gm/ID tables in `tools/gmid` from ngspice sweeps. `make model` compiles the Verilog-A model into
-`build/txfilter.osdi`, and `make records` runs the model testbench at every corner and then the
-model's trim table and noise spectrum, which are too long for CI, into `doc/records`.
+gm/ID tables in `tools/gmid` from ngspice sweeps. `make extract` writes the netlist that every
+simulation of the drawn conditioner uses: Magic's extraction (`signoff extract`), with each device's
+parallel fingers merged into one device with copies by `tools/merge_fingers.py`, which keeps every
+net and capacitor. After a `signoff run` of both configurations, `python3 doc/datasheet.py --run
+"NAME OF THE RUN"` redraws the datasheet's curves and tables from `build/signoff` and `doc/records`.
+
+`make model` compiles the Verilog-A model into `build/txfilter.osdi`, and `make records` runs the
+model testbench at every corner and then the model's trim table, responses and noise spectrum,
+which are too long for CI, into `doc/records`.
 
 `make flow` places and routes wake_seq with the stock OpenROAD-flow-scripts flow (`FLOW_HOME`,
 platform ihp-sg13g2) through `flow/run.sh`, the same script as the signoff testbench `flow`. It
@@ -109,5 +122,5 @@ takes about two minutes on two threads and leaves the GDS, databases and logs in
 | model | the Verilog-A model of the chain and its SPICE wrapper |
 | measure | measurement code used by the testbenches, tested in `tests` |
 | signoff | the configuration, the locked limits and the pending list |
-| tools | the gm/ID table generator and its tables |
-| doc | datasheet, design review and design notes |
+| tools | the gm/ID table generator and its tables, the finger merge, the model records |
+| doc | datasheet and its generator, model page, design review, design notes, the 4.5 MHz attempts (`doc/attempts`) and the model records (`doc/records`) |
