@@ -117,10 +117,12 @@ def mirror_section(code, values):
     body = [*bias_block(["ib2", "ib3", "ib4", "ib5"]), *trim_sources(code),
             "vcms cms 0 1.0",
             "idac 0 a dc 0.25m ac 1", f"rdac a 0 {DAC['r_dac']:g} noisy=0", f"cdac a 0 {DAC['c_dac']:g}",
-            "vmeas vo vo_s 0", "evo vo_s 0 vcm 0 1",
+            "vmeas vo vo_s 0", "vvo vo_s 0 dc 1.5",
             "xm vdda 0 a b b vo vcm cms ib1 en enb t0 t1 t2 t3 mirror"]
-    # the common-mode sink is set where the output carries no DC current, as the cmfb sets it
-    control = ["dc vcms 0.6 1.4 0.005", "meas dc cms0 when i(vmeas)=0", "print cms0",
+    # the output ends in a source at vcm's level, as v_in sits at vcm; the common-mode sink is
+    # set where the output carries no DC current, as the cmfb sets it
+    control = ["op", "let vcm0 = v(vcm)", "alter vvo dc = $&vcm0",
+               "dc vcms 0.6 1.4 0.005", "meas dc cms0 when i(vmeas)=0", "print cms0",
                "alter vcms dc = $&cms0", "op", "print v(b)",
                f"ac dec 40 100k {FIT_TOP:g}", "wrdata model_mirror.txt i(vmeas)"]
     output = run("model_mirror", block("txfilter model: mirror with its real pole", body, control))

@@ -133,9 +133,8 @@ C(code) = C (0.815 + 0.03135 code) for C_M, C1 and C2 alike, and the corner freq
 1/C(code). The code is chosen once per part at 27 C and nominal supplies and then held over supply
 and temperature. The testbenches choose it the same way, by the code whose -3 dB corner lies
 nearest 5 MHz, and pick 5 at tt, 0 at slow and 12 at fast. The table gives the model's -3 dB corner
-at every code and corner from ``make records`` (doc/records), whose model parameters equal those of
-the CI run named under Electrical characteristics. A code outside 4.65 to 5.35 MHz at its corner
-misses the f3db row.
+at every code and corner from ``make records`` (doc/records, model). A code outside 4.65 to
+5.35 MHz at its corner misses the f3db row.
 
 .. include:: trim_table.rst
 

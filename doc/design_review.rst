@@ -187,7 +187,7 @@ testbench and figure that covers the case.
      - With a PMOS line generator whose follower is the smaller device, vbpc sits 73 to 107 mV above vcm rather than below it, and at ss, 125 C, 3.0 V the P replica enters triode (-43 mV) at 0.55 mA.
      - medium
      - The generator as built has follower and diode of equal size at equal current (8u/1u, 5 uA each). The chain's operating points put vbpc 46, 87 and 20 mV below vcm at tt, slow and fast (ac testbench node sets, CI run of 2026-12-21).
-     - ``im3.mirror_sat_margin_v`` (at least 151 mV at tt, slow and fast, 133 mV at the crossed corners)
+     - ``im3.mirror_sat_margin_v`` (at least 149.7 mV at tt, slow and fast in the CI run of 8dc01bb; 133 mV at the crossed corners, run before the xln3 change)
    * - 31
      - The NMOS line sits up to 70 mV below vcm at ss, 125 C, 3.0 V, which leaves the N replica +79 mV at 0.55 mA and under 50 mV above 0.61 mA at v_in = 0.79 V; the description gave no peak replica current.
      - low

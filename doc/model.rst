@@ -96,8 +96,8 @@ at code 5, so a deck that gives no parameters gets the typical chain.
      - 0.725, 0.107 pF
    * - gain_m, f_m, q_m, tau_zm
      - Mirror with R_M and C_M, bias cell and DAC model, AC from the DAC current to the output current
-       into a stand-in of v_in, less the passive pole, fitted up to 100 MHz
-     - 2.0506, 165.2 MHz, 0.751, 0.718 ns
+       into a DC source at vcm's level (v_in sits at vcm), with the common-mode sink set by a DC source where the output carries no DC current; less the passive pole, fitted up to 100 MHz
+     - 2.0506, 165.3 MHz, 0.752, 0.716 ns
    * - c_p
      - Extracted conditioner, real part of v_in / V_p at 30 MHz
      - 0.278 pF
@@ -187,6 +187,8 @@ and attenuation at every trim code and corner, ``model_response.csv``, the respo
 table at ten points a decade, and ``model_noise_spectrum.csv``, the model's output noise from 1 to
 100 MHz at each corner's code. A code meets when its f3dB lies within 4.65 to 5.35 MHz and
 its attenuation is at least 40 dB, and the noise record marks its value at 30 MHz against
--150 dBc/Hz. Rows that miss are kept and marked. The committed files come from one run of these steps on the
-commit that resized the mirror's NMOS cascode line (xln3), with the model testbench at tt, slow
-and fast.
+-150 dBc/Hz. Rows that miss are kept and marked. The committed files, and the defaults, come from one run of
+these steps on the commit that ends the mirror's block run in a DC source at vcm's level, with
+the model testbench at tt, slow and fast. Before that commit the block run held the output at vcm
+through a controlled source, and the mirror's fitted f_m, q_m and tau_zm were 0.06%, 0.12% and
+0.33% apart; the attenuation error at tt stayed 0.585 dB.

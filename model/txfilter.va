@@ -26,9 +26,9 @@ module txfilter_va(vdda, vddl, vss, inp, inn, outp, outn, bias_en, amp_en, out_e
     parameter real c_m_bank = 1.9919e-11 from (0:inf);
     parameter real v_b = 1.6232;
     parameter real gain_m = 2.0506;
-    parameter real f_m = 1.6523e+08 from (0:inf);
-    parameter real q_m = 0.75084 from (0:inf);
-    parameter real tau_zm = 7.1798e-10;
+    parameter real f_m = 1.6533e+08 from (0:inf);
+    parameter real q_m = 0.75177 from (0:inf);
+    parameter real tau_zm = 7.1562e-10;
 
     // biquad and output
     parameter real r1 = 900.81 from (0:inf);

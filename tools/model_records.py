@@ -1,17 +1,16 @@
 """Records too long for CI, run on the Verilog-A model with the parameters that the model
 testbench took from block simulations at each corner: the response at every trim code (the trim
-table) and the output noise spectrum from 1 to 100 MHz at the chosen code."""
+table and its curves) and the output noise spectrum from 1 to 100 MHz at the chosen code."""
 
 import argparse
 import json
-import os
 import pathlib
-import re
 import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np
 
@@ -19,10 +18,10 @@ from measure import MeasureError
 from measure.data import read_complex, read_wrdata
 from measure.response import attenuation, corner, level_db
 
+from chain import FAILURE, STDCELL
+
 CORNERS = ("tt", "slow", "fast")
-STDCELL = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 MODEL_LINE = "xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 txfilter_model"
-FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|failed!", re.M)
 F3DB = (4.65, 5.35)
 ATTEN_MIN = 40.0
 NOISE_MAX = -150.0
