@@ -1,50 +1,59 @@
-"""Full-scale 4.5 MHz tone near the band edge, against the AC response at the same code; both
-analyses start from node sets taken at the end of a transient of the same deck."""
+"""Full-scale tone near the band edge, 4.5 MHz unless the run sets ftone (and level, a share of
+full scale), against the AC response at the same code; both analyses start from node sets taken
+at the end of a transient of the same deck."""
+
+import os
+import sys
 
 import numpy as np
 
 from chain import STATIC_ENABLES, corner_nodes, deck, folder, run, trim_code
+from devices import parameter, stack_report, stack_saves, stack_writes
 
 from measure.data import read_complex, read_wrdata
 from measure.response import level_db, response_error_pct
 from measure.spectrum import harmonic_dbc, tone
 from measure.swing import extremes, worst_margin
 
-FREQUENCY = 4.5e6
-DRIVE = 0.5e-3
+FREQUENCY = float(os.environ.get("SIGNOFF_FTONE", "4.5e6"))
+LEVEL = float(os.environ.get("SIGNOFF_LEVEL", "1"))
+if not 0.5e6 <= FREQUENCY <= 6e6 or not 0 < LEVEL <= 1:
+    sys.exit(f"ftone {FREQUENCY:g} Hz and level {LEVEL:g} lie outside 0.5 to 6 MHz and (0, 1]")
+DRIVE = 0.5e-3 * LEVEL
+# 4 us hold whole periods of every tone on a 0.25 MHz grid
 START, STOP = 2e-6, 6e-6
 
-# mirror replicas and their cascodes; the output replicas sit in the extracted conditioner,
-# whose devices are renumbered
-MIRROR = [f"xmirror_{side}.{device}" for side in "pn" for device in ("xrn", "xrnc", "xrp", "xrpc")]
+# mirror replicas and their cascodes
+MIRROR = [f"xdut.xmirror_{side}.{device}" for side in "pn" for device in ("xrn", "xrnc", "xrp", "xrpc")]
 
 
-def parameter(device, name):
+def mirror_parameter(device, name):
     kind = "pmos" if device.endswith(("xrp", "xrpc")) else "nmos"
-    return f"@n.xdut.{device}.nsg13_hv_{kind}[{name}]"
+    return parameter(device, f"sg13_hv_{kind}", name)
 
 
-margins = []
-for index, device in enumerate(MIRROR):
-    margins.append(f"let sat{index} = abs({parameter(device, 'vds')}) - abs({parameter(device, 'vdss')})")
-saved = " ".join(parameter(device, name) for device in MIRROR for name in ("vds", "vdss"))
+margins = [f"abs({mirror_parameter(device, 'vds')}) - abs({mirror_parameter(device, 'vdss')})" for device in MIRROR]
+lets = [f"let sat{index} = {value}" for index, value in enumerate(margins)]
+saved = " ".join(mirror_parameter(device, name) for device in MIRROR for name in ("vds", "vdss"))
 
 code = trim_code()
 after = [f".param code={code}"]
-title = "txfilter full-scale tone at 4.5 MHz"
+title = f"txfilter full-scale tone at {FREQUENCY / 1e6:g} MHz"
 nodes = corner_nodes("edge_settle", deck(title, STATIC_ENABLES, ["op"], after=after), code)
-body = [".param itone1=0.25m ftone1=4.5meg"] + STATIC_ENABLES + nodes
-control = ["ac lin 3 4.4meg 4.6meg",
+body = [f".param itone1={DRIVE / 2:.6g} ftone1={FREQUENCY:.6g}"] + STATIC_ENABLES + nodes
+control = [f"ac lin 3 {FREQUENCY * 0.98:.6g} {FREQUENCY * 1.02:.6g}",
            "let gain = (vmix_n#branch - vmix_p#branch) / 2",
            "wrdata edge_ac.txt gain",
            "destroy all",
            "save vmix_p#branch vmix_n#branch xdut.vip xdut.xp",
            f"save {saved}",
+           stack_saves(),
            "tran 2n 6u 0 2n",
            "let iout = vmix_n#branch - vmix_p#branch",
            "wrdata edge_out.txt iout v(xdut.vip) v(xdut.xp)",
-           *margins,
-           "wrdata edge_sat.txt " + " ".join(f"sat{index}" for index in range(len(margins)))]
+           *lets,
+           "wrdata edge_sat.txt " + " ".join(f"sat{index}" for index in range(len(margins))),
+           *stack_writes("edge_stack.txt")]
 run("edge", deck(title, body, control, after=after))
 
 frequency, (gain,) = read_complex(folder() / "edge_ac.txt", 1)
@@ -63,3 +72,5 @@ for name, record in (("vin", vin), ("x", x)):
     print(f"{name}_min = {low:.4f}")
     print(f"{name}_max = {high:.4f}")
 print(f"mirror_sat_margin_v = {worst_margin(time_sat, saturation, START, STOP):.4f}")
+
+stack_report(folder() / "edge_stack.txt", START, STOP)
