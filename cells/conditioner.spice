@@ -22,15 +22,15 @@ xota_n vdda vss pn xfbn xn gn_n gp_n ib_n en enb conditioner_ota
 * Each output sinks 2 x the n current of one side and 2 x the p current of the other,
 * turned around, so the class a/b law and its quiescent noise cancel between the sides.
 * outn = 2 (In_p + Ip_n) and outp = 2 (In_n + Ip_p).
-xmr_p sr_p gn_p vss vss sg13_hv_nmos w=100u l=1u ng=10        $ 2 x output nmos
+xmr_p sr_p gn_p vss vss sg13_hv_nmos w=100u l=0.5u ng=10        $ 2 x output nmos
 xmrc_p outn rc_p sr_p vss sg13_hv_nmos w=200u l=0.45u ng=20   $ density of the amplifier's cascode
-xmr_n sr_n gn_n vss vss sg13_hv_nmos w=100u l=1u ng=10
+xmr_n sr_n gn_n vss vss sg13_hv_nmos w=100u l=0.5u ng=10
 xmrc_n outp rc_n sr_n vss sg13_hv_nmos w=200u l=0.45u ng=20
 
 * p replicas, drains held near vcm by their cascodes
-xmq_p sq_p gp_p vdda vdda sg13_hv_pmos w=430u l=1u ng=24      $ 2 x output pmos
+xmq_p sq_p gp_p vdda vdda sg13_hv_pmos w=430u l=0.5u ng=24      $ 2 x output pmos
 xmqc_p tq_p qc sq_p vdda sg13_hv_pmos w=430u l=0.4u ng=24
-xmq_n sq_n gp_n vdda vdda sg13_hv_pmos w=430u l=1u ng=24
+xmq_n sq_n gp_n vdda vdda sg13_hv_pmos w=430u l=0.5u ng=24
 xmqc_n tq_n qc sq_n vdda sg13_hv_pmos w=430u l=0.4u ng=24
 xqd qc qc vcm vdda sg13_hv_pmos w=37u l=0.4u ng=2             $ 10 uA, cascode density at Iq
 xqr qc qe vss rppd w=0.5u l=125u
@@ -56,20 +56,20 @@ xtq_p tq_p oenb vss vss sg13_hv_nmos w=2u l=0.45u
 xtq_n tq_n oenb vss vss sg13_hv_nmos w=2u l=0.45u
 
 * replica cascode gates
-* A copy of the amplifier's n stack sets each, so the replica and the output nmos get the
-* same drain voltage at every corner and reach triode together at full current.
+* A copy of the amplifier's output cascode gate line sets each, so the replica and the output
+* nmos get nearly the same drain voltage at every corner.
 xsr0_p vr_p enb vdda vdda sg13_hv_pmos w=2u l=0.4u
 xsr1_p vr_p vbr_p vss rppd w=0.5u l=315u                   $ 160 kOhm, about 10 uA
-xsr2_p vbr_p vbr_p dr_p vss sg13_hv_nmos w=11.44u l=1u
-xsr3_p dr_p dr_p vss vss sg13_hv_nmos w=7.14u l=1u
+xsr2_p vbr_p vbr_p dr_p vss sg13_hv_nmos w=14u l=0.45u        $ xdc2
+xsr3_p dr_p vss vss rppd w=0.5u l=108u                     $ xrc
 xsr4_p vbr_p vss cap_cmim w=18u l=18u
 xsw1_p rc_p oen vbr_p vss sg13_hv_nmos w=2u l=0.45u
 xsw2_p rc_p oenb vss vss sg13_hv_nmos w=2u l=0.45u         $ replica off unless oen
 
 xsr0_n vr_n enb vdda vdda sg13_hv_pmos w=2u l=0.4u
 xsr1_n vr_n vbr_n vss rppd w=0.5u l=315u
-xsr2_n vbr_n vbr_n dr_n vss sg13_hv_nmos w=11.44u l=1u
-xsr3_n dr_n dr_n vss vss sg13_hv_nmos w=7.14u l=1u
+xsr2_n vbr_n vbr_n dr_n vss sg13_hv_nmos w=14u l=0.45u
+xsr3_n dr_n vss vss rppd w=0.5u l=108u
 xsr4_n vbr_n vss cap_cmim w=18u l=18u
 xsw1_n rc_n oen vbr_n vss sg13_hv_nmos w=2u l=0.45u
 xsw2_n rc_n oenb vss vss sg13_hv_nmos w=2u l=0.45u

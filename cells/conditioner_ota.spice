@@ -1,26 +1,34 @@
 .subckt conditioner_ota vdda vss inp inm out gn gp ib en enb
 
 * bias lines
-xmb0 ib ib vss vss sg13_hv_nmos w=4u l=1u                $ 10 uA in
-xmb1 pb ib vss vss sg13_hv_nmos w=4u l=1u               $ 10 uA
+xmb0 ib ib vss vss sg13_hv_nmos w=8u l=1u                $ 10 uA in, low density for the tail's vdsat
+xmb1 pb ib vss vss sg13_hv_nmos w=8u l=1u               $ 10 uA
 xmb2 pb pb vdda vdda sg13_hv_pmos w=4u l=1u              $ 11 uA, reference of the folding sources
-xmb3 vcp ib vss vss sg13_hv_nmos w=4u l=1u
-xmb4 vcp vcp vdda vdda sg13_hv_pmos w=1.2u l=1u          $ vsg 1.4 V, folding nodes 0.35 V below vdda
+xmb3 vcp ib vss vss sg13_hv_nmos w=8u l=1u
+xmb4 vcp vcp vdda vdda sg13_hv_pmos w=0.8u l=1u          $ folding nodes 0.45 V below vdda, xm3 and xm4 out of triode
 xmb5 vcn pb vdda vdda sg13_hv_pmos w=4u l=1u
-xmb6 vcn vcn vss vss sg13_hv_nmos w=1u l=2.5u            $ 1.35 V, sink drains at 0.4 V
+xmb6 vcn vcn vss vss sg13_hv_nmos w=0.6u l=2.5u          $ sink drains 80 mV higher, xm9 and xm10 out of triode
 
 * class ab stacks, each a scaled copy of its output device and floating device
 xmb7 vbn pb vdda vdda sg13_hv_pmos w=4u l=1u            $ 11 uA
 xdn2 vbn vbn dn vss sg13_hv_nmos w=11.44u l=1u           $ 0.44 x floating nmos
-xdn1 dn dn vss vss sg13_hv_nmos w=7.14u l=1u              $ output nmos / 7, Iq 80 uA at tt
-xmb8 vbp ib vss vss sg13_hv_nmos w=4u l=1u              $ 10.6 uA
+xdn1 dn dn vss vss sg13_hv_nmos w=7.14u l=0.5u            $ output nmos / 7, Iq 80 uA at tt
+xmb8 vbp ib vss vss sg13_hv_nmos w=8u l=1u              $ 10.6 uA
 xdp2 vbp vbp dp vdda sg13_hv_pmos w=70.4u l=1u           $ 0.44 x floating pmos
-xdp1 dp dp vdda vdda sg13_hv_pmos w=30.71u l=1u          $ output pmos / 7
+xdp1 dp dp vdda vdda sg13_hv_pmos w=30.71u l=0.5u        $ output pmos / 7
+
+* output cascode gate, one vgs above an rppd drop
+* The drop tracks the bias current, so sn sits near 0.5 V at every corner and both
+* xmn and xmnc keep their margin at the x valley.
+xmb9 vbc pb vdda vdda sg13_hv_pmos w=4u l=1u            $ 11 uA
+xdc2 vbc vbc dc vss sg13_hv_nmos w=14u l=0.45u          $ xmnc at its quiescent density
+xrc dc vss vss rppd w=0.5u l=108u                        $ 55 kOhm
+xcsc vbc vss cap_cmim w=12u l=12u
 
 * input pair, folded
-xm1 f1 inm tail vss sg13_hv_nmos w=120u l=0.45u ng=12    $ gm/ID 16.6 at 142 uA, e_n 4.6 nV/rtHz
-xm2 f2 inp tail vss sg13_hv_nmos w=120u l=0.45u ng=12
-xmt tail ib vss vss sg13_hv_nmos w=120u l=1u ng=12      $ 284 uA, 0.3 V left at inp = 1.0 V
+xm1 f1 inm tail vss sg13_hv_nmos w=180u l=0.45u ng=18    $ wider for the tail's headroom at the x valley
+xm2 f2 inp tail vss sg13_hv_nmos w=180u l=0.45u ng=18
+xmt tail ib vss vss sg13_hv_nmos w=240u l=1u ng=24      $ 284 uA at half the density, x down to vcm - 0.52 V
 xm3 f1 pb vdda vdda sg13_hv_pmos w=72u l=1u ng=8        $ 193 uA at gm/ID 4.5 for low noise
 xm4 f2 pb vdda vdda sg13_hv_pmos w=72u l=1u ng=8
 xm5 nl vcp f1 vdda sg13_hv_pmos w=30u l=0.4u ng=3        $ 51 uA branches, gm/ID 8.7 keeps the fold pole high
@@ -41,9 +49,9 @@ xmfp gn vbp gp vdda sg13_hv_pmos w=160u l=1u ng=8       $ 23 uA
 xmfn gp vbn gn vss sg13_hv_nmos w=26u l=1u ng=2         $ 28 uA
 
 * output stage, Iq 80 uA at tt
-xmn sn gn vss vss sg13_hv_nmos w=50u l=1u ng=5           $ gm/ID 11, 0.55 mA peak
-xmnc out vbn sn vss sg13_hv_nmos w=100u l=0.45u ng=10    $ holds sn at 0.87 V for the replica
-xmp out gp vdda vdda sg13_hv_pmos w=215u l=1u ng=12      $ gm/ID 12, width sets the N share to one half
+xmn sn gn vss vss sg13_hv_nmos w=50u l=0.5u ng=5         $ half length, half the gate load on the compensated nodes
+xmnc out vbc sn vss sg13_hv_nmos w=100u l=0.45u ng=10    $ own gate line, sn 0.4 V lower than on vbn
+xmp out gp vdda vdda sg13_hv_pmos w=215u l=0.5u ng=12    $ half length, as xmn
 
 * compensation at the gate nodes, none at out
 * The dominant pole sits on gn and gp, so out carries only drain and gate capacitance.
@@ -63,6 +71,7 @@ xpd2 pb en vdda vdda sg13_hv_pmos w=1u l=0.4u
 xpd4 vcp en vdda vdda sg13_hv_pmos w=1u l=0.4u
 xpd5 vcn enb vss vss sg13_hv_nmos w=1u l=0.45u
 xpd6 vbn enb vss vss sg13_hv_nmos w=1u l=0.45u
+xpd7 vbc enb vss vss sg13_hv_nmos w=1u l=0.45u
 xpd8 vbp en vdda vdda sg13_hv_pmos w=1u l=0.4u
 xpd10 gn enb vss vss sg13_hv_nmos w=2u l=0.45u
 xpd11 gp en vdda vdda sg13_hv_pmos w=2u l=0.4u
