@@ -75,7 +75,11 @@ its schematic):
    * - gain, f3db, atten_30m
      - 12.02 dB, 4.93 MHz, 45.2 dB
      - 12.10 dB, 4.98 MHz, 45.5 dB
-     -
+     - 11.87 dB, 4.91 MHz, 44.7 dB
+   * - im3_dbc at 1.9 and 2.1 MHz, nominal and worst of five samples
+     - -61.5, -58.2
+     - -60.1, -57.2
+     - -62.8, -61.0
 
 Quiescent power at tt is 8.65 mW (8.37 mW before). The conditioner draws 1.457 mA at tt against
 1.373 mA before: the output stages and P replicas 30 uA more (Iq 84 against 79 uA a side), the
@@ -87,4 +91,6 @@ full scale each give -49.9 dBc of IM3 (-42.5 dBc before), and the off output dev
 The HD3 rows still miss at every corner, the amplitude row misses at slow, the loop margins at the
 full-scale peaks are under the 50 deg and 12 dB design target (the specification's rows hold),
 and the noise at fast is 1 dB short of the -153 dBc/Hz design target, because the shorter
-replicas carry more gm for the same current.
+replicas carry more gm for the same current. The gain at fast is 11.87 dB, and two of its ten mismatch samples fall
+below 11.79 dB (the gain row is judged at typical only, where the ten samples span 11.87 to
+12.14 dB).
