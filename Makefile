@@ -5,8 +5,12 @@ export PDK := ihp-sg13g2
 CONFIG := signoff/txfilter.toml
 BUILD := build
 MAIN_BENCHES := ac noise im3 fullscale power
+RECORDS := $(BUILD)/records
+RECORD_CORNERS := tt,slow,fast
+EDGE_FREQUENCIES := 1e6,2e6,3e6,4e6,4.5e6,5e6
+EDGE_LEVELS := 0.1,0.3,0.6,1.0
 
-.PHONY: all rtl layout extract flow model records tables spiceinit test typical signoff hand check clean
+.PHONY: all rtl layout extract flow model records records-model records-chain tables spiceinit test typical signoff hand check clean
 
 all: rtl layout extract model
 
@@ -39,13 +43,32 @@ $(BUILD)/extracted/conditioner_merged.spice: $(BUILD)/layout/conditioner.gds too
 flow:
 	flow/run.sh
 
-# records too long for CI, on the model: the trim table and the noise spectrum at every corner
+# records too long for CI: the model's first, then the chain's own on transistors
+records: records-model records-chain
+
+# the model's trim table and noise spectrum at every corner
 # A corner whose model testbench fails leaves no parameters, and the record then stops.
-records: rtl layout extract model spiceinit
+records-model: rtl layout extract model spiceinit
 	for corner in tt slow fast; do \
 	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out $(BUILD)/records/$$corner; \
 	done; \
 	SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/spice python3 tools/model_records.py --runs $(BUILD)/records --out doc/records
+
+# band-edge distortion against frequency and level, input impedance and output compliance
+# signoff sim exits non-zero when a run fails or a row is missed, so its status is left to the
+# record tools, which write a failed run as a row and stop on anything else.
+records-chain: rtl layout extract model
+	mkdir -p $(RECORDS)
+	signoff sim $(CONFIG) fullscale_4m5 --corner $(RECORD_CORNERS) --at ftone=$(EDGE_FREQUENCIES) --at level=1 \
+	  -j 2 --out $(RECORDS)/edge_frequency 2>&1 | tee $(RECORDS)/edge_frequency.log
+	signoff sim $(CONFIG) fullscale_4m5 --corner $(RECORD_CORNERS) --at ftone=4.5e6 --at level=$(EDGE_LEVELS) \
+	  -j 2 --out $(RECORDS)/edge_level 2>&1 | tee $(RECORDS)/edge_level.log
+	signoff sim $(CONFIG) zin compliance --corner $(RECORD_CORNERS) -j 2 --out $(RECORDS)/ports 2>&1 \
+	  | tee $(RECORDS)/ports.log
+	python3 tools/edge_records.py --frequency-runs $(RECORDS)/edge_frequency --level-runs $(RECORDS)/edge_level \
+	  --corners $(RECORD_CORNERS) --frequencies $(EDGE_FREQUENCIES) --levels $(EDGE_LEVELS) \
+	  --out doc/records/edge_distortion.csv
+	python3 tools/port_records.py --runs $(RECORDS)/ports --corners $(RECORD_CORNERS) --out doc/records
 
 tables:
 	python3 tools/gmid.py --out tools/gmid
