@@ -194,6 +194,15 @@ own figures beside the transistors' are in doc/model.rst.
 
 .. include:: characteristics.rst
 
+The output compliance is the range of outp and outn voltages over which the differential output
+current stays within 1% of its value with the mixer returned to 1.2 V. The compliance testbench
+sweeps both mixer returns together from 0.3 to 2.7 V with the DAC held at each full-scale peak, and
+the table gives the narrower range of the two peaks. An end set by the sweep is a bound rather than
+an edge. The range is a record of ``make records`` (doc/records/output_compliance.csv) on
+transistors with the conditioner extracted, and no CI row checks it.
+
+.. include:: compliance.rst
+
 Typical curves
 --------------
 
@@ -212,6 +221,19 @@ Typical curves
 
    Output spectrum of the two-tone test at slow, tones at 1.9 and 2.1 MHz each at half full scale
    (im3 testbench, extracted core, CI run).
+
+.. figure:: edge_distortion.png
+
+   Third harmonic of a full-scale tone from 1 to 5 MHz at tt, slow and fast, each at its trim code
+   (doc/records/edge_distortion.csv from the fullscale_4m5 testbench, transistor level with the
+   conditioner extracted, ``make records``). The dashed line is the -50 dBc limit of the hd3_4m5
+   row at 4.5 MHz. A run that failed is listed in the record and left out of the plot.
+
+.. figure:: input_impedance.png
+
+   Magnitude of the differential input impedance at inp and inn from 1 to 30 MHz at tt, slow and
+   fast (doc/records/input_impedance.csv from the zin testbench, transistor level with the
+   conditioner extracted, ``make records``). The DAC's own 200 kOhm and 1 pF are not included.
 
 .. figure:: wake.png
 

@@ -101,9 +101,14 @@ parallel fingers merged into one device with copies by `tools/merge_fingers.py`,
 net and capacitor. After a `signoff run` of both configurations, `python3 doc/datasheet.py --run
 "NAME OF THE RUN"` redraws the datasheet's curves and tables from `build/signoff` and `doc/records`.
 
-`make model` compiles the Verilog-A model into `build/txfilter.osdi`, and `make records` runs the
-model testbench at every corner and then the model's trim table, responses and noise spectrum,
-which are too long for CI, into `doc/records`.
+`make model` compiles the Verilog-A model into `build/txfilter.osdi`, and `make records` writes the
+records that are too long for CI into `doc/records`. It first runs the model testbench at every
+corner and then the model's trim table, responses and noise spectrum (`make records-model`). Then
+come the transistor records with the conditioner extracted (`make records-chain`): HD3, amplitude
+error and output stack margins of a full-scale tone from 1 to 5 MHz and of a 4.5 MHz tone from 0.1
+to 1.0 of full scale, the differential input impedance from 1 to 30 MHz, and the output compliance,
+each at tt, slow and fast. A run that fails is written as a `failed` row with its reason. `python3
+doc/datasheet.py --records-only` redraws the datasheet's plots and tables of these records.
 
 `make flow` places and routes wake_seq with the stock OpenROAD-flow-scripts flow (`FLOW_HOME`,
 platform ihp-sg13g2) through `flow/run.sh`, the same script as the signoff testbench `flow`. It
@@ -122,5 +127,5 @@ takes about two minutes on two threads and leaves the GDS, databases and logs in
 | model | the Verilog-A model of the chain and its SPICE wrapper |
 | measure | measurement code used by the testbenches, tested in `tests` |
 | signoff | the configuration, the locked limits and the pending list |
-| tools | the gm/ID table generator and its tables, the finger merge, the model records |
-| doc | datasheet and its generator, model page, design review, design notes, the 4.5 MHz attempts (`doc/attempts`) and the model records (`doc/records`) |
+| tools | the gm/ID table generator and its tables, the finger merge, the model and transistor record tools |
+| doc | datasheet and its generator, model page, design review, design notes, the 4.5 MHz attempts (`doc/attempts`) and the records of `make records` (`doc/records`) |
