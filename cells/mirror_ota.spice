@@ -63,7 +63,12 @@ xccn millern gn cap_cmim w=12u l=12u                     $ 0.22 pF
 xccp millerp gp cap_cmim w=12u l=12u
 xrzn out millern vss rppd w=1u l=16u                     $ 4 kOhm
 xrzp out millerp vss rppd w=1u l=16u
-xcf gp gn cap_cmim w=34u l=34u                           $ 1.7 pF
+
+* The gp-gn capacitor also ties the two gates together at the signal frequency, so the
+* floating class A/B pair no longer carries the gates' charge from one node to the other.
+* Its gm moves with the swing, and at 1.7 pF the error it left at b gave -54 dBc of HD3 at
+* 4.5 MHz and slow; 10 pF gives -65 dBc with no change of the loop margins.
+xcf gp gn cap_cmim w=83u l=83u                           $ 10.1 pF
 
 * power-down clamps
 xsd1 ib enb vss vss sg13_hv_nmos w=1u l=0.45u
