@@ -53,6 +53,17 @@ Gain 0.15 dB low at tt
    stage's 30 (2.033), which can be drawn. ac testbench at tt: 12.016 dB, the ten mismatch samples
    11.887 to 12.097 dB.
 
+HD3 -54 dBc of a full-scale 4.5 MHz tone at slow
+   The mirror's own output current carried -58.7, -54.3 and -66.1 dBc of HD3 at tt, slow and fast
+   in the chain, and the mirror alone (``mirror_4m5`` block testbench) gave the same within 0.8 dB.
+   HD3 falls by 36 to 39 dB for 20 dB less level, a weak nonlinearity. At 0.1 of full scale the
+   mirror gives -90.8 dBc at slow, so the chain's -48.9 dBc there is not the mirror's. The third
+   harmonic is the error at b, which C_M turns into input current. The P gate swings about twice as
+   far as the N gate, and the floating class A/B pair carried the difference in gate charge with a
+   gm that moves over the swing. The gp-gn capacitor grew from 1.7 to 10.1 pF, which takes that
+   charge and leaves the loop margins and the current as they were. Records in
+   ``doc/attempts/mirror_edge_*.rst``.
+
 Conditioner
 -----------
 
