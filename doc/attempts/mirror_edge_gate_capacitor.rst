@@ -76,10 +76,12 @@ gp-gn capacitor (xcf) takes that charge instead.
 
 The block loop testbench (``mirror_loop.sp``) gives the same margins at 1.7 and 6.8 pF (74 to 81
 deg, 12.6 to 14.4 dB at tt and slow). The capacitor draws no current. xcf is now 10.1 pF (83 um
-square, 6900 um^2 per side).
+square, 6900 um^2 per side). In the chain at 10.1 pF the mirror's HD3 is -70.5, -64.6 and -80.4 dBc
+at tt, slow and fast at full scale, and the stab testbench gives the mirror loops 72.5, 77.4 and
+66.7 deg with 14.0, 14.6 and 14.7 dB.
 
 Wake-up at slow reads a peak share of 1.0003 with 10.1 pF and 1.0002 with 6.8 pF, against 0.9999
-before (wake testbench, extracted conditioner). The first crest after out_en is unchanged (1.98906
+before (wake testbench, extracted conditioner); tt and fast read 1.0000. The first crest after out_en is unchanged (1.98906
 mA interpolated against 1.98883 mA sampled before), but the settled crest falls by 0.53 uA, since
 the mirror's own harmonics no longer add to it. The margin was taken by the transient that
 follows out_en in the conditioner, which the mirror's distortion had hidden.
