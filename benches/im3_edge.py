@@ -17,17 +17,27 @@ after = [f".param code={code}"]
 title = "txfilter two-tone IM3 at 4.0 and 4.4 MHz"
 nodes = corner_nodes("edge_im3_settle", deck(title, STATIC_ENABLES, ["op"], after=after), code)
 body = [f".param itone1=0.125m ftone1={LOW:.6g} itone2=0.125m ftone2={HIGH:.6g}"] + STATIC_ENABLES + nodes
-control = ["save vmix_p#branch vmix_n#branch xdut.vip xdut.xp",
+# each mirror side sources its P replica's current and sinks its N replica's
+MIRROR = {side: [f"@n.xdut.xmirror_{side}.{device}.nsg13_hv_{kind}[ids]" for device, kind in (("xrpc", "pmos"), ("xrnc", "nmos"))]
+          for side in "pn"}
+mirror = "({0} - {1}) - ({2} - {3})".format(*MIRROR["p"], *MIRROR["n"])
+control = ["save vmix_p#branch vmix_n#branch xdut.vip xdut.vin xdut.xp xdut.xn " + " ".join(MIRROR["p"] + MIRROR["n"]),
            stack_saves(),
            "tran 2n 12u 0 2n",
            "let iout = vmix_n#branch - vmix_p#branch",
            "wrdata edge_im3_out.txt iout v(xdut.vip) v(xdut.xp)",
+           f"let imirror = {mirror}",
+           "let xdiff = v(xdut.xp) - v(xdut.xn)",
+           "wrdata edge_im3_parts.txt imirror xdiff",
            *stack_writes("edge_im3_stack.txt")]
 run("edge_im3", deck(title, body, control, after=after))
 
 time, (current, vin, x) = read_wrdata(folder() / "edge_im3_out.txt", 3)
 print(f"trim_code = {code}")
 print(f"im3_dbc = {im3(time, current, LOW, HIGH, START, STOP):.3f}")
+time_parts, (mirror_current, x_difference) = read_wrdata(folder() / "edge_im3_parts.txt", 2)
+print(f"mirror_im3_dbc = {im3(time_parts, mirror_current, LOW, HIGH, START, STOP):.3f}")
+print(f"x_im3_dbc = {im3(time_parts, x_difference, LOW, HIGH, START, STOP):.3f}")
 for name, record in (("vin", vin), ("x", x)):
     low, high = extremes(time, record, START, STOP)
     print(f"{name}_min = {low:.4f}")

@@ -55,15 +55,17 @@ xmp out gp vdda vdda sg13_hv_pmos w=215u l=0.5u ng=12    $ half length, as xmn
 
 * compensation at the gate nodes, none at out
 * The dominant pole sits on gn and gp, so out carries only drain and gate capacitance.
-* The series zeros and the gp-gn capacitor keep the off side's gate from starving the
-* other one at full current. The capacitors are sized at the full-scale peaks, where the
-* on device's gm takes the loop from 73 to 144 MHz at tt, and they carry the p replicas'
-* gate load as well.
+* The rail capacitors are sized at the full-scale peaks, where the on device's gm raises
+* the loop's unity gain, and carry the replicas' gate load as well.
+* The gp-gn capacitor holds the two gates a fixed step apart at the signal frequency, so
+* the floating pair need not move charge between them where the output current crosses
+* zero. At 4.4 pF the hand-over left a follower error spike at each crossing and HD3 of
+* -46 dBc at 4.5 MHz and slow; at 20 pF HD3 is -58 dBc there and the loop gains phase.
 xrzn gn gnz vss rppd w=2u l=1.4u                         $ 180 Ohm
 xrzp gp gpz vss rppd w=2u l=1.4u
 xcn gnz vss cap_cmim w=31u l=31u                         $ 1.45 pF
 xcp gpz vdda cap_cmim w=37.2u l=37.2u                    $ 2.1 pF
-xcf gp gn cap_cmim w=54.2u l=54.2u                       $ 4.4 pF
+xcf gp gn cap_cmim w=118u l=118u                         $ 20.9 pF
 
 * power-down
 xpd0 ib enb vss vss sg13_hv_nmos w=1u l=0.45u
