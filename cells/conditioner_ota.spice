@@ -65,7 +65,7 @@ xrzn gn gnz vss rppd w=2u l=1.4u                         $ 180 Ohm
 xrzp gp gpz vss rppd w=2u l=1.4u
 xcn gnz vss cap_cmim w=31u l=31u                         $ 1.45 pF
 xcp gpz vdda cap_cmim w=37.2u l=37.2u                    $ 2.1 pF
-xcf gp gn cap_cmim w=118u l=118u                         $ 20.9 pF
+xcf gp gn cap_cmim w=59u l=59u m=4                        $ 20.9 pF, four pieces under the MIM area limit
 
 * power-down
 xpd0 ib enb vss vss sg13_hv_nmos w=1u l=0.45u
