@@ -266,6 +266,8 @@ def build_rows(devices):
     row = Row(devices, "r")
     row.space(1.0)
     row.resistor("vr", "vbr", 0.5, 315, segments=15)
+    row.resistor("dr", "vss", 0.5, 108, segments=6)
+    row.resistor("dc", "vss", 0.5, 108, segments=6)
     row.resistor("gn", "gnz", 2, 1.4)
     row.resistor("gp", "gpz", 2, 1.4)
     row.space(CENTRE_HALF_WIDTH)
@@ -273,31 +275,34 @@ def build_rows(devices):
     rows["res"] = row
 
     # input pair in common centroid around its tail, and the tail source
+    # Nine drain strips a side cannot be mirrored, so f1 also takes the two end strips, each
+    # with one finger and a dummy tied to f1.
     row = Row(devices, "n", flip=True)
     row.tap()
-    strips, gates = ["tail", "tail"], ["tail"]
-    for drain in ["f1", "f2", "f2", "f1", "f1", "f2", "f2", "f1", "f1", "f2", "f2", "f1"]:
+    strips, gates = ["f1", "f1", "tail"], ["f1", "xfb"]
+    half_pattern = ["f1", "f2", "f2", "f1", "f1", "f2", "f2", "f1"]
+    for drain in half_pattern + ["f2"] + half_pattern[::-1]:
         strips += [drain, "tail"]
         gates += 2 * ["xfb" if drain == "f1" else "pnode"]
-    row.segment(10, 0.45, strips + ["tail"], gates + ["tail"])
+    row.segment(10, 0.45, strips + ["f1", "f1"], gates + ["xfb", "f1"])
     row.tap()
-    row.device("tail", "ib", "vss", 10, 1, fingers=12, dummies=True)
+    row.device("tail", "ib", "vss", 10, 1, fingers=24, dummies=True)
     row.tap()
     rows["pair"] = row
 
     # bias mirrors, class ab stacks, power-down and trim switches
     row = Row(devices, "n")
     row.tap()
-    row.device("ib", "ib", "vss", 4, 1)
-    row.device("pb", "ib", "vss", 4, 1)
-    row.device("vcp", "ib", "vss", 4, 1)
-    row.device("vbp", "ib", "vss", 4, 1)
-    row.device("vcn", "vcn", "vss", 1, 2.5)
+    row.device("ib", "ib", "vss", 8, 1)
+    row.device("pb", "ib", "vss", 8, 1)
+    row.device("vcp", "ib", "vss", 8, 1)
+    row.device("vbp", "ib", "vss", 8, 1)
+    row.device("vcn", "vcn", "vss", 0.6, 2.5)
     row.tap()
-    row.device("dn", "dn", "vss", 7.14, 1)
+    row.device("dn", "dn", "vss", 7.14, 0.5)
     row.device("vbn", "vbn", "dn", 11.44, 1)
-    row.device("dr", "dr", "vss", 7.14, 1)
-    row.device("vbr", "vbr", "dr", 11.44, 1)
+    row.device("vbc", "vbc", "dc", 14, 0.45)
+    row.device("vbr", "vbr", "dr", 14, 0.45)
     row.tap()
     row.segment(6, 0.45, ["n1", "vss", "n2"], ["nl", "nl"])
     row.segment(6, 0.45, ["n1", "nl"], ["vcn"])
@@ -306,6 +311,7 @@ def build_rows(devices):
     row.tap()
     row.segment(1, 0.45, ["ib", "vss", "vcn"], ["enb", "enb"])
     row.segment(1, 0.45, ["vbn", "vss", "nl"], ["enb", "enb"])
+    row.segment(1, 0.45, ["vss", "vbc"], ["enb"])
     row.segment(2, 0.45, ["vss", "gn"], ["enb"])
     row.segment(2, 0.45, ["vbr", "rc", "vss", "tq"], ["oen", "oenb", "oenb"])
     row.segment(1, 0.45, ["vss", "qe"], ["en"])
@@ -328,9 +334,9 @@ def build_rows(devices):
     inner = ["D"] + list("rnr" * 2) + ["T"] + list("rnr") + ["T"] + list("rnr" * 2) + ["D"]
     between = {"n": "sn", "r": "sr", "t": "tm", "u": "su"}
 
-    # mirror devices, 10 um by 1 um fingers on their own islands, mirrored about each group's centre
+    # mirror devices, 10 um fingers on their own islands, mirrored about each group's centre
     row = Row(devices, "n", flip=True)
-    for group in (outer, inner):
+    for group, length in ((outer, 1), (inner, 0.5)):
         row.tap()
         units = [unit for unit in group if unit != "T"]
         count = 0
@@ -339,11 +345,11 @@ def build_rows(devices):
                 row.tap()
                 continue
             if unit == "D":
-                row.segment(10, 1, ["vss", "vss"], ["vss"])
+                row.segment(10, length, ["vss", "vss"], ["vss"])
             else:
                 drain = between[unit]
                 gate = "gn" if unit in "nr" else "tq"
-                row.segment(10, 1, ["vss", drain] if count < len(units) / 2 else [drain, "vss"], [gate])
+                row.segment(10, length, ["vss", drain] if count < len(units) / 2 else [drain, "vss"], [gate])
             count += 1
     row.tap()
     rows["mirror"] = row
@@ -359,7 +365,7 @@ def build_rows(devices):
             elif unit == "D":
                 row.segment(10, 0.45, ["vss", "vss", "vss"], ["vss", "vss"])
             else:
-                gate = "vbn" if unit == "n" else "rc"
+                gate = "vbc" if unit == "n" else "rc"
                 row.segment(10, 0.45, [between[unit], drains[unit], between[unit]], [gate, gate])
     row.tap()
     row.segment(1, 0.45, ["vss", "x"], ["enb"])
@@ -376,7 +382,7 @@ def build_rows(devices):
     row.device("tq", "qc", "sq", 430 / 24, 0.4, fingers=24, dummies=True)
     row.tap(4)
     row.device("vbp", "vbp", "dp", 17.6, 1, fingers=4)
-    row.device("dp", "dp", "vdda", 30.71 / 2, 1, fingers=2)
+    row.device("dp", "dp", "vdda", 30.71 / 2, 0.5, fingers=2)
     row.tap(4)
     row.device("gn", "vbp", "gp", 20, 1, fingers=8, dummies=True)
     for _ in range(2):
@@ -384,7 +390,7 @@ def build_rows(devices):
         strips = ["vdda", "vdda"]
         for unit in "qxq" * 3:
             strips += ["sq" if unit == "q" else "x", "vdda"]
-        row.segment(215 / 12, 1, strips + ["vdda"], ["vdda"] + ["gp"] * 18 + ["vdda"])
+        row.segment(215 / 12, 0.5, strips + ["vdda"], ["vdda"] + ["gp"] * 18 + ["vdda"])
     row.tap(4)
     rows["output"] = row
 
@@ -400,8 +406,8 @@ def build_rows(devices):
     row.segment(10, 0.4, ["f2", "gp", "f2", "gp"], ["vcp"] * 3)
     row.tap(4)
     row.segment(4, 1, ["pb", "vdda", "vcn"], ["pb", "pb"])
-    row.segment(4, 1, ["vdda", "vbn"], ["pb"])
-    row.segment(1.2, 1, ["vdda", "vcp"], ["vcp"])
+    row.segment(4, 1, ["vbn", "vdda", "vbc"], ["pb", "pb"])
+    row.segment(0.8, 1, ["vdda", "vcp"], ["vcp"])
     row.tap(4)
     row.segment(1, 0.4, ["pb", "vdda"], ["en"])
     row.segment(1, 0.4, ["vcp", "vdda", "vbp"], ["en", "en"])
@@ -489,15 +495,46 @@ class Channels:
         return 0.9 + (len(lower) + len(upper) + len(self.centre[channel])) * LANE_PITCH
 
 
-# MIM capacitors of the amplifier over the rows: size, top plate, bottom plate, left edge, channel below
+# MIM capacitor sizes: side of one square piece in um, and pieces along each side
+# MIM.g allows at most 5625 um^2 in one device, so xcf is drawn as four pieces in parallel.
+CAP_SIZES = {"xcf": (59, 2), "xcn": (31, 1), "xcp": (37.2, 1), "xcsn": (18, 1), "xcsp": (18, 1),
+             "xcsc": (12, 1), "xsr4": (18, 1)}
+CAP_GAP = UNIT_PITCH - UNIT
+
+# MIM capacitors over the rows: name, top plate, bottom plate, column, channel below
+# xcf lies against the axis from the bias row up. The others stand in columns from the trim
+# arrays' left edge over the lower rows, the bias line caps two high.
 OTA_CAPS = [
-    (31, "gnz", "vss", -153.13, 0),
-    (18, "vbn", "vss", -153.13, 2),
-    (54.2, "gp", "gn", -56.0, 3),
-    (37.2, "gpz", "vdda", -96.0, 3),
-    (18, "vbp", "vdda", -150.0, 3),
-    (18, "vbr", "vss", -150.0, 5),
+    ("xcf", "gp", "gn", None, 2),
+    ("xcn", "gnz", "vss", 0, 0),
+    ("xcp", "gpz", "vdda", 1, 0),
+    ("xcsn", "vbn", "vss", 2, 0),
+    ("xcsp", "vbp", "vdda", 2, 1),
+    ("xsr4", "vbr", "vss", 3, 0),
+    ("xcsc", "vbc", "vss", 3, 1),
 ]
+
+
+def cap_span(name):
+    side, pieces = CAP_SIZES[name]
+    return pieces * side + (pieces - 1) * CAP_GAP
+
+
+def cap_places(edge):
+    widths = {}
+    for name, _, _, column, _ in OTA_CAPS:
+        widths[column] = max(widths.get(column, 0.0), cap_span(name))
+    starts = {None: None}
+    for column in sorted(c for c in widths if c is not None):
+        starts[column] = edge
+        edge += widths[column] + 2.5
+    placed = []
+    for name, top_net, bottom_net, column, channel in OTA_CAPS:
+        side, pieces = CAP_SIZES[name]
+        size = cap_span(name)
+        left = -1.8 - size if column is None else starts[column]
+        placed.append((side, pieces, size, top_net, bottom_net, left, channel))
+    return placed
 
 # trim banks: groups (switched node, or the fixed part's node) and their unit counts
 C1_GROUPS = [("c1s0", 4), ("c1s1", 8), ("c1s2", 16), ("c1s3", 32), ("vss", 104)]
@@ -592,7 +629,7 @@ def main():
     devices = Devices()
     rows = build_rows(devices)
     centre = centre_resistors(devices)
-    cap_cells = {size: devices.cmim(size) for size in {cap[0] for cap in OTA_CAPS} | {UNIT}}
+    cap_cells = {size: devices.cmim(size) for size in {side for side, _ in CAP_SIZES.values()} | {UNIT}}
     devices.build(os.path.join(OUT, "devices.gds"))
 
     for index, row in enumerate(rows):
@@ -613,12 +650,15 @@ def main():
 
     # amplifier capacitors, terminals kept clear of the fixed spines
     caps, reserved = [], []
-    for size, top_net, bottom_net, left, channel in OTA_CAPS:
-        bottom_x, top_x = left + 2.0, left + 5.0
+    for side, pieces, size, top_net, bottom_net, left, channel in cap_places(c1.x[0]):
+        # terminals under the piece nearest the axis
+        middle = left + size - side / 2
+        bottom_x, top_x = middle - 1.5, middle + 1.5
         while any(abs(x - s) < 0.9 for s in taken for x in (bottom_x, top_x)):
             bottom_x += 0.2
             top_x += 0.2
-        caps.append({"size": size, "left": left, "channel": channel, "nets": {bottom_x: bottom_net, top_x: top_net}})
+        caps.append({"side": side, "pieces": pieces, "size": size, "left": left, "channel": channel,
+                     "nets": {bottom_x: bottom_net, top_x: top_net}})
         reserved += [bottom_x, top_x]
 
     # stubs into channels
@@ -687,7 +727,8 @@ def main():
     centre_lane = {}
     for channel in range(len(rows) + 1):
         lower, upper = channels.lanes[channel]
-        block = channels.centre[channel]
+        # a copy, because channel heights are read again when the capacitors are placed
+        block = list(channels.centre[channel])
         stacked = (lower + upper + [None] * len(block)) if channel == 0 else ([None] * len(block) + lower + upper)
         slots = iter(range(len(stacked)))
         for lane in stacked:
@@ -730,9 +771,24 @@ def main():
     # amplifier capacitors, terminals through Metal4 down to the channel below
     extent = 0.0
     for cap in caps:
-        size, left, channel = cap["size"], cap["left"], cap["channel"]
+        side, size, left, channel = cap["side"], cap["size"], cap["left"], cap["channel"]
         y0 = base[channel] + channels.height(channel) + 3.8
-        half.ref(cap_cells[size], left, y0)
+        pitch = side + CAP_GAP
+        top_plate = devices.info[cap_cells[side]]["tm1"]
+        for i in range(cap["pieces"]):
+            for j in range(cap["pieces"]):
+                half.ref(cap_cells[side], left + i * pitch, y0 + j * pitch)
+
+        # pieces joined across the gaps, top plates on TopMetal1 and bottom plates on Metal5
+        for i in range(cap["pieces"] - 1):
+            near, far = i * pitch + side, (i + 1) * pitch
+            for j in range(cap["pieces"]):
+                across = j * pitch + side / 2
+                half.box(TM1, left + i * pitch + top_plate[2] - 0.1, y0 + across - 1.0, left + far + top_plate[0] + 0.1, y0 + across + 1.0)
+                half.box(M5, left + near + 0.5, y0 + across - 1.0, left + far - 0.5, y0 + across + 1.0)
+                half.box(TM1, left + across - 1.0, y0 + i * pitch + top_plate[3] - 0.1, left + across + 1.0, y0 + far + top_plate[1] + 0.1)
+                half.box(M5, left + across - 1.0, y0 + near + 0.5, left + across + 1.0, y0 + far - 0.5)
+
         (xb, bottom_net), (xt, top_net) = cap["nets"].items()
         half.box(M5, xb - 0.5, y0 - 1.5, xb + 0.5, y0 - 0.5)
         half.square(V4, xb, y0 - 1.2, 0.19)
