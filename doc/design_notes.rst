@@ -520,44 +520,61 @@ Layout
 The conditioner is drawn by ``layout/conditioner.py`` (``make layout``). Figures in this section
 come from ``signoff run signoff/conditioner.toml`` and from the netlist of ``signoff extract``.
 
-Each half places its output stage nearest the axis. In the lower NMOS row the output NMOS and its
-N replica (5 and 10 fingers of 10 um) are interleaved as r n r, and farther out the turnaround diode
-and output device (10 and 10 fingers) as t u u t. Every finger sits on its own island, each group is
-in common centroid with dummies at its ends, and the cascode row above repeats the order with two
-fingers a unit. The output PMOS and its P replica (12 and 24 fingers) share one gate line in the
-PMOS row over the output NMOS, so X and the gp run to the replica stay short. Each output joins the
-N replica of one half and the turnaround of the other, so the two output lanes cross at the axis,
-one through Metal2 and the other through Metal4. The shared qc bias is drawn once where it can be:
-its 125 um resistor sits in the centre block as six segments, while the diode, the enable switch
-and the out_en pull-up (xqo) are split into two parallel halves, one in each half of the layout.
-The trim steps' plate ties sit at the end of the fold row, one two-finger PMOS a bit and half, its
-fingers joining the C1 and C2 steps of that bit to vi.
+Each half places its output stage nearest the axis. In the lower NMOS row the output NMOS and its N
+replica (5 and 10 fingers of 10 um by 0.5 um) are interleaved as r n r, and farther out the
+turnaround diode and output device (10 and 10 fingers of 10 um by 1 um) as t u u t. Every finger
+sits on its own island, each group is in common centroid with dummies at its ends, and the cascode
+row above repeats the order with two fingers a unit. The output PMOS and its P replica (12 and 24
+fingers) share one gate line in the PMOS row over the output NMOS, so X and the gp run to the
+replica stay short. Each output joins the N replica of one half and the turnaround of the other, so
+the two output lanes cross at the axis, one through Metal2 and the other through Metal4. The shared
+qc bias is drawn once where it can be: its 125 um resistor sits in the centre block as six segments,
+while the diode, the enable switch and the out_en pull-up (xqo) are split into two parallel halves,
+one in each half of the layout. The trim steps' plate ties sit at the end of the fold row, one two-
+finger PMOS a bit and half, its fingers joining the C1 and C2 steps of that bit to vi.
+
+The input pair has 18 fingers a side on one diffusion. Nine drain strips a side cannot be placed
+symmetrically, so f1 also takes the two end strips, each with one finger and a dummy tied to f1,
+and the 17 strips between them follow f1 f2 f2 f1 mirrored about a centre f2 strip. The output
+cascode gate line (xmb9, xdc2, xrc) and its replica copies (xsr2, xsr3) are drawn side by side,
+the NMOS in the bias row and the two 108 um resistors in the resistor row as six segments each.
 
 The amplifier's MIM capacitors are placed over the rows, and each drops its terminals to the
-channel below it. xcf and xcp lie over the mirror, cascode and output rows, so no capacitor reaches
-above the fold row and C1 starts 6 um over it. xcn and xcsn are aligned with the outer edge of C1.
+channel below it, under the piece nearest the axis. Their sizes are set in one table of the
+script (``CAP_SIZES``) and their places follow from it. xcf lies against the axis from the bias
+row up and sets the height of the rows' block, so C1 starts 6 um over xcf. xcn, xcp and the bias
+line capacitors stand in columns from the outer edge of C1 over the resistor and pair rows, the
+bias line capacitors two high, and the columns leave about 40 um for xcn and xcp to grow.
 
-.. list-table:: Extracted core, from the CI run of 2026-12-21 on commit 2c83c2c (``signoff run signoff/conditioner.toml``)
+.. list-table:: Extracted core, from the local run of 2026-12-22 on commit e9f8297 (``signoff run signoff/conditioner.toml``)
    :header-rows: 1
 
    * - figure
      - value
    * - area (``conditioner.area_um2``)
-     - 144,955 um^2
+     - 149,988 um^2
    * - wiring capacitance (``conditioner.wiring_fF``)
-     - 6264 fF
+     - 7073 fF
    * - wiring at xp and xn
-     - 44.5 fF each
+     - 50.4 fF each
    * - wiring at pp and pn
-     - 211.6 and 212.4 fF
+     - 223.7 and 224.0 fF
    * - wiring at gp_p and gp_n
-     - 223.8 and 223.5 fF
+     - 201.5 and 201.3 fF
+   * - wiring at gn_p and gn_n
+     - 538.4 and 538.0 fF
    * - noise at 30 MHz (``noise_30m``), tt, slow and fast
-     - -154.39, -156.40 and -152.50 dBc/Hz
+     - -153.86, -155.69 and -151.87 dBc/Hz
 
 The node figures are sums of the coupling capacitors on each net in the netlist that pex writes.
 Before the output was folded, gp carried 140 fF of wiring with 12 gate fingers on its line,
 against 36 now.
+
+The layout before the output cascode gate line and the 20.9 pF xcf (commit 2c83c2c) gave
+144,955 um^2, 44.5 fF at xp and xn, 223.8 fF at gp_p and 217.6 fF at gn_p. X gained 6 fF, most
+of it from a vdda lane that now runs beside X's lower lane in the channel under the output PMOS.
+gp lost 22 fF with the output PMOS and P replica at half their length. gn carries 0.32 pF more,
+because xcf's bottom plate (gn, on Metal5) now covers the rows and their Metal4 spines.
 
 p node at 0.48 pF
    The first floorplan placed the C2 units inside the C1 array, and extraction gave each p node
@@ -570,8 +587,8 @@ Trim bank not drawable from one unit
    part is 25.5 units, which no whole count matches within LVS's 1%. The bank is now built from
    units with m. The fixed part is 26 steps and C1 is 28.4 pF, exactly four units a step, so
    C(code) = c (0.815 + 0.03135 code) for all three banks and the trim range moved from 0.80 to
-   1.27 of c up to 0.815 to 1.285. With the folded output, the noise testbench's search on the
-   extracted core chose code 6 at tt, 1 at slow and 13 at fast. ``benches/trim.inc`` still
+   1.27 of c up to 0.815 to 1.285. With the output cascode gate line, the noise testbench's search
+   on the extracted core chose code 5 at tt, 0 at slow and 11 at fast. ``benches/trim.inc`` still
    predicts its first code with a fixed part of 0.80, half a step off, and its two further sweeps
    absorb that.
 
@@ -598,6 +615,14 @@ Gate capacitors overlapping
    it and against xcsn above it. xcsn moved one row up, where it sits between xcn and xcsp. The
    bias line filters have since left the amplifier, and xcf and xcp took the place of the floating
    lines' filter capacitors.
+
+Gate capacitor above the MIM area limit
+   xcf at 20.9 pF was first one 118 um square, and DRC reported MIM.g (at most 5625 um^2 in one
+   MIM device). LVS adds the areas and perimeters of parallel capacitors and compares both within
+   1%, and no set of parallel pieces has both the area and the perimeter of one square. The
+   schematic now gives xcf as four 59 um squares (m=4), which the layout draws as a 2 by 2 array
+   with the top plates joined on TopMetal1 and the bottom plates on Metal5. The longer edge adds
+   0.1% to the capacitance. A piece may grow to 75 um before the array needs a third row.
 
 Latch-up spacing in the output pair
    DRC reported LU.a (P+Activ more than 20 um from an n tap) at the middle of the output PMOS and
