@@ -6,6 +6,7 @@ CONFIG := signoff/txfilter.toml
 BUILD := build
 MAIN_BENCHES := ac noise im3 fullscale power
 RECORDS := $(BUILD)/records
+RECORD_JOBS ?= 2
 RECORD_CORNERS := tt,slow,fast
 EDGE_FREQUENCIES := 1e6,2e6,3e6,4e6,4.5e6,5e6
 EDGE_LEVELS := 0.1,0.3,0.6,1.0
@@ -60,10 +61,10 @@ records-model: rtl layout extract model spiceinit
 records-chain: rtl layout extract model
 	mkdir -p $(RECORDS)
 	signoff sim $(CONFIG) fullscale_4m5 --corner $(RECORD_CORNERS) --at ftone=$(EDGE_FREQUENCIES) --at level=1 \
-	  -j 2 --out $(RECORDS)/edge_frequency 2>&1 | tee $(RECORDS)/edge_frequency.log
+	  -j $(RECORD_JOBS) --out $(RECORDS)/edge_frequency 2>&1 | tee $(RECORDS)/edge_frequency.log
 	signoff sim $(CONFIG) fullscale_4m5 --corner $(RECORD_CORNERS) --at ftone=4.5e6 --at level=$(EDGE_LEVELS) \
-	  -j 2 --out $(RECORDS)/edge_level 2>&1 | tee $(RECORDS)/edge_level.log
-	signoff sim $(CONFIG) zin compliance --corner $(RECORD_CORNERS) -j 2 --out $(RECORDS)/ports 2>&1 \
+	  -j $(RECORD_JOBS) --out $(RECORDS)/edge_level 2>&1 | tee $(RECORDS)/edge_level.log
+	signoff sim $(CONFIG) zin compliance budget --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) --out $(RECORDS)/ports 2>&1 \
 	  | tee $(RECORDS)/ports.log
 	python3 tools/edge_records.py --frequency-runs $(RECORDS)/edge_frequency --level-runs $(RECORDS)/edge_level \
 	  --corners $(RECORD_CORNERS) --frequencies $(EDGE_FREQUENCIES) --levels $(EDGE_LEVELS) \

@@ -157,6 +157,32 @@ R2 back to 5.6 kOhm
    R2 had been raised to 6.8 kOhm to make up for the N share of the output stage falling with
    frequency. The folded output carries no share, so R2 is (1 + c)^2 / c x R1 again.
 
+HD3 -35 dBc at 4.5 MHz from a follower error at each crossing
+   The conditioner alone at slow (``benches/block/conditioner_4m5.sp``, ideal differential drive
+   that swings X as in the chain) reproduced the chain's -35.3 dBc at full scale and -49.6 dBc at
+   0.1 of full scale, while the mirror alone gave -54.3 and -90.8 dBc, so both figures belong to
+   the follower. The R1 current already carried the third harmonic, and the error between X and
+   the R2 C2 node was a spike at each X extreme, where the output current crosses zero. There the
+   floating class A/B pair handed the gates' charge from one line to the other within about 30 ns,
+   each floating device going from 50 to 70 uA to nothing, both gate lines moving by 0.35 V, at
+   the instant of highest slope and lowest output gm. A floating pair four times wider held the off
+   device at a third of Iq and did not move HD3, so the minimum current was not the cause. The
+   gp-gn capacitor xcf now takes that charge (20.9 pF in place of 4.4 pF, drawn as four pieces)
+   and holds the gates a fixed step apart at the signal frequency, and the output devices, their
+   replicas and the stack copies are half as long, which halves the gate load for the same gm.
+   In class A the remaining error follows the loop gain at 4.5 MHz (about 25), with the stage's
+   moderate-inversion law. Records in ``doc/attempts/edge_*.rst``.
+
+Output cascode and tail at the X valley
+   At the valley of X (1.005 V at slow) the output cascode xmnc kept 14 mV of saturation margin,
+   because its gate line vbn held sn at 0.9 V for the replica, and the tail of the input pair, which
+   follows X, fell to 0.24 V. xmnc now has its own gate line (xmb9, xdc2, xrc), one vgs over an
+   rppd drop that tracks the bias current, so sn sits near 0.5 V, and the replica cascode gates are
+   copies of it. The tail runs at half its density (240 um), the input pair is 180 um wide, the
+   folding nodes sit 0.1 V lower and the sink drains 80 mV higher. The DC follower sweep at slow
+   (``benches/block/conditioner_ota_range.sp``) keeps every stage at least 136 mV in saturation
+   over vcm +-0.55 V except the tail, which keeps 55 mV at vcm - 0.52 V and 31 mV at vcm - 0.55 V.
+
 Bias, cmfb and level shifter
 ----------------------------
 

@@ -497,7 +497,7 @@ class Channels:
 
 # MIM capacitor sizes: side of one square piece in um, and pieces along each side
 # MIM.g allows at most 5625 um^2 in one device, so xcf is drawn as four pieces in parallel.
-CAP_SIZES = {"xcf": (59, 2), "xcn": (31, 1), "xcp": (37.2, 1), "xcsn": (18, 1), "xcsp": (18, 1),
+CAP_SIZES = {"xcf": (69, 2), "xcn": (31, 1), "xcp": (37.2, 1), "xcsn": (18, 1), "xcsp": (18, 1),
              "xcsc": (12, 1), "xsr4": (18, 1)}
 CAP_GAP = UNIT_PITCH - UNIT
 
