@@ -33,8 +33,11 @@ def mirror_parameter(device, name):
 
 
 margins = [f"abs({mirror_parameter(device, 'vds')}) - abs({mirror_parameter(device, 'vdss')})" for device in MIRROR]
+# each mirror side sources its P replica's current and sinks its N replica's
+replicas = {side: [mirror_parameter(f"xdut.xmirror_{side}.{device}", "ids") for device in ("xrpc", "xrnc")] for side in "pn"}
+mirror_current = "({0} - {1}) - ({2} - {3})".format(*replicas["p"], *replicas["n"])
 lets = [f"let sat{index} = {value}" for index, value in enumerate(margins)]
-saved = " ".join(mirror_parameter(device, name) for device in MIRROR for name in ("vds", "vdss"))
+saved = " ".join(mirror_parameter(device, name) for device in MIRROR for name in ("vds", "vdss", "ids"))
 
 code = trim_code()
 after = [f".param code={code}"]
@@ -51,6 +54,8 @@ control = [f"ac lin 3 {FREQUENCY * 0.98:.6g} {FREQUENCY * 1.02:.6g}",
            "tran 2n 6u 0 2n",
            "let iout = vmix_n#branch - vmix_p#branch",
            "wrdata edge_out.txt iout v(xdut.vip) v(xdut.xp)",
+           f"let imirror = {mirror_current}",
+           "wrdata edge_mirror.txt imirror",
            *lets,
            "wrdata edge_sat.txt " + " ".join(f"sat{index}" for index in range(len(margins))),
            *stack_writes("edge_stack.txt")]
@@ -72,5 +77,7 @@ for name, record in (("vin", vin), ("x", x)):
     print(f"{name}_min = {low:.4f}")
     print(f"{name}_max = {high:.4f}")
 print(f"mirror_sat_margin_v = {worst_margin(time_sat, saturation, START, STOP):.4f}")
+time_mirror, (mirror,) = read_wrdata(folder() / "edge_mirror.txt", 1)
+print(f"mirror_hd3_dbc = {harmonic_dbc(time_mirror, mirror, FREQUENCY, 3, START, STOP):.3f}")
 
 stack_report(folder() / "edge_stack.txt", START, STOP)

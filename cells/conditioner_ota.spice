@@ -1,10 +1,10 @@
 .subckt conditioner_ota vdda vss inp inm out gn gp ib en enb
 
 * bias lines
-xmb0 ib ib vss vss sg13_hv_nmos w=8u l=1u                $ 10 uA in, low density for the tail's vdsat
-xmb1 pb ib vss vss sg13_hv_nmos w=8u l=1u               $ 10 uA
+xmb0 ib ib vss vss sg13_hv_nmos w=12u l=1u               $ 10 uA in, low density for the tail's vdsat
+xmb1 pb ib vss vss sg13_hv_nmos w=12u l=1u              $ 10 uA
 xmb2 pb pb vdda vdda sg13_hv_pmos w=4u l=1u              $ 11 uA, reference of the folding sources
-xmb3 vcp ib vss vss sg13_hv_nmos w=8u l=1u
+xmb3 vcp ib vss vss sg13_hv_nmos w=12u l=1u
 xmb4 vcp vcp vdda vdda sg13_hv_pmos w=0.8u l=1u          $ folding nodes 0.45 V below vdda, xm3 and xm4 out of triode
 xmb5 vcn pb vdda vdda sg13_hv_pmos w=4u l=1u
 xmb6 vcn vcn vss vss sg13_hv_nmos w=0.6u l=2.5u          $ sink drains 80 mV higher, xm9 and xm10 out of triode
@@ -13,7 +13,7 @@ xmb6 vcn vcn vss vss sg13_hv_nmos w=0.6u l=2.5u          $ sink drains 80 mV hig
 xmb7 vbn pb vdda vdda sg13_hv_pmos w=4u l=1u            $ 11 uA
 xdn2 vbn vbn dn vss sg13_hv_nmos w=11.44u l=1u           $ 0.44 x floating nmos
 xdn1 dn dn vss vss sg13_hv_nmos w=7.14u l=0.5u            $ output nmos / 7, Iq 80 uA at tt
-xmb8 vbp ib vss vss sg13_hv_nmos w=8u l=1u              $ 10.6 uA
+xmb8 vbp ib vss vss sg13_hv_nmos w=12u l=1u             $ 10.6 uA
 xdp2 vbp vbp dp vdda sg13_hv_pmos w=70.4u l=1u           $ 0.44 x floating pmos
 xdp1 dp dp vdda vdda sg13_hv_pmos w=30.71u l=0.5u        $ output pmos / 7
 
@@ -26,9 +26,9 @@ xrc dc vss vss rppd w=0.5u l=108u                        $ 55 kOhm
 xcsc vbc vss cap_cmim w=12u l=12u
 
 * input pair, folded
-xm1 f1 inm tail vss sg13_hv_nmos w=180u l=0.45u ng=18    $ wider for the tail's headroom at the x valley
-xm2 f2 inp tail vss sg13_hv_nmos w=180u l=0.45u ng=18
-xmt tail ib vss vss sg13_hv_nmos w=240u l=1u ng=24      $ 284 uA at half the density, x down to vcm - 0.52 V
+xm1 f1 inm tail vss sg13_hv_nmos w=120u l=0.45u ng=12    $ gm/ID 16, its gate and drains load x and the fold
+xm2 f2 inp tail vss sg13_hv_nmos w=120u l=0.45u ng=12
+xmt tail ib vss vss sg13_hv_nmos w=360u l=1u ng=36      $ 284 uA at a third of the density, x down to vcm - 0.52 V
 xm3 f1 pb vdda vdda sg13_hv_pmos w=72u l=1u ng=8        $ 193 uA at gm/ID 4.5 for low noise
 xm4 f2 pb vdda vdda sg13_hv_pmos w=72u l=1u ng=8
 xm5 nl vcp f1 vdda sg13_hv_pmos w=30u l=0.4u ng=3        $ 51 uA branches, gm/ID 8.7 keeps the fold pole high
@@ -60,13 +60,13 @@ xmp out gp vdda vdda sg13_hv_pmos w=215u l=0.5u ng=12    $ half length, as xmn
 * The gp-gn capacitor holds the two gates a fixed step apart at the signal frequency, so
 * the floating pair need not move charge between them where the output current crosses
 * zero. At 4.4 pF the hand-over left a follower error spike at each crossing and HD3 of
-* -46 dBc at 4.5 MHz and slow; 20.9 pF gave -48.6 dBc and 28.5 pF gives -50.9 dBc there
+* -46 dBc at 4.5 MHz and slow; 20.9 pF gave -48.6 dBc and 28.5 pF -50.9 dBc there
 * (extracted core), with the loop's margins as before.
 xrzn gn gnz vss rppd w=2u l=1.4u                         $ 180 Ohm
 xrzp gp gpz vss rppd w=2u l=1.4u
 xcn gnz vss cap_cmim w=31u l=31u                         $ 1.45 pF
 xcp gpz vdda cap_cmim w=37.2u l=37.2u                    $ 2.1 pF
-xcf gp gn cap_cmim w=69u l=69u m=4                       $ 28.5 pF, four pieces under the MIM area limit
+xcf gp gn cap_cmim w=75u l=75u m=4                       $ 33.6 pF, four pieces at the MIM area limit
 
 * power-down
 xpd0 ib enb vss vss sg13_hv_nmos w=1u l=0.45u

@@ -38,6 +38,7 @@ SIZE = (5.6, 3.4)
 SOURCES = {
     "ac": "extracted core", "noise": "extracted core", "im3": "extracted core", "fullscale": "extracted core",
     "wake": "extracted core", "fullscale_4m5": "extracted core", "power": "extracted core",
+    "im3_edge": "extracted core",
     "pd": "extracted core", "stab": "extracted core", "startup": "schematic", "model": "model, extracted core",
     "logic": "RTL, model", "flow": "routed layout",
 }
@@ -58,6 +59,7 @@ NAMES = {
     "flow_setup": "sequencer, worst setup slack", "flow_hold": "sequencer, worst hold slack",
     "wake_peak": "wake-up, largest output against the settled crest", "wake_ready": "wake-up, amplitude error at ready",
     "fullscale_4m5": "full-scale 4.5 MHz amplitude error", "hd3_4m5": "full-scale 4.5 MHz HD3",
+    "im3_edge": "two-tone IM3 at 4.0 and 4.4 MHz", "im3_edge_mismatch": "two-tone IM3 at 4.0 and 4.4 MHz, mismatch samples",
     "noise_op": "noise testbench, operating point drift", "stab_op": "stability testbench, operating point drift",
 }
 

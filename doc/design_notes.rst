@@ -167,9 +167,12 @@ HD3 -35 dBc at 4.5 MHz from a follower error at each crossing
    each floating device going from 50 to 70 uA to nothing, both gate lines moving by 0.35 V, at
    the instant of highest slope and lowest output gm. A floating pair four times wider held the off
    device at a third of Iq and did not move HD3, so the minimum current was not the cause. The
-   gp-gn capacitor xcf now takes that charge (20.9 pF in place of 4.4 pF, drawn as four pieces)
+   gp-gn capacitor xcf now takes that charge (28.5 pF in place of 4.4 pF, drawn as four pieces)
    and holds the gates a fixed step apart at the signal frequency, and the output devices, their
    replicas and the stack copies are half as long, which halves the gate load for the same gm.
+   On the extracted core at slow HD3 read -48.6 dBc with 20.9 pF and -50.9 dBc with 28.5 pF
+   (``signoff sim signoff/txfilter.toml fullscale_4m5 --corner slow``), with the conditioner loop
+   at 46.2 and 46.6 deg at the positive full-scale peak at tt.
    In class A the remaining error follows the loop gain at 4.5 MHz (about 25), with the stage's
    moderate-inversion law. Records in ``doc/attempts/edge_*.rst``.
 

@@ -275,28 +275,25 @@ def build_rows(devices):
     rows["res"] = row
 
     # input pair in common centroid around its tail, and the tail source
-    # Nine drain strips a side cannot be mirrored, so f1 also takes the two end strips, each
-    # with one finger and a dummy tied to f1.
     row = Row(devices, "n", flip=True)
     row.tap()
-    strips, gates = ["f1", "f1", "tail"], ["f1", "xfb"]
-    half_pattern = ["f1", "f2", "f2", "f1", "f1", "f2", "f2", "f1"]
-    for drain in half_pattern + ["f2"] + half_pattern[::-1]:
+    strips, gates = ["tail", "tail"], ["tail"]
+    for drain in ["f1", "f2", "f2", "f1", "f1", "f2", "f2", "f1", "f1", "f2", "f2", "f1"]:
         strips += [drain, "tail"]
         gates += 2 * ["xfb" if drain == "f1" else "pnode"]
-    row.segment(10, 0.45, strips + ["f1", "f1"], gates + ["xfb", "f1"])
+    row.segment(10, 0.45, strips + ["tail"], gates + ["tail"])
     row.tap()
-    row.device("tail", "ib", "vss", 10, 1, fingers=24, dummies=True)
+    row.device("tail", "ib", "vss", 10, 1, fingers=36, dummies=True)
     row.tap()
     rows["pair"] = row
 
     # bias mirrors, class ab stacks, power-down and trim switches
     row = Row(devices, "n")
     row.tap()
-    row.device("ib", "ib", "vss", 8, 1)
-    row.device("pb", "ib", "vss", 8, 1)
-    row.device("vcp", "ib", "vss", 8, 1)
-    row.device("vbp", "ib", "vss", 8, 1)
+    row.device("ib", "ib", "vss", 12, 1)
+    row.device("pb", "ib", "vss", 12, 1)
+    row.device("vcp", "ib", "vss", 12, 1)
+    row.device("vbp", "ib", "vss", 12, 1)
     row.device("vcn", "vcn", "vss", 0.6, 2.5)
     row.tap()
     row.device("dn", "dn", "vss", 7.14, 0.5)
@@ -497,7 +494,7 @@ class Channels:
 
 # MIM capacitor sizes: side of one square piece in um, and pieces along each side
 # MIM.g allows at most 5625 um^2 in one device, so xcf is drawn as four pieces in parallel.
-CAP_SIZES = {"xcf": (69, 2), "xcn": (31, 1), "xcp": (37.2, 1), "xcsn": (18, 1), "xcsp": (18, 1),
+CAP_SIZES = {"xcf": (75, 2), "xcn": (31, 1), "xcp": (37.2, 1), "xcsn": (18, 1), "xcsp": (18, 1),
              "xcsc": (12, 1), "xsr4": (18, 1)}
 CAP_GAP = UNIT_PITCH - UNIT
 

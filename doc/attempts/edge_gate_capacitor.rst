@@ -67,7 +67,14 @@ signoff/txfilter.toml BENCH --corner CORNER --schematic``):
      - -60.6 dBc
      - -64.1 dBc
 
-xcf was kept at 20.9 pF. HD3 of the full-scale tone meets -50 dBc at every corner, and the in-band
+On the extracted core (layout redrawn with xcf as four pieces, ``signoff sim
+signoff/txfilter.toml BENCH --corner CORNER``) the figures at slow moved: HD3 -48.6 dBc at 20.9 pF
+and -50.9 dBc at 28.5 pF (four 69 um pieces), amplitude error -2.36 and -2.39 %, im3_edge -48.0
+and -47.9 dBc, all at code 0; at tt the conditioner loop at the positive peak read 46.2 and
+46.6 deg, against 51.7 deg on the schematic, because the gn line carries 0.32 pF more wiring under
+xcf's bottom plate.
+
+xcf was kept at 28.5 pF. HD3 of the full-scale tone meets -50 dBc at every corner, and the in-band
 IM3 improved by 4 to 7 dB. The two tones at the band edge and the amplitude at slow still miss.
 Above 20 pF HD3 improves further while the band-edge IM3 does not move, and the in-band products
 at 3.6 and 4.8 MHz follow the follower's loop gain rather than the crossing. The band-edge IM3 at
