@@ -60,8 +60,8 @@ xmp out gp vdda vdda sg13_hv_pmos w=215u l=0.5u ng=12    $ half length, as xmn
 * The gp-gn capacitor holds the two gates a fixed step apart at the signal frequency, so
 * the floating pair need not move charge between them where the output current crosses
 * zero. At 4.4 pF the hand-over left a follower error spike at each crossing and HD3 of
-* -46 dBc at 4.5 MHz and slow; 20.9 pF gave -48.6 dBc and 28.5 pF -50.9 dBc there
-* (extracted core), with the loop's margins as before.
+* -46 dBc at 4.5 MHz and slow; 20.9 pF gave -48.6 dBc, 28.5 pF -50.9 dBc and 33.6 pF
+* -52.1 dBc there (extracted core), with the loop's margins as before.
 xrzn gn gnz vss rppd w=2u l=1.4u                         $ 180 Ohm
 xrzp gp gpz vss rppd w=2u l=1.4u
 xcn gnz vss cap_cmim w=31u l=31u                         $ 1.45 pF

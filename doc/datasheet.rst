@@ -39,6 +39,9 @@ omega0 = 1/sqrt(R1 C1 R2 C2), and Q does not depend on the signal level. The OTA
 stage carries the R1 current, and its replicas deliver twice that current to each output: the NMOS
 current of one side and, through an NMOS turnaround, the PMOS current of the other. The mixer
 therefore sees only NMOS sinks, and the differential output does not depend on the class A/B law.
+A 33.6 pF capacitor between the output stage's gates holds them a fixed step apart at the signal
+frequency, so the class A/B hand-over at each zero crossing of a full-scale band-edge tone does not
+disturb the follower.
 A common-mode loop nulls the common mode of the R1 current through the mirror's current sinks.
 
 Pins

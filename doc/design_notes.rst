@@ -167,12 +167,11 @@ HD3 -35 dBc at 4.5 MHz from a follower error at each crossing
    each floating device going from 50 to 70 uA to nothing, both gate lines moving by 0.35 V, at
    the instant of highest slope and lowest output gm. A floating pair four times wider held the off
    device at a third of Iq and did not move HD3, so the minimum current was not the cause. The
-   gp-gn capacitor xcf now takes that charge (28.5 pF in place of 4.4 pF, drawn as four pieces)
-   and holds the gates a fixed step apart at the signal frequency, and the output devices, their
-   replicas and the stack copies are half as long, which halves the gate load for the same gm.
-   On the extracted core at slow HD3 read -48.6 dBc with 20.9 pF and -50.9 dBc with 28.5 pF
-   (``signoff sim signoff/txfilter.toml fullscale_4m5 --corner slow``), with the conditioner loop
-   at 46.2 and 46.6 deg at the positive full-scale peak at tt.
+   gp-gn capacitor xcf now takes that charge (33.6 pF in place of 4.4 pF, drawn as four pieces at
+   the MIM area limit) and holds the gates a fixed step apart at the signal frequency, and the
+   output devices, their replicas and the stack copies are half as long, which halves the gate
+   load for the same gm. On the extracted core at slow HD3 read -48.6 dBc with 20.9 pF and
+   -50.9 dBc with 28.5 pF (``signoff sim signoff/txfilter.toml fullscale_4m5 --corner slow``).
    In class A the remaining error follows the loop gain at 4.5 MHz (about 25), with the stage's
    moderate-inversion law. Records in ``doc/attempts/edge_*.rst``.
 
@@ -181,10 +180,20 @@ Output cascode and tail at the X valley
    because its gate line vbn held sn at 0.9 V for the replica, and the tail of the input pair, which
    follows X, fell to 0.24 V. xmnc now has its own gate line (xmb9, xdc2, xrc), one vgs over an
    rppd drop that tracks the bias current, so sn sits near 0.5 V, and the replica cascode gates are
-   copies of it. The tail runs at half its density (240 um), the input pair is 180 um wide, the
-   folding nodes sit 0.1 V lower and the sink drains 80 mV higher. The DC follower sweep at slow
-   (``benches/block/conditioner_ota_range.sp``) keeps every stage at least 136 mV in saturation
-   over vcm +-0.55 V except the tail, which keeps 55 mV at vcm - 0.52 V and 31 mV at vcm - 0.55 V.
+   copies of it. The tail runs at a third of its density (360 um, with its bias mirror at 12 um),
+   the folding nodes sit 0.1 V lower and the sink drains 80 mV higher. The DC follower sweep at
+   slow (``benches/block/conditioner_ota_range.sp``) keeps every stage at least 164 mV in
+   saturation over vcm +-0.55 V except the tail, which keeps 53 mV at vcm - 0.52 V and 29 mV at
+   vcm - 0.55 V.
+
+Conditioner loop at 46.6 deg at the full-scale peaks
+   The input pair had first been widened from 120 to 180 um for the tail's headroom. On the
+   extracted core the conditioner loop then read 46.6 deg and 10.4 dB at the positive peak at tt,
+   against 63.5 deg before the band-edge work. The wider pair put about 0.1 pF more gate
+   capacitance on X and more drain capacitance on the folding nodes, which made the loop's second
+   pole, and the layout added 0.32 pF of wiring on gn under xcf's bottom plate. The pair is back at
+   120 um, which gives 60.6 deg on the schematic against 51.8 deg, and the tail's headroom comes
+   from its lower density instead (above).
 
 Bias, cmfb and level shifter
 ----------------------------
@@ -382,6 +391,25 @@ HD3 -37 dBc of a full-scale 4.5 MHz tone at slow
    conditioner). Both rows stay in signoff/pending as out of reach within the power row. Not
    tried: a class A/B control that holds the off device at a larger minimum current, which would
    cut the gate step at the crossing without more quiescent current.
+
+Band-edge IM3 and amplitude at slow
+   With HD3 of the full-scale 4.5 MHz tone mended, two tones at 4.0 and 4.4 MHz at half full scale
+   each still give -47.3 dBc at slow and -48.6 dBc at tt, and the full-scale tone comes out 2.6 %
+   under its AC response at slow (``signoff run`` on commit d731cb0, extracted conditioner). The
+   worse product is the one at 4.8 MHz. An error voltage e at X reaches the R1 current as
+   -(e / R1)(1 - T), where T is the biquad's low-pass, so near the corner the error is passed
+   with |1 - T| of about 1.4, and the figures move by 5 dB from code 0 to code 2 at slow. The
+   error follows the follower's loop gain at the band edge, 26 dB at the quiescent point and
+   33 dB at a full-scale peak at tt (stab testbench), which the loop's margin at the full-scale
+   peaks bounds. The rows stay open with the four attempts in ``doc/attempts/edge_*.rst``.
+
+Stability testbench's operating point from its node sets
+   After the input pair went back to 120 um, the stability deck's operating point no longer
+   converged at tt and slow from the node sets of its own power-up: Newton's method diverged,
+   and gmin stepping, source stepping and the transient fallback failed after several minutes.
+   A cold start of the same deck converges by dynamic gmin stepping to within 1 uV of the node
+   sets. The deck now starts cold and takes the node sets only when that fails or falls back to
+   a transient point, and the drift check still compares each point with a settled transient.
 
 Sequencer steps at half length
    The adc_bridge that fed the sequencer's inputs in the d_cosim testbenches had two thresholds, and

@@ -9,8 +9,10 @@ reviewer (cases 20 to 24). The folded output stage replaced the N-only output af
 N-only attempts, and its plan was reviewed once more by a reviewer who had only the specification and
 the changed plan (cases 25 to 29). The mirror's cascode lines were then moved onto vcm, and that
 change was reviewed by one more reviewer with only the specification and a description of the change,
-who worked cases with small ngspice decks of assumed sizes (cases 30 to 32). Each row names the
-testbench and figure that covers the case.
+who worked cases with small ngspice decks of assumed sizes (cases 30 to 32). The built macro was
+then read at the band edge, against hand runs of the 4.5 MHz testbench at slow at four levels and at
+tt, and against the plan's input range (cases 33 to 38). Each row names the testbench and figure
+that covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -198,3 +200,33 @@ testbench and figure that covers the case.
      - low
      - The vcm ladder is opened by its enable switches in power-down (bias block), and the wake-up includes vcm's return.
      - ``pd.idd_ua``, ``wake.wake_us``
+   * - 33
+     - Full-scale 4.5 MHz tone at slow: HD3 -35.1, -34.7 and -34.4 dBc at 1.0, 0.8 and 0.6 of full scale, hardly falling with the level. Each output device of the conditioner OTA swings from about 9 to 433 uA, and at each crossing the floating class A/B pair hands the gates' charge over within 30 ns while the follower's loop gain is lowest.
+     - high
+     - A 33.6 pF capacitor between the output gates holds them a fixed step apart at the signal frequency, so the floating pair no longer moves the gates' charge, and the output devices, replicas and stack copies are half as long (half the gate load for the same gm). The mirror OTA's own gate capacitor went from 1.7 to 10.1 pF. HD3 at 4.5 MHz now meets -50 dBc at every corner.
+     - ``fullscale_4m5.hd3_dbc`` (row hd3_4m5) at tt, slow and fast with ``min_current_*`` and ``mirror_hd3_dbc``; HD3 against frequency and level in ``doc/records/edge_distortion.csv``
+   * - 34
+     - At 0.1 of full scale HD3 stays at -48.9 dBc at slow (-58.0 dBc at tt) with both output devices in class A, so a second mechanism acts even at small signal.
+     - high
+     - The conditioner OTA alone reproduced it (-49.6 dBc) and the mirror alone gave -90.8 dBc. It is the follower's error with a loop gain of about 20 at 4.5 MHz against the stage's moderate-inversion law, and it fell with the changes of case 33.
+     - level sweep at 4.5 MHz in ``doc/records/edge_distortion.csv`` (``make records``), ``benches/block/conditioner_4m5.sp``
+   * - 35
+     - The amplitude of a full-scale 4.5 MHz tone lies 3.9 % under the AC response at slow (-0.4 % at 0.1 of full scale), a compression setting in with the crossover.
+     - high
+     - Partly mended by the changes of case 33. The rest comes from the follower's loop gain at the band edge, which is about twice as high at full scale as at the quiescent point, so the large tone sees a different biquad. Open in signoff/pending with four recorded attempts.
+     - ``fullscale_4m5.amp_error_pct`` (row fullscale_4m5) at tt, slow and fast
+   * - 36
+     - At the X valley (1.005 V, slow) the output cascode xmnc keeps 100 mV from drain to source at peak current, about its saturation voltage, and the input pair's tail falls to 0.24 V.
+     - high
+     - xmnc has its own gate line (xmb9, xdc2, xrc) that holds sn near 0.5 V, and the replica cascode gates copy it. The tail runs at a third of its density.
+     - ``fullscale_4m5.stack_margin_*`` at tt, slow and fast, ``benches/block/conditioner_ota_range.sp``
+   * - 37
+     - The folding sources xm3 and xm4 keep 0.29 to 0.40 V from source to drain at slow, about their saturation voltage.
+     - medium
+     - The folding nodes sit 0.1 V lower (xmb4 at 0.8 um) and the sinks' drains 80 mV higher (xmb6 at 0.6 um). The folding sources keep 165 mV of margin over vcm +-0.55 V at slow.
+     - ``benches/block/conditioner_ota_range.sp`` (margin_folding, margin_load)
+   * - 38
+     - The plan gave the conditioner OTA an input range of vcm +-0.4 V at slow, narrower than the X swing at the band edge (+-0.46 V, up to +-0.52 V with the resistors at their slow spread); the input stage would limit HD3 once the output stage is mended.
+     - high
+     - The input pair, tail and first-stage load are placed for vcm +-0.52 V at slow with 50 mV of margin: the tail keeps 53 mV at vcm - 0.52 V, every other stage at least 164 mV over vcm +-0.55 V, and the pair's gm stays within 1.96 to 2.25 mS.
+     - ``benches/block/conditioner_ota_range.sp``; x extremes printed by ``fullscale_4m5`` and ``im3_edge``
