@@ -185,15 +185,16 @@ Electrical characteristics
 
 Every row of the specification and of the project's own checks is listed with its limit and its
 figure at the three corners: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast
-(ff, 3.6 V, 125 C, bcs passives). All figures come from one run, the CI run of 2026-12-21 on commit
-8dc01bb (``signoff run`` on signoff/txfilter.toml and signoff/conditioner.toml). The power-down
+(ff, 3.6 V, 125 C, bcs passives). All figures come from one run, the CI run of 2026-12-22 on commit
+a319095 (``signoff run`` on signoff/txfilter.toml and signoff/conditioner.toml). The power-down
 current is taken at 125 C at every process corner. "Extracted core" means the whole chain with the
 conditioner simulated from its extracted layout (capacitance only) and the other blocks from their
 schematics. Rows with samples list the range of the mismatch samples at tt. The sequencer's
 testbench and flow run once, with no corner, and the flow's slack is the worst of the kit's slow
-(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. The two 4.5 MHz rows are
-open and out of reach within the power row, with their three attempts in doc/attempts. The model's
-own figures beside the transistors' are in doc/model.rst.
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. Three band-edge rows
+are open: the amplitude of the full-scale 4.5 MHz tone at slow and the two-tone IM3 at 4.0 and
+4.4 MHz at tt and slow, with their attempts in doc/attempts. The model's own figures beside the
+transistors' are in doc/model.rst.
 
 .. include:: characteristics.rst
 
@@ -230,7 +231,9 @@ Typical curves
    Third harmonic of a full-scale tone from 1 to 5 MHz at tt, slow and fast, each at its trim code
    (doc/records/edge_distortion.csv from the fullscale_4m5 testbench, transistor level with the
    conditioner extracted, ``make records``). The dashed line is the -50 dBc limit of the hd3_4m5
-   row at 4.5 MHz. A run that failed is listed in the record and left out of the plot.
+   row at 4.5 MHz. At slow the 2 MHz point reads -49.6 dBc, over that line, and 0.6 of full scale at
+   4.5 MHz reads -50.5 dBc (level sweep of the same record). A run that failed is listed in the
+   record and left out of the plot.
 
 .. figure:: input_impedance.png
 

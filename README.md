@@ -20,7 +20,10 @@ the in-band current gain is four. A 1.2 V wake-up sequencer brings the macro out
 
 The conditioner follows the active-inductor technique of "A Low Out-of-Band Noise LTE Transmitter
 with Current-Mode Approach" (section II.B): a high-pass R2 C2 network around a follower OTA, with C1
-at the input, makes the R1 current a second-order low-pass of the input current.
+at the input, makes the R1 current a second-order low-pass of the input current. The follower's
+class A/B output stage has a 33.6 pF capacitor between its gates, which holds them a fixed step
+apart at the signal frequency, so the floating class A/B pair does not hand the gates' charge over
+at each zero crossing of a full-scale band-edge tone (doc/design_notes.rst).
 
 The output departs from the specification's N-only wording. Each output sinks twice the NMOS current
 of one side's output stage and, through an NMOS turnaround mirror, twice the PMOS current of the
@@ -34,46 +37,52 @@ change are recorded in doc/design_notes.rst and doc/design_review.rst. outp sink
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), lists every row of the specification and of
 the project's own checks at every corner, with its source and run, and shows the main curves. The
-figures below come from the same run, the CI run of 2026-12-21 on commit 8dc01bb (`.ci/run` in a
+figures below come from the same run, the CI run of 2026-12-22 on commit a319095 (`.ci/run` in a
 fresh clone, `signoff run` on both configurations). The whole chain is simulated with the
 conditioner extracted from its layout (capacitance only) and the other blocks from their schematics.
-Each testbench chooses the trim code itself at 27 C and nominal supplies (5 at tt, 0 at slow, 12 at
+Each testbench chooses the trim code itself at 27 C and nominal supplies (5 at tt, 0 at slow, 11 at
 fast).
 
 | row | limit | tt | slow | fast | testbench |
 |---|---|---|---|---|---|
-| in-band gain at 1 MHz | 11.79 to 12.29 dB | 12.02; ten mismatch samples (gain_typ) 11.92 to 12.11 | 12.02 | 11.99 | ac |
-| -3 dB corner (f3db) | 4.65 to 5.35 MHz | 5.04 | 5.17 | 4.87 | ac |
-| attenuation at 30 MHz | at least 40 dB | 45.4 | 45.9 | 45.4 | ac |
-| output noise at 30 MHz | at most -150 dBc/Hz | -154.39 | -156.40 | -152.50 | noise |
-| two-tone IM3 | at most -50 dBc | -57.4; five mismatch samples -59.5 to -57.0 | -54.9 | -57.0 | im3 |
-| quiescent power | at most 9 mW | 8.37 | | | power |
-| power-down current at 125 C | at most 2 uA | 0.47 | 0.40 | 0.63 | pd |
-| wake-up to 1% | at most 3 us | 2.36 | 2.38 | 2.36 | wake |
-| full-scale 2 MHz amplitude | 1.88 to 2.12 mA | 1.993 | 1.996 | 1.980 | fullscale |
-| mirror loops, phase and gain margin | 45 deg, 10 dB | 72.7, 13.8 | 77.8, 14.4 | 66.6, 14.5 | stab |
-| conditioner loops | 45 deg, 10 dB | 63.5, 12.6 | 65.2, 12.7 | 61.9, 12.7 | stab |
-| common-mode loop | 45 deg, 10 dB | 77.4, 13.5 | 76.6, 12.6 | 78.6, 14.1 | stab |
+| in-band gain at 1 MHz | 11.79 to 12.29 dB | 12.01; ten mismatch samples (gain_typ) 11.86 to 12.18 | 12.08 | 11.86 | ac |
+| -3 dB corner (f3db) | 4.65 to 5.35 MHz | 4.94 | 5.07 | 4.91 | ac |
+| attenuation at 30 MHz | at least 40 dB | 44.8 | 45.1 | 44.2 | ac |
+| output noise at 30 MHz | at most -150 dBc/Hz | -153.80 | -155.67 | -151.80 | noise |
+| two-tone IM3 | at most -50 dBc | -60.8; five mismatch samples -70.7 to -58.4 | -59.2 | -63.2 | im3 |
+| quiescent power | at most 9 mW | 8.71 | | | power |
+| power-down current at 125 C | at most 2 uA | 0.49 | 0.41 | 0.68 | pd |
+| wake-up to 1% | at most 3 us | 2.40 | 2.42 | 2.38 | wake |
+| full-scale 2 MHz amplitude | 1.88 to 2.12 mA | 1.987 | 2.003 | 1.951 | fullscale |
+| mirror loops, phase and gain margin | 45 deg, 10 dB | 72.5, 14.0 | 77.4, 14.6 | 66.6, 14.7 | stab |
+| conditioner loops | 45 deg, 10 dB | 55.4, 10.4 | 56.9, 10.3 | 55.3, 12.1 | stab |
+| common-mode loop | 45 deg, 10 dB | 77.4, 13.7 | 76.6, 13.0 | 78.7, 14.6 | stab |
 | bias start-up to 95% | at most 1 us | 0.38 | 0.41 | 0.37 | startup |
-| model against transistors, attenuation at 30 MHz | at most 1.5 dB | 0.59 | 0.63 | 0.53 | model |
+| model against transistors, attenuation at 30 MHz | at most 1.5 dB | 0.53 | 0.54 | 0.59 | model |
 | sequencer testbench, failed checks | 0 | 0 of 59 | | | logic |
 | sequencer reset test, unknown outputs | 0 | 0 | | | logic |
 | sequencer layout: route violations, worst setup and hold slack | 0, at least 0 ns | 0, 28.96 ns, 0.113 ns | | | flow |
-| output noise at 30 MHz, drawn conditioner's configuration | at most -150 dBc/Hz | -154.39 | -156.40 | -152.50 | noise |
+| full-scale 4.5 MHz tone, HD3 (hd3_4m5) | at most -50 dBc | -54.3 | -52.1 | -56.9 | fullscale_4m5 |
+| full-scale 4.5 MHz tone, amplitude against the AC response (fullscale_4m5) | within 2 % | -1.44 | -2.56 (open) | -0.41 | fullscale_4m5 |
+| two tones at 4.0 and 4.4 MHz, IM3 (im3_edge) | at most -50 dBc | -48.6 (open); five mismatch samples -50.8 to -47.1 (open) | -47.3 (open) | -54.0 | im3_edge |
+| output noise at 30 MHz, drawn conditioner's configuration | at most -150 dBc/Hz | -153.80 | -155.67 | -151.80 | noise |
 
-The Verilog-A model (doc/model.rst) gives 45.96, 46.53 and 45.89 dB of attenuation at 30 MHz, -3 dB
-corners of 5.04, 5.14 and 4.95 MHz and -154.45, -156.45 and -152.55 dBc/Hz of noise at 30 MHz at
-tt, slow and fast, beside the transistors' figures above. The flow's slack is the worst of the
-slow and fast Liberty corners.
+The Verilog-A model (doc/model.rst) gives 45.32, 45.66 and 44.79 dB of attenuation at 30 MHz and
+-153.86, -155.73 and -151.85 dBc/Hz of noise at 30 MHz at tt, slow and fast, beside the
+transistors' figures above (model testbench of `make records` on commit d731cb0, whose circuit is
+the same). The records of doc/records come from the same `make records`. The flow's slack is
+the worst of the slow and fast Liberty corners.
 
 The project's own rows, from the same run: the operating points of the noise and stability
-testbenches move by less than 1 uV when left to settle for 2 us (noise_op, stab_op, at most 5 mV);
-the output's error at ready's rise is 0.014, 0.013 and 0.020% (wake_ready, at most 1%); the
-largest output current during the wake-up is 1.0000, 0.9999 and 1.0000 of the settled crest
-(wake_peak, at most 1.0); a full-scale 4.5 MHz tone at slow comes out 3.9% under the AC response
-with HD3 at -35.1 dBc (fullscale_4m5 and hd3_4m5, open and out of reach within the power row, with
-their three attempts in doc/attempts). The mirror's own IM3 inside the chain is -71.2, -66.5 and
--76.4 dBc, with its replicas at least 149.7 mV in saturation at the peaks (slow).
+testbenches move by at most 0.18 mV when left to settle for 2 us (noise_op, stab_op, at most 5 mV);
+the output's error at ready's rise is at most 0.021% (wake_ready, at most 1%); the largest output
+current during the wake-up is at most 1.0000 of the settled crest (wake_peak, at most 1.0). Three
+band-edge rows stay open in `signoff/pending`: the amplitude of the full-scale 4.5 MHz tone at slow
+and the two-tone IM3 at 4.0 and 4.4 MHz at tt and slow, with their four attempts in doc/attempts.
+The mirror's own IM3 inside the chain is -72.6, -67.8 and -77.8 dBc at tt, slow and fast, with its
+replicas at least 173 mV in saturation at the peaks (slow). HD3 and amplitude against frequency and
+level, the input impedance, the output compliance and the supply current by block are records of
+`make records` in doc/records.
 
 The slow corner is ss, 3.0 V, -40 C with wcs passives, and the fast corner ff, 3.6 V, 125 C with bcs
 passives. The crossed corners of the specification's ranges are recorded in doc/design_notes.rst.
