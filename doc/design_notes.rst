@@ -388,9 +388,10 @@ HD3 -37 dBc of a full-scale 4.5 MHz tone at slow
    stages and P replicas and 570 uA more in the input pairs and folding sources, 3.4 mW at tt
    against the 0.6 mW left under the 9 mW row. With the trim plate ties the slow corner's code
    moved from 1 to 0 and the rows read -3.9% and -35.1 dBc (fullscale_4m5 testbench, extracted
-   conditioner). Both rows stay in signoff/pending as out of reach within the power row. Not
-   tried: a class A/B control that holds the off device at a larger minimum current, which would
-   cut the gate step at the crossing without more quiescent current.
+   conditioner). The rows were then kept in signoff/pending as out of reach within the power row.
+   A later read showed the level-independent HD3 to be the crossover itself, not a lack of
+   current, and the gate capacitor of "HD3 -35 dBc at 4.5 MHz from a follower error at each
+   crossing" (Conditioner) mended HD3 within the power row; the rows now run at every corner.
 
 Band-edge IM3 and amplitude at slow
    With HD3 of the full-scale 4.5 MHz tone mended, two tones at 4.0 and 4.4 MHz at half full scale
