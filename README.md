@@ -80,7 +80,8 @@ current during the wake-up is at most 1.0000 of the settled crest (wake_peak, at
 band-edge rows stay open in `signoff/pending`: the amplitude of the full-scale 4.5 MHz tone at slow
 and the two-tone IM3 at 4.0 and 4.4 MHz at tt and slow, with their four attempts in doc/attempts.
 The mirror's own IM3 inside the chain is -72.6, -67.8 and -77.8 dBc at tt, slow and fast, with its
-replicas at least 173 mV in saturation at the peaks (slow). HD3 and amplitude against frequency and
+replicas at least 173 mV in saturation at the peaks (slow), and its own HD3 of the full-scale
+4.5 MHz tone -70.2, -64.4 and -80.3 dBc. HD3 and amplitude against frequency and
 level, the input impedance, the output compliance and the supply current by block are records of
 `make records` in doc/records.
 
