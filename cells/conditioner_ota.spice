@@ -12,7 +12,7 @@ xmb6 vcn vcn vss vss sg13_hv_nmos w=0.6u l=2.5u          $ sink drains 80 mV hig
 * class ab stacks, each a scaled copy of its output device and floating device
 xmb7 vbn pb vdda vdda sg13_hv_pmos w=4u l=1u            $ 11 uA
 xdn2 vbn vbn dn vss sg13_hv_nmos w=11.44u l=1u           $ 0.44 x floating nmos
-xdn1 dn dn vss vss sg13_hv_nmos w=7.14u l=0.5u            $ output nmos / 7, Iq 80 uA at tt
+xdn1 dn dn vss vss sg13_hv_nmos w=7.14u l=0.5u            $ output nmos / 7, Iq 84 uA at tt
 xmb8 vbp ib vss vss sg13_hv_nmos w=12u l=1u             $ 10.6 uA
 xdp2 vbp vbp dp vdda sg13_hv_pmos w=70.4u l=1u           $ 0.44 x floating pmos
 xdp1 dp dp vdda vdda sg13_hv_pmos w=30.71u l=0.5u        $ output pmos / 7
@@ -23,10 +23,10 @@ xdp1 dp dp vdda vdda sg13_hv_pmos w=30.71u l=0.5u        $ output pmos / 7
 xmb9 vbc pb vdda vdda sg13_hv_pmos w=4u l=1u            $ 11 uA
 xdc2 vbc vbc dc vss sg13_hv_nmos w=14u l=0.45u          $ xmnc at its quiescent density
 xrc dc vss vss rppd w=0.5u l=108u                        $ 55 kOhm
-xcsc vbc vss cap_cmim w=12u l=12u
+xcsc vbc vss cap_cmim w=12u l=12u                       $ 0.22 pF, holds vbc against xmnc's gate current
 
 * input pair, folded
-xm1 f1 inm tail vss sg13_hv_nmos w=120u l=0.45u ng=12    $ gm/ID 16, its gate and drains load x and the fold
+xm1 f1 inm tail vss sg13_hv_nmos w=120u l=0.45u ng=12    $ gm/ID about 15, its gate and drains load x and the fold
 xm2 f2 inp tail vss sg13_hv_nmos w=120u l=0.45u ng=12
 xmt tail ib vss vss sg13_hv_nmos w=360u l=1u ng=36      $ 284 uA at a third of the density, x down to vcm - 0.52 V
 xm3 f1 pb vdda vdda sg13_hv_pmos w=72u l=1u ng=8        $ 193 uA at gm/ID 4.5 for low noise
