@@ -43,6 +43,15 @@ xbuf_t1 trim1 trim1_in vddl 0 sg13g2_buf_1
 xbuf_t2 trim2 trim2_in vddl 0 sg13g2_buf_1
 xbuf_t3 trim3 trim3_in vddl 0 sg13g2_buf_1
 
+* modes from sg13g2 buffers on vddl: wide 0 is the 5 MHz corner, gain 0 to 3 the steps 0 to -18 dB
+.param wide=0 gain=0
+vwide wide_in 0 {vddl*wide}
+vgain0 gain0_in 0 {vddl*(gain-2*floor(gain/2))}
+vgain1 gain1_in 0 {vddl*floor(gain/2)}
+xbuf_w wide wide_in vddl 0 sg13g2_buf_1
+xbuf_g0 gain0 gain0_in vddl 0 sg13g2_buf_1
+xbuf_g1 gain1 gain1_in vddl 0 sg13g2_buf_1
+
 * enables: the deck drives ctl_bias, ctl_amp and ctl_out, and places the macro
 xbuf_bias bias_en ctl_bias vddl 0 sg13g2_buf_1
 xbuf_amp amp_en ctl_amp vddl 0 sg13g2_buf_1

@@ -1,7 +1,7 @@
 txfilter two-tone IM3, 1.9 and 2.1 MHz at half full scale each
 .include cells.inc
 .include fixture.inc
-xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 txfilter
+xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 wide gain0 gain1 txfilter
 .param itone1=0.125m ftone1=1.9meg itone2=0.125m ftone2=2.1meg
 
 vctl_bias ctl_bias 0 {vddl}

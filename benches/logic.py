@@ -14,7 +14,7 @@ from measure.spectrum import envelope, tone
 
 MODEL = ROOT / "model/txfilter_model.spice"
 OSDI = ROOT / "build/txfilter.osdi"
-MODEL_MACRO = "xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 txfilter_model"
+MODEL_MACRO = "xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 wide gain0 gain1 txfilter_model"
 TONE_PARAMS = ".param itone1=0.25m ftone1=2meg"
 TONE = 2e6
 

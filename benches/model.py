@@ -19,7 +19,7 @@ from measure.response import attenuation, corner, level_db
 from measure.settling import settling_time, step_settling
 from measure.spectrum import envelope, tone
 
-MODEL_LINE = "xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 txfilter_model"
+MODEL_LINE = "xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 wide gain0 gain1 txfilter_model"
 BANK_SCALE = (0.815, 0.03135)
 DAC = {"r_dac": 200e3, "c_dac": 1e-12}
 FIT_TOP = 100e6
@@ -55,7 +55,10 @@ def block(title, body, control):
 
 
 def trim_sources(code):
-    return [f"vt{bit} t{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(4)]
+    """Trim bits at the code, and the mode lines at the default mode (wide 0, gain 0)."""
+    return ([f"vt{bit} t{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(4)]
+            + ["vwd wd 0 0", "vwdb wdb 0 {vdd}", "vg0 g0 0 0", "vg0b g0b 0 {vdd}",
+               "vg1 g1 0 0", "vg1b g1b 0 {vdd}"])
 
 
 def bias_block(loads):
@@ -118,7 +121,7 @@ def mirror_section(code, values):
             "vcms cms 0 1.0",
             "idac 0 a dc 0.25m ac 1", f"rdac a 0 {DAC['r_dac']:g} noisy=0", f"cdac a 0 {DAC['c_dac']:g}",
             "vmeas vo vo_s 0", "vvo vo_s 0 dc 1.5",
-            "xm vdda 0 a b b vo vcm cms ib1 en enb t0 t1 t2 t3 mirror"]
+            "xm vdda 0 a b b vo vcm cms ib1 en enb t0 t1 t2 t3 wd wdb g0 g0b g1 g1b mirror"]
     # the output ends in a source at vcm's level, as v_in sits at vcm; the common-mode sink is
     # set where the output carries no DC current, as the cmfb sets it
     control = ["op", "let vcm0 = v(vcm)", "alter vvo dc = $&vcm0",

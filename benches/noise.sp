@@ -1,6 +1,6 @@
 txfilter output noise at 30 MHz
 .include fixture.inc
-xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 txfilter
+xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 wide gain0 gain1 txfilter
 .include cells.inc
 
 vctl_bias ctl_bias 0 {vddl}

@@ -1,7 +1,7 @@
 txfilter power-down current with the DAC running, entered with the clock stopped
 .include cells.inc
 .include fixture.inc
-xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 txfilter
+xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 wide gain0 gain1 txfilter
 .include sequencer.inc
 .param idc=0.5m idc_p=0.5m idc_n=0.5m clk_pulses=70 supply_start=0
 

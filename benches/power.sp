@@ -1,7 +1,7 @@
 txfilter quiescent power
 .include cells.inc
 .include fixture.inc
-xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 txfilter
+xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 wide gain0 gain1 txfilter
 
 vctl_bias ctl_bias 0 {vddl}
 vctl_amp ctl_amp 0 {vddl}

@@ -1,4 +1,4 @@
-.subckt mirror vdda vss a b bfb vo vcm cms ib en enb t0 t1 t2 t3
+.subckt mirror vdda vss a b bfb vo vcm cms ib en enb t0 t1 t2 t3 wd wdb g0 g0b g1 g1b
 
 * real pole
 xrm a b vss rppd w=2u l=12.1u                            $ 1.6 kOhm

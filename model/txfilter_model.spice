@@ -2,7 +2,7 @@
 * defaults: the typical corner (tt, 3.3 V, 27 C, trim code 5), as the model testbench took them from
 * the block simulations of its tt run
 
-.subckt txfilter_model vdda vddl vss inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3
+.subckt txfilter_model vdda vddl vss inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 wide gain0 gain1
 + r_m=1598.6 c_m_bank=1.9919e-11 v_b=1.6232 gain_m=2.0506 f_m=1.6533e+08 q_m=0.75177
 + tau_zm=7.1562e-10 r1=900.81 r2=5593.7 c1_bank=2.8423e-11 c1_wire=7.2537e-13 c2_bank=7.1115e-12
 + c2_wire=1.0693e-13 c_p=2.7755e-13 c_x=1.6721e-13 gain_f=1.0555 f_f=2.6565e+08 q_f=0.37532

@@ -21,7 +21,7 @@ from measure.response import attenuation, corner, level_db
 from chain import FAILURE, STDCELL
 
 CORNERS = ("tt", "slow", "fast")
-MODEL_LINE = "xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 txfilter_model"
+MODEL_LINE = "xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 wide gain0 gain1 txfilter_model"
 F3DB = (4.65, 5.35)
 ATTEN_MIN = 40.0
 NOISE_MAX = -150.0
