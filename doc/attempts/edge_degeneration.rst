@@ -161,9 +161,9 @@ Chain runs
 ----------
 
 The best degenerated variant (200 Ohm, xcn and xcp at 20.09 and 24.11 um square or 0.42 of their
-value, zeros 290 Ohm at 2 um by 2.24 um) against
-the cells as drawn and against the rails at 0.7 without resistors, on the schematic (``signoff sim
-signoff/txfilter.toml BENCH --corner CORNER --schematic --samples 0``). The schematic at slow
+value, zeros 290 Ohm at 2 um by 2.24 um) against the cells as drawn and against the rails at 0.7
+without resistors, on the schematic (``signoff sim signoff/txfilter.toml BENCH --corner CORNER
+--schematic --samples 0``). The schematic at slow
 chooses code 1, where the extracted core chooses code 0, so slow was also run with the trim search
 held at code 0 (a local change to the search, not kept).
 
