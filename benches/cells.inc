@@ -8,6 +8,7 @@
 .options method=gear reltol=1e-4 rshunt=1e10
 
 .include ../cells/cap_bank.spice
+.include ../cells/mode_bank.spice
 .include ../cells/level_shift.spice
 .include ../cells/bias.spice
 .include ../cells/mirror_ota.spice

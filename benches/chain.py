@@ -58,7 +58,7 @@ def folder():
 
 
 # the macro's blocks in the order that their subcircuits use one another
-BLOCKS = ("cap_bank", "level_shift", "bias", "mirror_ota", "mirror", "conditioner_ota", "conditioner", "cmfb")
+BLOCKS = ("cap_bank", "mode_bank", "level_shift", "bias", "mirror_ota", "mirror", "conditioner_ota", "conditioner", "cmfb")
 
 
 def netlist():
@@ -129,6 +129,19 @@ NOMINAL = [".param vdd=3.3 vddl=1.2"]
 SEARCH_TEMP = "option temp=27"
 
 
+def wide():
+    """The run's mode pin wide, 0 (5 MHz corner) unless the run sets it."""
+    value = os.environ.get("SIGNOFF_WIDE", "0")
+    if value not in ("0", "1", "0.0", "1.0"):
+        sys.exit(f"wide = {value} is neither 0 nor 1")
+    return int(float(value))
+
+
+def target():
+    """The corner that the trim search aims at: 5 MHz, or 10 MHz in the wide mode."""
+    return 10e6 if wide() else 5e6
+
+
 def netlist_only(text):
     """A deck without its control blocks and its final .end."""
     text = re.sub(r"^\.control\b.*?^\.endc\b.*?$", "", text, flags=re.M | re.S | re.I)
@@ -186,7 +199,8 @@ def at_nominal():
 
 SEARCHED = {}
 # the trim banks' switched plates, in the mirror's schematic and the conditioner's extraction
-BANK_PLATE = re.compile(r"^(xdut\.xmirror_[pn]\.xcm\.s|xdut\.xcond\.xc[12]_[pn]_s)(\d)$")
+BANK_PLATE = re.compile(r"^(xdut\.xmirror_[pn]\.xcm\.x(?:stay|half)\.s|xdut\.xcond\.xc[12]_[pn]\.x(?:stay|half)\.s"
+                        r"|xdut\.xcond\.xc[12]_[pn]_s)(\d)$")
 NODESET = re.compile(r"^\.nodeset v\((\S+)\)=(\S+)$")
 
 
@@ -236,7 +250,7 @@ def search_f3(code):
     """The corner frequency at trim code `code`, at 27 C and nominal supplies."""
     if code not in SEARCHED:
         after = [f".param code={code}", *NOMINAL]
-        control = [SEARCH_TEMP, "ac dec 40 1meg 12meg", "let gain = (vmix_n#branch - vmix_p#branch) / 2",
+        control = [SEARCH_TEMP, f"ac dec 40 1meg {2.4 * target():g}", "let gain = (vmix_n#branch - vmix_p#branch) / 2",
                    f"wrdata trim{code}_ac.txt gain"]
         nodes = None
         if SEARCHED:
@@ -254,19 +268,21 @@ def search_f3(code):
 
 
 def trim_code():
-    """The code whose corner lies nearest 5 MHz at 27 C and nominal supplies, by the search of
-    benches/trim.inc: the corner scales as 1/C, so one trial at code 6 predicts the code, and the
-    predicted code and its neighbour across 5 MHz are tried; the nearest of the three wins."""
+    """The code whose corner lies nearest the mode's target (5 or 10 MHz) at 27 C and nominal
+    supplies, by the search of benches/trim.inc: the corner scales as 1/C, so one trial at code 6
+    predicts the code, and the predicted code and its neighbour across the target are tried; the
+    nearest of the three wins."""
+    goal = target()
     trial, best, best_error = 6, None, None
     for search_round in (1, 2, 3):
         f3 = search_f3(trial)
-        if best is None or abs(f3 - 5e6) < best_error:
-            best, best_error = trial, abs(f3 - 5e6)
+        if best is None or abs(f3 - goal) < best_error:
+            best, best_error = trial, abs(f3 - goal)
         if search_round == 1:
-            scale = (0.80 + 0.03135 * trial) * f3 / 5e6
+            scale = (0.80 + 0.03135 * trial) * f3 / goal
             following = math.floor((scale - 0.80) / 0.03135 + 0.5)
         else:
-            following = trial + 1 if f3 > 5e6 else trial - 1
+            following = trial + 1 if f3 > goal else trial - 1
         trial = min(15, max(0, following))
     return best
 

@@ -17,8 +17,8 @@ from measure.swing import extremes, worst_margin
 
 FREQUENCY = float(os.environ.get("SIGNOFF_FTONE", "4.5e6"))
 LEVEL = float(os.environ.get("SIGNOFF_LEVEL", "1"))
-if not 0.5e6 <= FREQUENCY <= 6e6 or not 0 < LEVEL <= 1:
-    sys.exit(f"ftone {FREQUENCY:g} Hz and level {LEVEL:g} lie outside 0.5 to 6 MHz and (0, 1]")
+if not 0.5e6 <= FREQUENCY <= 12e6 or not 0 < LEVEL <= 1:
+    sys.exit(f"ftone {FREQUENCY:g} Hz and level {LEVEL:g} lie outside 0.5 to 12 MHz and (0, 1]")
 DRIVE = 0.5e-3 * LEVEL
 # 4 us hold whole periods of every tone on a 0.25 MHz grid
 START, STOP = 2e-6, 6e-6

@@ -105,7 +105,7 @@ def passives(code):
         control.append(f"let {name} = 1 / real(-i(vs_{name}))")
         control.append(f"print {name}")
     for name, (cell, instance, level, bottom) in BANKS.items():
-        unit = drawn(cell, instance, r"\bcap_bank\s+c=(\S+)")
+        unit = drawn(cell, instance, r"\b(?:cap|mode)_bank\s+c=(\S+)")
         body += [f"vs_{name} a_{name} 0 dc {level} ac 1", f"vb_{name} b_{name} 0 {bottom}",
                  f"x_{name} a_{name} b_{name} 0 vdda t0 t1 t2 t3 cap_bank c={unit}"]
         control.append(f"let {name} = imag(-i(vs_{name})) / (2 * pi * 1meg)")
@@ -150,7 +150,7 @@ def conditioner_block(code, values, temperature):
             "voen oen 0 {vdd}", "voenb oenb 0 0",
             "iind vin vip dc 0 ac 1",
             "vlinkp xfbp xp 0", "vlinkn xfbn xn 0",
-            "xcond vdda 0 vip vin xp xn xfbp xfbn outp outn vcm ib3 ib4 en enb oen oenb t0 t1 t2 t3 conditioner",
+            "xcond vdda 0 vip vin xp xn xfbp xfbn outp outn vcm ib3 ib4 en enb oen oenb t0 t1 t2 t3 wd wdb conditioner",
             "rmix_p outp mix_p 25 noisy=0", "rmix_n outn mix_n 25 noisy=0", "cmix_p outp 0 2p", "cmix_n outn 0 2p",
             "vmix_p mix_p 0 1.2", "vmix_n mix_n 0 1.2"]
     control = ["op", "print v(xp) v(vip)",
@@ -227,7 +227,7 @@ def enable_settling(code):
             *[f"xload{name} {name} {name} 0 0 sg13_hv_nmos w=2u l=1u" for name in ("ib1", "ib2", "ib5")],
             "vib ib3c ib3 0",
             "iind vin vip dc 0.25m",
-            "xcond vdda 0 vip vin xp xn xp xn outp outn vcm ib3 ib4 en enb oen oenb t0 t1 t2 t3 conditioner",
+            "xcond vdda 0 vip vin xp xn xp xn outp outn vcm ib3 ib4 en enb oen oenb t0 t1 t2 t3 wd wdb conditioner",
             "rmix_p outp mix_p 25 noisy=0", "rmix_n outn mix_n 25 noisy=0", "cmix_p outp 0 2p", "cmix_n outn 0 2p",
             "vmix_p mix_p 0 1.2", "vmix_n mix_n 0 1.2"]
     control = ["save i(vib) v(xp) v(xn) vmix_p#branch vmix_n#branch", f"tran 2n {END:.4f}u 0 5n",

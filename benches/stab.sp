@@ -20,7 +20,7 @@ xls_g1 vdda vddl 0 gain1 g1 g1b level_shift
 xbias vdda 0 ben benb vcm ib_mp ib_mn ib_cp ib_cn ib_cm bias
 xmirror_p vdda 0 inp bp bfbp vip vcm cms_in ib_mp aen aenb t0 t1 t2 t3 wd wdb g0 g0b g1 g1b mirror
 xmirror_n vdda 0 inn bn bfbn vin vcm cms_in ib_mn aen aenb t0 t1 t2 t3 wd wdb g0 g0b g1 g1b mirror
-xcond vdda 0 vip vin xp xn xfbp xfbn outp outn vcm ib_cp ib_cn aen aenb oen oenb t0 t1 t2 t3 conditioner
+xcond vdda 0 vip vin xp xn xfbp xfbn outp outn vcm ib_cp ib_cn aen aenb oen oenb t0 t1 t2 t3 wd wdb conditioner
 xcmfb vdda 0 vip vin xfbp xfbn cms ib_cm aen aenb cmfb
 
 * Middlebrook injection: v(load) - v(driver) = va, ib into the driver side

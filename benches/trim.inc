@@ -1,6 +1,7 @@
 * trim search at 27 C and nominal supplies for the process of the run. The corner
 * scales as 1/C, so one sweep at code 6 predicts the code, and the code and its
-* neighbour across 5 MHz are swept to pick the nearer. The run then returns to its corner.
+* neighbour across the target (5 MHz, 10 MHz in the wide mode) are swept to pick the
+* nearer. The run then returns to its corner.
 
 .control
 set corner_temp = 27
@@ -15,6 +16,12 @@ option temp=27
 alter vdda dc=3.3
 alter vddl dc=1.2
 
+let search_target = 5meg
+let wide_on = @vwide[dc] > 0.5 * corner_vddl
+if wide_on
+  let search_target = 10meg
+end
+
 set trim_code = 6
 set trim_error = 1e12
 set trial = 6
@@ -28,21 +35,21 @@ foreach round 1 2 3
   alter vtrim1 dc = $&level1
   alter vtrim2 dc = $&level2
   alter vtrim3 dc = $&level3
-  ac dec 40 1meg 12meg
+  ac dec 40 1meg 24meg
   let search_gain = db(abs(vmix_p#branch - vmix_n#branch) / 2)
   meas ac search_ref find search_gain at=1meg
   let search_level = search_ref - 3.0103
   meas ac search_f3 when search_gain=$&search_level fall=1
-  let search_error = abs(search_f3 - 5meg)
+  let search_error = abs(search_f3 - search_target)
   if search_error < $trim_error
     set trim_error = $&search_error
     set trim_code = $trial
   end
   if $round eq 1
-    let scale = (0.80 + 0.03135 * code) * search_f3 / 5meg
+    let scale = (0.80 + 0.03135 * code) * search_f3 / search_target
     let next = floor((scale - 0.80) / 0.03135 + 0.5)
   else
-    if search_f3 > 5meg
+    if search_f3 > search_target
       let next = code + 1
     else
       let next = code - 1

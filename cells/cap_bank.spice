@@ -4,7 +4,8 @@
 
 * The unit is 12.13 um square, 0.2226 pF, which is one step of the c = 7.1p bank. Other
 * banks take c / 7.1p units a step, so c = 28.4p draws four and the fixed part rounds to
-* 26 steps.
+* 26 steps. Below one unit a step (the halves of the C2 banks) the LSB is drawn as a strip of
+* the unit, 12.13 um by 6.07 um.
 .param units = {c / 7.1p}
 
 * fixed part
@@ -15,7 +16,7 @@ xcf p n cap_cmim w=12.13u l=12.13u m={26 * units}
 * bank is left to leakage. Left floating, the plates sat near 0 V at the operating point and
 * at 1.4 to 2.1 V after a power-up transient (tt), and the two runs' amplitudes differed by
 * 0.055%.
-xc0 p s0 cap_cmim w=12.13u l=12.13u m={units}
+xc0 p s0 cap_cmim w=12.13u l={12.13u * min(units, 1)} m={max(units, 1)}
 xc1 p s1 cap_cmim w=12.13u l=12.13u m={2 * units}
 xc2 p s2 cap_cmim w=12.13u l=12.13u m={4 * units}
 xc3 p s3 cap_cmim w=12.13u l=12.13u m={8 * units}

@@ -21,7 +21,7 @@ xmirror_p vdda vss inp bp bp vip vcm cms ib_mp aen aenb t0 t1 t2 t3 wd wdb g0 g0
 xmirror_n vdda vss inn bn bn vin vcm cms ib_mn aen aenb t0 t1 t2 t3 wd wdb g0 g0b g1 g1b mirror
 
 * biquad, the sides cross inside so that outp sinks more as inp rises
-xcond vdda vss vip vin xp xn xp xn outp outn vcm ib_cp ib_cn aen aenb oen oenb t0 t1 t2 t3 conditioner
+xcond vdda vss vip vin xp xn xp xn outp outn vcm ib_cp ib_cn aen aenb oen oenb t0 t1 t2 t3 wd wdb conditioner
 
 xcmfb vdda vss vip vin xp xn cms ib_cm aen aenb cmfb
 

@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from devices import conditioner_device, schematic_nets  # noqa: E402
 
-HEADER = ".subckt conditioner vdda vss vip vin xp xn xfbp xfbn outp outn vcm ib_p ib_n en enb oen oenb t0 t1 t2 t3\n"
+HEADER = ".subckt conditioner vdda vss vip vin xp xn xfbp xfbn outp outn vcm ib_p ib_n en enb oen oenb t0 t1 t2 t3 wd wdb\n"
 
 
 def extracted(tmp_path, lines):
