@@ -2,14 +2,14 @@
 
 * active inductor biquad, f0 5 MHz, Q 1, side p
 xr1_p vip xfbp vss rppd w=2u l=6.7u                        $ 0.9 kOhm
-xc1_p vip vss vss vdda t0 t1 t2 t3 wdb mode_bank c=28.4p wide=14.2p switch=89.6u $ four units a step
-xc2_p vip pp vss vdda t0 t1 t2 t3 wdb mode_bank c=7.1p wide=3.55p switch=22.4u $ switches at the p end
+xc1_p vip vss vss vdda t0 t1 t2 t3 wd wdb mode_bank c=28.4p wide=14.2p switch=89.6u $ four units a step
+xc2_p vip pp vss vdda t0 t1 t2 t3 wd wdb mode_bank c=7.1p wide=3.55p switch=22.4u $ switches at the p end
 xr2_p pp vcm vss rppd w=1u l=21.5u                         $ (1 + c)^2 / c x R1 for c = 0.25, 5.6 kOhm
 
 * side n
 xr1_n vin xfbn vss rppd w=2u l=6.7u
-xc1_n vin vss vss vdda t0 t1 t2 t3 wdb mode_bank c=28.4p wide=14.2p switch=89.6u
-xc2_n vin pn vss vdda t0 t1 t2 t3 wdb mode_bank c=7.1p wide=3.55p switch=22.4u
+xc1_n vin vss vss vdda t0 t1 t2 t3 wd wdb mode_bank c=28.4p wide=14.2p switch=89.6u
+xc2_n vin pn vss vdda t0 t1 t2 t3 wd wdb mode_bank c=7.1p wide=3.55p switch=22.4u
 xr2_n pn vcm vss rppd w=1u l=21.5u
 
 * followers, each output stage absorbs its R1 current

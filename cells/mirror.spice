@@ -4,7 +4,7 @@
 xrm a b vss rppd w=2u l=12.1u                            $ 1.6 kOhm
 * The DAC's 1 pF stays on a, so the half left in the wide mode is 0.5 pF short of half the
 * bank and the pole still doubles.
-xcm a vss vss vdda t0 t1 t2 t3 wdb mode_bank c=19.9p wide=9.45p switch=67.2u
+xcm a vss vss vdda t0 t1 t2 t3 wd wdb mode_bank c=19.9p wide=9.45p switch=67.2u
 
 * boosted diode, output stage drains at b
 xota vdda vss vcm bfb b gn gp ib vbp vbnc vbpc en enb mirror_ota

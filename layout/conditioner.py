@@ -29,7 +29,7 @@ SIDES = {
     "p": {"vi": "vip", "x": "xp", "xfb": "xfbp", "out": "outn", "turn": "outp", "ib": "ib_p", "pnode": "pp"},
     "n": {"vi": "vin", "x": "xn", "xfb": "xfbn", "out": "outp", "turn": "outn", "ib": "ib_n", "pnode": "pn"},
 }
-GLOBAL = {"vdda", "vss", "vcm", "en", "enb", "oen", "oenb", "t0", "t1", "t2", "t3"}
+GLOBAL = {"vdda", "vss", "vcm", "en", "enb", "oen", "oenb", "t0", "t1", "t2", "t3", "wd", "wdb"}
 SHARED = GLOBAL | {"qc", "qe"}
 CROSSING = ("out", "turn")
 
@@ -83,8 +83,10 @@ class Devices:
     def rppd(self, width, length):
         return self.add(f"rppd_w{width:g}_l{length:g}", "rppd", {"w": f"{width:g}u", "l": f"{length:g}u"})
 
-    def cmim(self, size):
-        return self.add(f"cmim_{size:g}", "cmim", {"w": f"{size:g}u", "l": f"{size:g}u"})
+    def cmim(self, size, length=None):
+        length = size if length is None else length
+        name = f"cmim_{size:g}" if length == size else f"cmim_{size:g}x{length:g}"
+        return self.add(name, "cmim", {"w": f"{size:g}u", "l": f"{length:g}u"})
 
     def tap(self, kind, height):
         return self.add(f"{kind}tap_h{height:g}", f"{kind}tap1", {"w": "1u", "l": f"{height:g}u"})
@@ -313,15 +315,23 @@ def build_rows(devices):
     row.segment(2, 0.45, ["vbr", "rc", "vss", "tq"], ["oen", "oenb", "oenb"])
     row.segment(1, 0.45, ["vss", "qe"], ["en"])
     row.tap()
-    row.segment(1.4, 0.45, ["vss", "c1s0"], ["t0"])
-    row.segment(2.8, 0.45, ["vss", "c1s1"], ["t1"])
-    row.segment(2.8, 0.45, ["vss", "c1s2", "vss"], ["t2", "t2"])
-    row.segment(2.8, 0.45, ["vss", "c1s3", "vss", "c1s3", "vss"], ["t3"] * 4)
+    # trim switches of each bank's two halves; the second half's go to its own bottom node
+    for bottom, prefix in (("vss", "c1s"), ("c1h", "c1h")):
+        row.segment(0.7, 0.45, [bottom, f"{prefix}0"], ["t0"])
+        row.segment(1.4, 0.45, [bottom, f"{prefix}1"], ["t1"])
+        row.segment(1.4, 0.45, [bottom, f"{prefix}2", bottom], ["t2", "t2"])
+        row.segment(1.4, 0.45, [bottom, f"{prefix}3", bottom, f"{prefix}3", bottom], ["t3"] * 4)
     row.tap()
-    row.segment(0.5, 0.45, ["pnode", "c2s0"], ["t0"])
-    row.segment(1, 0.45, ["pnode", "c2s1"], ["t1"])
-    row.segment(1, 0.45, ["pnode", "c2s2", "pnode"], ["t2", "t2"])
-    row.segment(1, 0.45, ["pnode", "c2s3", "pnode", "c2s3", "pnode"], ["t3"] * 4)
+    for bottom, prefix in (("pnode", "c2s"), ("c2h", "c2h")):
+        row.segment(0.5, 0.45, [bottom, f"{prefix}0"], ["t0"])
+        row.segment(1, 0.45, [bottom, f"{prefix}1"], ["t1"])
+        row.segment(1, 0.45, [bottom, f"{prefix}2", bottom], ["t2", "t2"])
+        row.segment(1, 0.45, [bottom, f"{prefix}3", bottom, f"{prefix}3", bottom], ["t3"] * 4)
+    row.tap()
+    # mode switches in series with the second halves, and the n side of their ties
+    row.segment(11.2, 0.45, ["vss", "c1h"] * 4 + ["vss"], ["wdb"] * 8)
+    row.segment(11.2, 0.45, ["pnode", "c2h", "pnode"], ["wdb"] * 2)
+    row.segment(1, 0.45, ["c1h", "vi", "c2h"], ["wd", "wd"])
     row.tap()
     rows["bias"] = row
 
@@ -415,6 +425,8 @@ def build_rows(devices):
     # ties of the off trim steps' bottom plates to vi, one finger for C1's step and one for C2's
     for bit in range(4):
         row.segment(1, 0.4, [f"c1s{bit}", "vi", f"c2s{bit}"], [f"t{bit}", f"t{bit}"])
+        row.segment(1, 0.4, [f"c1h{bit}", "vi", f"c2h{bit}"], [f"t{bit}", f"t{bit}"])
+    row.segment(1, 0.4, ["c1h", "vi", "c2h"], ["wdb", "wdb"])
     row.tap(4)
     rows["fold"] = row
 
@@ -534,8 +546,15 @@ def cap_places(edge):
     return placed
 
 # trim banks: groups (switched node, or the fixed part's node) and their unit counts
-C1_GROUPS = [("c1s0", 4), ("c1s1", 8), ("c1s2", 16), ("c1s3", 32), ("vss", 104)]
-C2_GROUPS = [("c2s0", 1), ("c2s1", 2), ("c2s2", 4), ("c2s3", 8), ("pnode", 26)]
+# Each bank is two halves, the second (h) switched out in the wide mode. C2's halves have an LSB
+# of half a unit, drawn as a 12.13 um by 6.07 um strip in two opposite corners; their 1-unit
+# steps and the odd unit of each fixed part share a pair of places next to the centre.
+C1_GROUPS = [("c1s0", 2), ("c1h0", 2), ("c1s1", 4), ("c1h1", 4), ("c1s2", 8), ("c1h2", 8), ("c1s3", 16),
+             ("c1h3", 16), ("vss", 52), ("c1h", 52)]
+C2_GROUPS = [("c2s2", 2), ("c2h2", 2), ("c2s3", 4), ("c2h3", 4), ("pnode", 12), ("c2h", 12)]
+C2_FIXED = {(0, 0): "c2s0", (8, 4): "c2h0", (3, 2): "c2s1", (5, 2): "c2h1", (4, 1): "pnode", (4, 3): "c2h"}
+C2_STRIPS = {"c2s0", "c2h0"}
+STRIP = 6.065
 
 
 # unit capacitors on a grid, each group in point-symmetric pairs from the centre outwards
@@ -543,10 +562,12 @@ C2_GROUPS = [("c2s0", 1), ("c2s1", 2), ("c2s2", 4), ("c2s3", 8), ("pnode", 26)]
 # group's Metal3 bus under its own row, and the buses meet spines between the middle columns.
 
 class UnitArray:
-    def __init__(self, groups, columns, rows, empty):
-        self.groups, self.columns, self.rows = groups, columns, rows
+    def __init__(self, groups, columns, rows, empty, fixed=None, strips=()):
+        fixed = dict(fixed or {})
+        self.columns, self.rows, self.strips = columns, rows, set(strips)
+        self.groups = groups + [(group, 0) for group in dict.fromkeys(fixed.values()) if group not in dict(groups)]
         centre = ((columns - 1) / 2, (rows - 1) / 2)
-        places = [(c, r) for c in range(columns) for r in range(rows) if (c, r) not in empty]
+        places = [(c, r) for c in range(columns) for r in range(rows) if (c, r) not in empty and (c, r) not in fixed]
         places.sort(key=lambda p: ((p[0] - centre[0]) ** 2 + ((p[1] - centre[1]) * 0.6) ** 2, p))
         pairs, seen = [], set()
         for place in places:
@@ -555,7 +576,7 @@ class UnitArray:
                 seen |= {place, twin}
                 pairs.append((place,) if place == twin else (place, twin))
         pairs.sort(key=len)
-        self.plan = {}
+        self.plan = dict(fixed)
         for group, count in groups:
             while count > 0:
                 pair = pairs.pop(0)
@@ -570,8 +591,18 @@ class UnitArray:
         middle = self.x[self.columns // 2] + UNIT / 2
         self.spines = {group: snap(middle + 1.4 + k * SPINE_PITCH) for k, (group, _) in enumerate(self.groups)}
 
-    def draw(self, half, cell, plate):
+    def draw(self, half, cell, plate, strip_cell=None, strip_plate=None):
         points = {}
+
+        def plate_at(place):
+            return strip_plate if self.plan.get(place) in self.strips else plate
+
+        def bridge_y(first, second):
+            # a strip's top plate is lower than a unit's, so a bridge meets both at their overlap
+            low = max(plate_at(first)[1], plate_at(second)[1])
+            high = min(plate_at(first)[3], plate_at(second)[3])
+            return (low + high) / 2
+
         for r in range(self.rows):
             present = [g for g, _ in self.groups if g in [self.plan.get((c, r)) for c in range(self.columns)]]
             bus = {group: self.y[r] + 0.9 + k * LANE_PITCH for k, group in enumerate(present)}
@@ -586,15 +617,17 @@ class UnitArray:
                 if group is None:
                     continue
                 ux, uy = self.x[c], self.y[r]
-                cx, cy = ux + UNIT / 2, uy + UNIT / 2
-                half.ref(cell, ux, uy)
+                cx = ux + UNIT / 2
+                here = plate_at((c, r))
+                half.ref(strip_cell if group in self.strips else cell, ux, uy)
                 half.square(V4, cx, uy - 0.3, 0.19)
                 half.box(M4, cx - 0.15, uy - 0.455, cx + 0.15, bus[group] + 0.155)
                 half.square(V3, cx, bus[group], 0.19)
                 if self.plan.get((c + 1, r)):
-                    half.box(TM1, ux + plate[2] - 0.1, cy - 1.0, ux + UNIT_PITCH + plate[0] + 0.1, cy + 1.0)
+                    cy = uy + bridge_y((c, r), (c + 1, r))
+                    half.box(TM1, ux + here[2] - 0.1, cy - 1.0, ux + UNIT_PITCH + plate_at((c + 1, r))[0] + 0.1, cy + 1.0)
                 if self.plan.get((c, r + 1)):
-                    half.box(TM1, cx - 1.0, uy + plate[3] - 0.1, cx + 1.0, uy + UNIT_PITCH + plate[1] + 0.1)
+                    half.box(TM1, cx - 1.0, uy + here[3] - 0.1, cx + 1.0, uy + UNIT_PITCH + plate_at((c, r + 1))[1] + 0.1)
         return points
 
     def top_plate_tap(self, half, x, below):
@@ -627,6 +660,7 @@ def main():
     rows = build_rows(devices)
     centre = centre_resistors(devices)
     cap_cells = {size: devices.cmim(size) for size in {side for side, _ in CAP_SIZES.values()} | {UNIT}}
+    strip_cell = devices.cmim(UNIT, STRIP)
     devices.build(os.path.join(OUT, "devices.gds"))
 
     for index, row in enumerate(rows):
@@ -636,7 +670,7 @@ def main():
 
     # trim arrays on one column grid, C1 above the rows and C2 below them
     c1 = UnitArray(C1_GROUPS, 11, 15, {(5, 7)})
-    c2 = UnitArray(C2_GROUPS, 9, 5, {(0, 0), (8, 0), (0, 4), (8, 4)})
+    c2 = UnitArray(C2_GROUPS, 9, 5, {(8, 0), (0, 4), (4, 2)}, C2_FIXED, C2_STRIPS)
     grid = -1.0 - 11 * UNIT_PITCH + (UNIT_PITCH - UNIT)
     c1.place(grid, 0.0)
     c2.place(grid + 2 * UNIT_PITCH, -6.0 - UNIT - 4 * UNIT_PITCH)
@@ -808,7 +842,8 @@ def main():
     plate = devices.info[cap_cells[UNIT]]["tm1"]
     c1.place(c1.x[0], max(extent, base[-1]) + 6.0)
     points = c1.draw(half, cap_cells[UNIT], plate)
-    for net, ys in c2.draw(half, cap_cells[UNIT], plate).items():
+    strip_plate = devices.info[strip_cell]["tm1"]
+    for net, ys in c2.draw(half, cap_cells[UNIT], plate, strip_cell, strip_plate).items():
         points.setdefault(net, []).extend(ys)
     points["vi"] = [c1.top_plate_tap(half, spines["vi"], True), c2.top_plate_tap(half, spines["vi"], False)]
 

@@ -1,0 +1,35 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from chain import BANK_PLATE, target, wide  # noqa: E402
+
+
+def test_target_follows_the_wide_pin(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_WIDE", raising=False)
+    assert wide() == 0
+    assert target() == 5e6
+    monkeypatch.setenv("SIGNOFF_WIDE", "1.0")
+    assert wide() == 1
+    assert target() == 10e6
+    monkeypatch.setenv("SIGNOFF_WIDE", "0")
+    assert target() == 5e6
+
+
+@pytest.mark.parametrize("value", ["2", "", "yes", "0.5"])
+def test_garbled_wide_pin_stops(monkeypatch, value):
+    monkeypatch.setenv("SIGNOFF_WIDE", value)
+    with pytest.raises(SystemExit):
+        target()
+
+
+def test_bank_plates_of_both_halves():
+    for node, bit in (("xdut.xmirror_p.xcm.xstay.s2", "2"), ("xdut.xmirror_n.xcm.xhalf.s0", "0"),
+                      ("xdut.xcond.xc1_p.xhalf.s3", "3"), ("xdut.xcond.xc2_n_s1", "1")):
+        assert BANK_PLATE.match(node).group(2) == bit
+    assert BANK_PLATE.match("xdut.xcond.xc1_p.xhalf.h") is None
+    assert BANK_PLATE.match("xdut.xmirror_p.xcm.s0") is None
