@@ -71,10 +71,23 @@ def netlist():
     return lines + [f'.include "{ROOT / "cells/txfilter.spice"}"', f'.include "{STDCELL}"']
 
 
+def added_at_x():
+    """Lines of the capacitance that a run adds at each X (parameter x_added, in farads), for
+    the record of the stopband floor's sensitivity; none unless the run sets it."""
+    value = os.environ.get("SIGNOFF_X_ADDED", "0")
+    try:
+        farads = float(value)
+    except ValueError:
+        sys.exit(f"x_added = {value} is not a capacitance")
+    if not 0 <= farads < 10e-12:
+        sys.exit(f"x_added = {value} lies outside 0 to 10 pF")
+    return [f"cadded_p xdut.xp 0 {farads:g}", f"cadded_n xdut.xn 0 {farads:g}"] if farads else []
+
+
 def deck(title, body, control, sequencer=False, after=(), macro=MACRO):
     """A deck of the macro in its fixture. The corner's header comes after the body, so its
     parameters win over the fixture's; `after` follows the header and wins over both."""
-    lines = [title, *netlist(), f'.include "{ROOT / "benches/fixture.inc"}"', macro]
+    lines = [title, *netlist(), f'.include "{ROOT / "benches/fixture.inc"}"', macro, *added_at_x()]
     if sequencer:
         text = (ROOT / "benches/sequencer.inc").read_text().replace("$ROOT", str(ROOT))
         lines.append(text)

@@ -6,7 +6,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from chain import BANK_PLATE, target, wide  # noqa: E402
+from chain import BANK_PLATE, added_at_x, target, wide  # noqa: E402
 
 
 def test_target_follows_the_wide_pin(monkeypatch):
@@ -33,3 +33,14 @@ def test_bank_plates_of_both_halves():
         assert BANK_PLATE.match(node).group(2) == bit
     assert BANK_PLATE.match("xdut.xcond.xc1_p.xhalf.h") is None
     assert BANK_PLATE.match("xdut.xmirror_p.xcm.s0") is None
+
+
+def test_capacitance_added_at_x(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_X_ADDED", raising=False)
+    assert added_at_x() == []
+    monkeypatch.setenv("SIGNOFF_X_ADDED", "2e-13")
+    assert added_at_x() == ["cadded_p xdut.xp 0 2e-13", "cadded_n xdut.xn 0 2e-13"]
+    for value in ("0.2p", "-1e-13", "1e-9"):
+        monkeypatch.setenv("SIGNOFF_X_ADDED", value)
+        with pytest.raises(SystemExit):
+            added_at_x()
