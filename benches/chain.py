@@ -178,10 +178,11 @@ def settled(name, text, nominal=False, start=None):
     power_up = base + [".param supply_start=0 dac_start=0"]
     # ngspice's time step can collapse on one time grid and not on another (a power-up at fs
     # failed with a 5 ns step limit and passed with 50 ns; one of tt's mismatch samples failed
-    # at 50, 20 and 7 ns and passed at 3 ns), and a start from another code's state can stall
+    # at 50, 20 and 7 ns and passed at 3 ns; the wide mode's power-up on the extracted core at
+    # tt failed down to 3 ns and passed at 1 ns), and a start from another code's state can stall
     # where the latches flip, so step limits and then a power-up are tried
     tries = [(chained, "2u 1.9u", limit) for limit in ("50n", "20n")] if start else []
-    tries += [(power_up, "4u 3.9u", limit) for limit in ("50n", "20n", "7n", "3n")]
+    tries += [(power_up, "4u 3.9u", limit) for limit in ("50n", "20n", "7n", "3n", "1n")]
     for lines, span, limit in tries:
         control = ["set filetype=ascii", *([SEARCH_TEMP] if nominal else []), f"tran 5n {span} {limit} uic",
                    f"write {name}.raw"]

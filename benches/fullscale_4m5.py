@@ -22,6 +22,10 @@ if not 0.5e6 <= FREQUENCY <= 12e6 or not 0 < LEVEL <= 1:
 DRIVE = 0.5e-3 * LEVEL
 # 4 us hold whole periods of every tone on a 0.25 MHz grid
 START, STOP = 2e-6, 6e-6
+# The step keeps 111 points a period above 4.5 MHz. The integration's own amplitude error grows
+# with the square of the frequency, and at 9 MHz a 2 ns step took 0.74 % off a tone at 0.1 of
+# full scale (tt, wide mode, schematic).
+STEP = 2e-9 * min(1.0, 4.5e6 / FREQUENCY)
 
 # mirror replicas and their cascodes
 MIRROR = [f"xdut.xmirror_{side}.{device}" for side in "pn" for device in ("xrn", "xrnc", "xrp", "xrpc")]
@@ -51,7 +55,7 @@ control = [f"ac lin 3 {FREQUENCY * 0.98:.6g} {FREQUENCY * 1.02:.6g}",
            "save vmix_p#branch vmix_n#branch xdut.vip xdut.xp",
            f"save {saved}",
            stack_saves(),
-           "tran 2n 6u 0 2n",
+           f"tran {STEP:.4g} 6u 0 {STEP:.4g}",
            "let iout = vmix_n#branch - vmix_p#branch",
            "wrdata edge_out.txt iout v(xdut.vip) v(xdut.xp)",
            f"let imirror = {mirror_current}",
