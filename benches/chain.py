@@ -58,7 +58,7 @@ def folder():
 
 
 # the macro's blocks in the order that their subcircuits use one another
-BLOCKS = ("cap_bank", "level_shift", "bias", "mirror_ota", "mirror", "conditioner_ota", "conditioner", "cmfb")
+BLOCKS = ("cap_bank", "mode_bank", "level_shift", "bias", "mirror_ota", "mirror", "conditioner_ota", "conditioner", "cmfb")
 
 
 def netlist():
@@ -71,10 +71,23 @@ def netlist():
     return lines + [f'.include "{ROOT / "cells/txfilter.spice"}"', f'.include "{STDCELL}"']
 
 
+def added_at_x():
+    """Lines of the capacitance that a run adds at each X (parameter x_added, in farads), for
+    the record of the stopband floor's sensitivity; none unless the run sets it."""
+    value = os.environ.get("SIGNOFF_X_ADDED", "0")
+    try:
+        farads = float(value)
+    except ValueError:
+        sys.exit(f"x_added = {value} is not a capacitance")
+    if not 0 <= farads < 10e-12:
+        sys.exit(f"x_added = {value} lies outside 0 to 10 pF")
+    return [f"cadded_p xdut.xp 0 {farads:g}", f"cadded_n xdut.xn 0 {farads:g}"] if farads else []
+
+
 def deck(title, body, control, sequencer=False, after=(), macro=MACRO):
     """A deck of the macro in its fixture. The corner's header comes after the body, so its
     parameters win over the fixture's; `after` follows the header and wins over both."""
-    lines = [title, *netlist(), f'.include "{ROOT / "benches/fixture.inc"}"', macro]
+    lines = [title, *netlist(), f'.include "{ROOT / "benches/fixture.inc"}"', macro, *added_at_x()]
     if sequencer:
         text = (ROOT / "benches/sequencer.inc").read_text().replace("$ROOT", str(ROOT))
         lines.append(text)
@@ -129,6 +142,19 @@ NOMINAL = [".param vdd=3.3 vddl=1.2"]
 SEARCH_TEMP = "option temp=27"
 
 
+def wide():
+    """The run's mode pin wide, 0 (5 MHz corner) unless the run sets it."""
+    value = os.environ.get("SIGNOFF_WIDE", "0")
+    if value not in ("0", "1", "0.0", "1.0"):
+        sys.exit(f"wide = {value} is neither 0 nor 1")
+    return int(float(value))
+
+
+def target():
+    """The corner that the trim search aims at: 5 MHz, or 10 MHz in the wide mode."""
+    return 10e6 if wide() else 5e6
+
+
 def netlist_only(text):
     """A deck without its control blocks and its final .end."""
     text = re.sub(r"^\.control\b.*?^\.endc\b.*?$", "", text, flags=re.M | re.S | re.I)
@@ -152,10 +178,11 @@ def settled(name, text, nominal=False, start=None):
     power_up = base + [".param supply_start=0 dac_start=0"]
     # ngspice's time step can collapse on one time grid and not on another (a power-up at fs
     # failed with a 5 ns step limit and passed with 50 ns; one of tt's mismatch samples failed
-    # at 50, 20 and 7 ns and passed at 3 ns), and a start from another code's state can stall
+    # at 50, 20 and 7 ns and passed at 3 ns; the wide mode's power-up on the extracted core at
+    # tt failed down to 3 ns and passed at 1 ns), and a start from another code's state can stall
     # where the latches flip, so step limits and then a power-up are tried
     tries = [(chained, "2u 1.9u", limit) for limit in ("50n", "20n")] if start else []
-    tries += [(power_up, "4u 3.9u", limit) for limit in ("50n", "20n", "7n", "3n")]
+    tries += [(power_up, "4u 3.9u", limit) for limit in ("50n", "20n", "7n", "3n", "1n")]
     for lines, span, limit in tries:
         control = ["set filetype=ascii", *([SEARCH_TEMP] if nominal else []), f"tran 5n {span} {limit} uic",
                    f"write {name}.raw"]
@@ -186,7 +213,8 @@ def at_nominal():
 
 SEARCHED = {}
 # the trim banks' switched plates, in the mirror's schematic and the conditioner's extraction
-BANK_PLATE = re.compile(r"^(xdut\.xmirror_[pn]\.xcm\.s|xdut\.xcond\.xc[12]_[pn]_s)(\d)$")
+BANK_PLATE = re.compile(r"^(xdut\.xmirror_[pn]\.xcm\.x(?:stay|half)\.s|xdut\.xcond\.xc[12]_[pn]\.x(?:stay|half)\.s"
+                        r"|xdut\.xcond\.xc[12]_[pn]_s)(\d)$")
 NODESET = re.compile(r"^\.nodeset v\((\S+)\)=(\S+)$")
 
 
@@ -236,7 +264,7 @@ def search_f3(code):
     """The corner frequency at trim code `code`, at 27 C and nominal supplies."""
     if code not in SEARCHED:
         after = [f".param code={code}", *NOMINAL]
-        control = [SEARCH_TEMP, "ac dec 40 1meg 12meg", "let gain = (vmix_n#branch - vmix_p#branch) / 2",
+        control = [SEARCH_TEMP, f"ac dec 40 1meg {2.4 * target():g}", "let gain = (vmix_n#branch - vmix_p#branch) / 2",
                    f"wrdata trim{code}_ac.txt gain"]
         nodes = None
         if SEARCHED:
@@ -254,19 +282,21 @@ def search_f3(code):
 
 
 def trim_code():
-    """The code whose corner lies nearest 5 MHz at 27 C and nominal supplies, by the search of
-    benches/trim.inc: the corner scales as 1/C, so one trial at code 6 predicts the code, and the
-    predicted code and its neighbour across 5 MHz are tried; the nearest of the three wins."""
+    """The code whose corner lies nearest the mode's target (5 or 10 MHz) at 27 C and nominal
+    supplies, by the search of benches/trim.inc: the corner scales as 1/C, so one trial at code 6
+    predicts the code, and the predicted code and its neighbour across the target are tried; the
+    nearest of the three wins."""
+    goal = target()
     trial, best, best_error = 6, None, None
     for search_round in (1, 2, 3):
         f3 = search_f3(trial)
-        if best is None or abs(f3 - 5e6) < best_error:
-            best, best_error = trial, abs(f3 - 5e6)
+        if best is None or abs(f3 - goal) < best_error:
+            best, best_error = trial, abs(f3 - goal)
         if search_round == 1:
-            scale = (0.80 + 0.03135 * trial) * f3 / 5e6
+            scale = (0.80 + 0.03135 * trial) * f3 / goal
             following = math.floor((scale - 0.80) / 0.03135 + 0.5)
         else:
-            following = trial + 1 if f3 > 5e6 else trial - 1
+            following = trial + 1 if f3 > goal else trial - 1
         trial = min(15, max(0, following))
     return best
 
