@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from chain import (CLOCK_PERIOD, MACRO, ROOT, STATIC_ENABLES, clock_pulses, corner_nodes, deck, folder, run, step_cycles,
-                   trim_code)
+                   trim_code, wide)
 
 from measure import MeasureError
 from measure.chain_model import fit_second_order, front, ota_noise, output_noise
@@ -55,9 +55,10 @@ def block(title, body, control):
 
 
 def trim_sources(code):
-    """Trim bits at the code, and the mode lines at the default mode (wide 0, gain 0)."""
+    """Trim bits at the code, the run's corner mode, and gain code 0."""
+    mode = wide()
     return ([f"vt{bit} t{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(4)]
-            + ["vwd wd 0 0", "vwdb wdb 0 {vdd}", "vg0 g0 0 0", "vg0b g0b 0 {vdd}",
+            + [f"vwd wd 0 {{vdd*{mode}}}", f"vwdb wdb 0 {{vdd*{1 - mode}}}", "vg0 g0 0 0", "vg0b g0b 0 {vdd}",
                "vg1 g1 0 0", "vg1b g1b 0 {vdd}"])
 
 
@@ -105,9 +106,9 @@ def passives(code):
         control.append(f"let {name} = 1 / real(-i(vs_{name}))")
         control.append(f"print {name}")
     for name, (cell, instance, level, bottom) in BANKS.items():
-        unit = drawn(cell, instance, r"\b(?:cap|mode)_bank\s+c=(\S+)")
+        sizes = drawn(cell, instance, r"\bmode_bank\s+(c=\S+\s+wide=\S+\s+switch=\S+)")
         body += [f"vs_{name} a_{name} 0 dc {level} ac 1", f"vb_{name} b_{name} 0 {bottom}",
-                 f"x_{name} a_{name} b_{name} 0 vdda t0 t1 t2 t3 cap_bank c={unit}"]
+                 f"x_{name} a_{name} b_{name} 0 vdda t0 t1 t2 t3 wd wdb mode_bank {sizes}"]
         control.append(f"let {name} = imag(-i(vs_{name})) / (2 * pi * 1meg)")
         control.append(f"print {name}")
     output = run("model_passives", block("txfilter model: resistors and trim banks", body, control))
@@ -158,9 +159,9 @@ def conditioner_block(code, values, temperature):
                "let out = vmix_n#branch - vmix_p#branch",
                "let link = i(vlinkp) - i(vlinkn)",
                "wrdata model_cond_ac.txt v(vip,vin) v(xp,xn) v(xfbp,xfbn) v(xcond.pp,xcond.pn) link out",
-               "noise v(xp,xn) iind lin 1 30meg 30meg",
+               f"noise v(xp,xn) iind lin 1 {stopband():g} {stopband():g}",
                "let x_density = onoise_spectrum ^ 2", "print x_density",
-               "noise v(outp,outn) iind lin 1 30meg 30meg",
+               f"noise v(outp,outn) iind lin 1 {stopband():g} {stopband():g}",
                "let zmix = 25 / sqrt(1 + (2 * pi * frequency * 25 * 2p) ^ 2)",
                "let out_density = (onoise_spectrum / zmix) ^ 2", "print out_density"]
     output = run("model_cond", block("txfilter model: extracted conditioner", body, control))
@@ -199,8 +200,8 @@ def conditioner_block(code, values, temperature):
         sys.exit(f"conditioner block: implausible figures {found}")
     p = {**values, **found, "irep2": 0.0}
     try:
-        found["en2"] = ota_noise(30e6, p, temperature, densities["x_density"])
-        rest = densities["out_density"] - output_noise(np.array([30e6]), {**p, "en2": found["en2"]}, temperature)[0]
+        found["en2"] = ota_noise(stopband(), p, temperature, densities["x_density"])
+        rest = densities["out_density"] - output_noise(np.array([stopband()]), {**p, "en2": found["en2"]}, temperature)[0]
     except MeasureError as error:
         sys.exit(f"conditioner noise: {error}")
     if rest <= 0:
@@ -247,11 +248,16 @@ def enable_settling(code):
     return {"tau_bias": bias / math.log(20), "tau_amp": amplifiers / math.log(100), "tau_out": output / math.log(100)}
 
 
+def stopband():
+    """The attenuation row's frequency: 30 MHz, or 60 MHz in the wide mode."""
+    return 60e6 if wide() else 30e6
+
+
 def response(name):
     frequency, (gain,) = read_complex(folder() / f"{name}_out.txt", 1)
     magnitude = 20 * np.log10(np.abs(gain))
     return (level_db(frequency, magnitude, 1e6), corner(frequency, magnitude, 1e6) / 1e6,
-            attenuation(frequency, magnitude, 30e6, 1e6))
+            attenuation(frequency, magnitude, stopband(), 1e6))
 
 
 def with_model(text, parameters):
@@ -286,7 +292,7 @@ def model_wake(code, parameters):
 
 
 AC_CONTROL = ["ac dec 50 100k 100meg", "let gain = (vmix_n#branch - vmix_p#branch) / 2"]
-NOISE_CONTROL = ["noise v(outp,outn) idac_p lin 1 30meg 30meg",
+NOISE_CONTROL = [f"noise v(outp,outn) idac_p lin 1 {stopband():g} {stopband():g}",
                  "let zmix = 25 / sqrt(1 + (2 * pi * frequency * 25 * 2p) ^ 2)",
                  "let out_dbc_hz = 10 * log10((onoise_spectrum / zmix) ^ 2 / ((2m) ^ 2 / 2))",
                  "print out_dbc_hz"]
@@ -324,11 +330,19 @@ def main():
                   "c2_wire": found["c2"] - values["c2"],
                   **{name: found[name] for name in ("c_p", "c_x", "gain_f", "f_f", "q_f", "tau_zf", "gain_out")},
                   "i_q": quiescent["i_q"], "en2": found["en2"], "irep2": found["irep2"], **taus}
+    # in the wide mode the measured banks and wiring go to the model's wide-mode parameters
+    if wide():
+        for name in ("c_m_bank", "c1_bank", "c1_wire", "c2_bank", "c2_wire", "c_p"):
+            parameters[f"{name}_wide"] = parameters.pop(name)
     for name, value in parameters.items():
-        label, factor = PRINTED.get(name, (name, 1.0))
+        label, factor = PRINTED.get(name.removesuffix("_wide"), (name, 1.0))
+        if name.endswith("_wide"):
+            stem, unit = label.rsplit("_", 1)
+            label = f"{stem}_wide_{unit}"
         shown = math.sqrt(value) * 1e9 if name == "en2" else math.sqrt(value) * 1e12 if name == "irep2" else value * factor
         print(f"param_{label} = {shown:.6g}")
     record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temperature": temperature - 273.15, "code": code,
+              "wide": wide(),
               "parameters": {name: float(value) for name, value in parameters.items()}}
     (folder() / "model_parameters.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"mirror_fit_error_db = {fit_error:.4f}")
@@ -347,8 +361,8 @@ def main():
     print(f"transistor_gain_db = {transistor[0]:.4f}")
     print(f"model_f3db_mhz = {model[1]:.4f}")
     print(f"transistor_f3db_mhz = {transistor[1]:.4f}")
-    print(f"model_atten_30m_db = {model[2]:.3f}")
-    print(f"transistor_atten_30m_db = {transistor[2]:.3f}")
+    print(f"model_atten_{stopband() / 1e6:.0f}m_db = {model[2]:.3f}")
+    print(f"transistor_atten_{stopband() / 1e6:.0f}m_db = {transistor[2]:.3f}")
     print(f"atten_error_db = {abs(model[2] - transistor[2]):.3f}")
     print(f"model_noise_dbc_hz = {model_noise:.2f}")
     print(f"transistor_noise_dbc_hz = {transistor_noise:.2f}")

@@ -4,10 +4,12 @@
 // Behavioural model of the txfilter chain. The internal nodes carry the differential mode
 // (p side minus n side), so every resistor's noise density is twice a single side's.
 
-module txfilter_va(vdda, vddl, vss, inp, inn, outp, outn, bias_en, amp_en, out_en, trim0, trim1, trim2, trim3);
+module txfilter_va(vdda, vddl, vss, inp, inn, outp, outn, bias_en, amp_en, out_en, trim0, trim1, trim2, trim3,
+                   wide, gain0, gain1);
     inout vdda, vddl, vss, inp, inn, outp, outn;
-    input bias_en, amp_en, out_en, trim0, trim1, trim2, trim3;
+    input bias_en, amp_en, out_en, trim0, trim1, trim2, trim3, wide, gain0, gain1;
     electrical vdda, vddl, vss, inp, inn, outp, outn, bias_en, amp_en, out_en, trim0, trim1, trim2, trim3;
+    electrical wide, gain0, gain1;
 
     // enable states, 0 (off) to 1 (settled)
     electrical bias, amp, out;
@@ -56,9 +58,22 @@ module txfilter_va(vdda, vddl, vss, inp, inn, outp, outn, bias_en, amp_en, out_e
     parameter real tau_out = 1.1391e-08 from (0:inf);
     parameter real logic_width = 0.03 from (0:inf);
 
+    // wide mode: the banks' halves and their wiring, per unit of the trim scale
+    parameter real c_m_bank_wide = 9.5205e-12 from (0:inf);
+    parameter real c1_bank_wide = 1.4287e-11 from (0:inf);
+    parameter real c2_bank_wide = 3.6014e-12 from (0:inf);
+    parameter real c1_wire_wide = 1.4217e-12;
+    parameter real c2_wire_wide = 1.2075e-13;
+    parameter real c_p_wide = 2.0476e-13 from [0:inf);
+
+    // gain steps: the mirror's gain in codes 1 to 3 against code 0
+    parameter real step_1 = 0.5 from (0:1];
+    parameter real step_2 = 0.25 from (0:1];
+    parameter real step_3 = 0.125 from (0:1];
+
     parameter real r_scale = 1e3 from (0:inf);
 
-    real supply, code, scale, c_m, c1, c2, v_node_b, i_rm, i_mirror, i_os, wm, wf;
+    real supply, code, scale, w, g0, g1, step, c_m, c1, c2, cp, v_node_b, i_rm, i_mirror, i_os, wm, wf;
 
     analog function real level;
         input v, supply, width;
@@ -73,9 +88,16 @@ module txfilter_va(vdda, vddl, vss, inp, inn, outp, outn, bias_en, amp_en, out_e
         code = level(V(trim0, vss), supply, logic_width) + 2.0 * level(V(trim1, vss), supply, logic_width)
              + 4.0 * level(V(trim2, vss), supply, logic_width) + 8.0 * level(V(trim3, vss), supply, logic_width);
         scale = 0.815 + 0.03135 * code;
-        c_m = c_m_bank * scale;
-        c1 = c1_bank * scale + c1_wire;
-        c2 = c2_bank * scale + c2_wire;
+
+        // modes
+        w = level(V(wide, vss), supply, logic_width);
+        g0 = level(V(gain0, vss), supply, logic_width);
+        g1 = level(V(gain1, vss), supply, logic_width);
+        step = (1.0 - g0) * (1.0 - g1) + step_1 * g0 * (1.0 - g1) + step_2 * (1.0 - g0) * g1 + step_3 * g0 * g1;
+        c_m = ((1.0 - w) * c_m_bank + w * c_m_bank_wide) * scale;
+        c1 = ((1.0 - w) * c1_bank + w * c1_bank_wide) * scale + (1.0 - w) * c1_wire + w * c1_wire_wide;
+        c2 = ((1.0 - w) * c2_bank + w * c2_bank_wide) * scale + (1.0 - w) * c2_wire + w * c2_wire_wide;
+        cp = (1.0 - w) * c_p + w * c_p_wide;
 
         // enables: bias, then amplifiers, then output, each a first-order start
         I(bias) <+ tau_bias * ddt(V(bias)) + V(bias) - level(V(bias_en, vss), supply, logic_width);
@@ -92,14 +114,14 @@ module txfilter_va(vdda, vddl, vss, inp, inn, outp, outn, bias_en, amp_en, out_e
         wm = `M_TWO_PI * f_m;
         I(m1) <+ ddt(V(m1)) / wm - V(m2);
         I(m2) <+ ddt(V(m2)) / wm + V(m1) + V(m2) / q_m - r_scale * i_rm;
-        i_mirror = gain_m * (V(m1) + tau_zm * wm * V(m2)) / r_scale * V(amp);
+        i_mirror = gain_m * step * (V(m1) + tau_zm * wm * V(m2)) / r_scale * V(amp);
 
         // biquad
         I(vi, vss) <+ -i_mirror;
         I(vi, vss) <+ ddt(c1 * V(vi, vss));
         I(vi, x) <+ V(vi, x) / r1 + white_noise(8.0 * `P_K * $temperature / r1, "r1");
         I(vi, p) <+ ddt(c2 * V(vi, p));
-        I(p, vss) <+ V(p, vss) / r2 + ddt(c_p * V(p, vss)) + white_noise(8.0 * `P_K * $temperature / r2, "r2");
+        I(p, vss) <+ V(p, vss) / r2 + ddt(cp * V(p, vss)) + white_noise(8.0 * `P_K * $temperature / r2, "r2");
 
         // follower OTA, its closed loop as a second-order section with a zero
         wf = `M_TWO_PI * f_f;

@@ -13,5 +13,5 @@
 + c2_wire={c2_wire} c_p={c_p} c_x={c_x} gain_f={gain_f} f_f={f_f} q_f={q_f} tau_zf={tau_zf}
 + gain_out={gain_out} i_q={i_q} en2={en2} irep2={irep2} tau_bias={tau_bias} tau_amp={tau_amp}
 + tau_out={tau_out}
-nchain vdda vddl vss inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 txfilter_chain
+nchain vdda vddl vss inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 wide gain0 gain1 txfilter_chain
 .ends txfilter_model
