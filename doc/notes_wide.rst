@@ -42,11 +42,12 @@ floats. Its own trim steps keep their ties to p.
      - 22.4 um
      - 0.48 ns
 
-The values are the banks' c, which the trim scales by 0.815 + 0.03135 code. The ron figures (1.4 kOhm um with the source at vss, 3.05 kOhm um at 1.5 V)
-come from a hand ngspice run of one 10 um switch at tt. C_M keeps 0.5 pF less than half, because
-the DAC's 1 pF stays on node A in both modes. The switches sit at the n end of each bank, so in the
-wide mode their parasitics land on v_in (C_M on node A) and on the p node, never on X. C2's
-halves have a step of half a unit, drawn as a 12.13 um by 6.07 um strip of MIM.
+The values are the banks' c, which the trim scales by 0.815 + 0.03135 code. The ron figures (1.4
+kOhm um with the source at vss, 3.05 kOhm um at 1.5 V) come from a hand ngspice run of one 10 um
+switch at tt. C_M keeps 0.5 pF less than half, because the DAC's 1 pF stays on node A in both modes.
+The switches sit at the n end of each bank, so in the wide mode their parasitics land on v_in (C_M
+on node A) and on the p node, never on X. C2's halves have a step of half a unit, drawn as a 12.13
+um by 6.07 um strip of MIM.
 
 In the layout each half is its own group of unit capacitors in the C1 and C2 arrays, with its own
 bus and spine. The two strips sit in opposite corners of the C2 array. The second halves' trim
@@ -129,6 +130,9 @@ Results
      - 2.40
      - 2.38
 
+On the extracted core ac gives 9.895 MHz and 46.12 dB at 60 MHz at slow (code 0), and 9.621 MHz
+and 43.38 dB at fast (code 10).
+
 Figures are from ``signoff sim`` of each testbench at one corner with ``--samples 0``. The
 schematic ac run at fast was made with the PMOS tie alone, before the NMOS tie was added; the tie
 carries only leakage. The default mode at tt is unchanged within the trim step: on the extracted
@@ -193,17 +197,32 @@ Conditioner loop margin 3 deg lower on the extracted core
    tt, no better, and was not kept. The loss is not located yet, and the rows still hold.
 
 Full-scale 9 MHz tone compressed
-   The row fullscale_9m_wide misses at tt (-2.74 %, extracted core) and slow (-5.39 %,
-   schematic), and meets at fast (-0.83 %). A tone at 0.1 of full scale read 0.74 % low at tt
-   with the former 2 ns step (schematic), part of it the integration's own error, so the
-   compression is a large-signal effect, the band-edge
-   mechanism of the default mode at 4.5 MHz (-1.44 % at tt) at twice the frequency against the
-   same OTA loop. At slow each output device of the OTA falls to 6.9 uA at the crossing. With 30 % more OTA
-   bias current (an ideal 3 uA into each ib, hand run, slow, schematic) the error was -2.89 % against -5.39 %, so
-   the loop's current is the lever, but that current would take the macro far above the 9 mW row
-   at typical, where 88 uA are left. The fix belongs to the conditioner OTA's class A/B control
-   and compensation. HD3 of the same tone meets its row at every corner. Attempt in
-   ``doc/attempts/wide_9m_ota_current.rst``.
+   The row fullscale_9m_wide misses at tt (-2.74 %, extracted core) and slow (-5.39 %, schematic),
+   and meets at fast (-0.83 %). A tone at 0.1 of full scale read 0.74 % low at tt with the former 2
+   ns step (schematic), part of it the integration's own error, so the compression is a large-signal
+   effect, the band-edge mechanism of the default mode at 4.5 MHz (-1.44 % at tt) at twice the
+   frequency against the same OTA loop. At slow each output device of the OTA falls to 6.9 uA at the
+   crossing. With 30 % more OTA bias current (an ideal 3 uA into each ib, hand run, slow, schematic)
+   the error was -2.89 % against -5.39 %, so the loop's current is the lever, but that current would
+   take the macro far above the 9 mW row at typical, where 88 uA are left. The fix belongs to the
+   conditioner OTA's class A/B control and compensation. HD3 of the same tone meets its row at every
+   corner. Attempt in ``doc/attempts/wide_9m_ota_current.rst``.
+
+Stopband floor in the wide mode
+   C_X is 0.225 pF (model testbench, tt, extracted core). The ac testbench in the wide mode gives
+   44.15 dB at 60 MHz, and 41.36 dB with 0.2 pF added at each X (tt, extracted). If the floor adds
+   in phase with the response, as C_X/C1 does, the two runs put the cost of today's C_X at 4.8 dB,
+   beyond the 3 dB that the plan allows before the scaled dummy of the output stage. The row is
+   met with 3.35 dB to spare at the worst corner, and the dummy, which belongs in the conditioner
+   OTA, is the fix for the floor.
+
+Trim at its end at slow
+   On the extracted core the wide mode's search at slow settles on code 0 (9.895 MHz, ac testbench),
+   one step below the default mode's code at the same corner. The wiring on v_in (0.887 pF of C1's
+   wire load, model testbench at tt) and on the p node stays whole while the banks halve, so the
+   wide mode needs about 3 % less bank capacitance than half. A half that keeps less than half of
+   C1 and C2, as C_M's already does for the DAC's 1 pF, would bring the code back to the middle
+   of the range; it needs new unit counts in both arrays and was not made.
 
 Quiescent power at fast
    The power testbench at fast gives 15.71 mW (4.36 mA from vdda) in both modes and on the
@@ -228,9 +247,11 @@ Review cases
        mode.
      - medium
      - The 60 MHz row is taken on the whole chain, whose mirror and OTA loops are simulated. On
-       the extracted core it gives 44.15 dB at tt, and 41.36 dB with 0.2 pF added at each X, so
-       C_X costs about 1.4 dB per 0.1 pF at 60 MHz. With the extracted C_X the cost stays below
-       3 dB, so no scaled dummy was added.
+       the extracted core it gives 44.15 dB at tt, and 41.36 dB with 0.2 pF added at each X. The
+       model testbench gives C_X = 0.225 pF (tt, extracted), and a floor in phase with the
+       response that fits both runs costs 4.8 dB at 60 MHz, above the 3 dB at which the output
+       stage's capacitive current is to be returned to a scaled dummy. The dummy is not built
+       yet; the row holds at every corner without it.
      - ``ac.atten_60m_db`` (row atten_60m_wide) at tt, slow and fast; the record with 0.2 pF
        added at X (``--at x_added=2e-13``)
    * - 31
