@@ -175,6 +175,15 @@ Default corner 1.5 % low at a fixed code
    absorbs the rest. Attenuation at 30 MHz moved with the chosen code (44.61 dB at code 5 against
    45.19 dB at code 6 before the split, tt, schematic).
 
+Default corner 2 to 2.5 % lower at slow and fast on the extracted core
+   The ac testbench on the extracted core chose the same codes as before the split at slow (0) and
+   fast (11), and the corner fell from 5.066 to 4.941 MHz at slow and from 4.912 to 4.814 MHz at
+   fast, with attenuation at 30 MHz up from 45.13 to 45.71 dB and from 44.20 to 44.48 dB. At slow
+   the trim is at the end of its range, so the shift cannot be trimmed away there. The rows hold,
+   but the margin of f3db at fast fell from 5.6 to 3.5 %. The cause is C2's switch and the second
+   half's bottom net on the p node, as at tt; a switch at the top plate, which would keep both off
+   the p node in the default mode, is the change to try.
+
 C2's step of half a unit
    Halving C2 leaves each half a step of half the 0.2226 pF unit. It is drawn as a strip of the
    unit, 12.13 um by 6.07 um, and the schematic gives the same size, so LVS compares equal devices.
@@ -215,14 +224,6 @@ Stopband floor in the wide mode
    beyond the 3 dB that the plan allows before the scaled dummy of the output stage. The row is
    met with 3.35 dB to spare at the worst corner, and the dummy, which belongs in the conditioner
    OTA, is the fix for the floor.
-
-Trim at its end at slow
-   On the extracted core the wide mode's search at slow settles on code 0 (9.895 MHz, ac testbench),
-   one step below the default mode's code at the same corner. The wiring on v_in (0.887 pF of C1's
-   wire load, model testbench at tt) and on the p node stays whole while the banks halve, so the
-   wide mode needs about 3 % less bank capacitance than half. A half that keeps less than half of
-   C1 and C2, as C_M's already does for the DAC's 1 pF, would bring the code back to the middle
-   of the range; it needs new unit counts in both arrays and was not made.
 
 Quiescent power at fast
    The power testbench at fast gives 15.71 mW (4.36 mA from vdda) in both modes and on the
