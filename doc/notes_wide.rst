@@ -46,8 +46,8 @@ The values are the banks' c, which the trim scales by 0.815 + 0.03135 code. The 
 kOhm um with the source at vss, 3.05 kOhm um at 1.5 V) come from a hand ngspice run of one 10 um
 switch at tt. C_M keeps 0.5 pF less than half, because the DAC's 1 pF stays on node A in both modes.
 The switches sit at the n end of each bank, so in the wide mode their parasitics land on v_in (C_M
-on node A) and on the p node, never on X. C2's halves have a step of half a unit, drawn as a 12.13
-um by 6.07 um strip of MIM.
+on node A) and on the p node, never on X. C2's halves have a step of half a unit, drawn as a
+12.13 um by 6.07 um strip of MIM.
 
 In the layout each half is its own group of unit capacitors in the C1 and C2 arrays, with its own
 bus and spine. The two strips sit in opposite corners of the C2 array. The second halves' trim
@@ -139,8 +139,9 @@ carries only leakage. The default mode at tt is unchanged within the trim step: 
 core ac gives 5.012 MHz, 44.55 dB at 30 MHz and 12.007 dB (code 4), noise -153.78 dBc/Hz and power
 8.708 mW, against 8.708 mW before the banks were split (schematic).
 
-The stab testbench on the extracted core gives these worst loop figures. The mirror and cmfb loops
-moved by less than 0.2 deg and 0.1 dB.
+The stab testbench on the extracted core gives these worst figures of the conditioner loop. At tt
+in the default mode the mirror loop moved by less than 0.1 deg and the cmfb loop by 0.2 deg, and
+in the wide mode the mirror loop has 70.7 deg and 13.96 dB and the cmfb loop 80.3 deg and 21.3 dB.
 
 .. list-table::
    :header-rows: 1
@@ -180,9 +181,10 @@ Default corner 2 to 2.5 % lower at slow and fast on the extracted core
    fast (11), and the corner fell from 5.066 to 4.941 MHz at slow and from 4.912 to 4.814 MHz at
    fast, with attenuation at 30 MHz up from 45.13 to 45.71 dB and from 44.20 to 44.48 dB. At slow
    the trim is at the end of its range, so the shift cannot be trimmed away there. The rows hold,
-   but the margin of f3db at fast fell from 5.6 to 3.5 %. The cause is C2's switch and the second
-   half's bottom net on the p node, as at tt; a switch at the top plate, which would keep both off
-   the p node in the default mode, is the change to try.
+   but the margin of f3db at fast fell from 5.6 to 3.5 %. The shift has the sign and size of the
+   one that C2's switch gave on the schematic at tt, so the likely cause is the same, with the
+   second half's bottom net adding to it. A switch at the top plate, which would keep both off the
+   p node in the default mode, is the change to try.
 
 C2's step of half a unit
    Halving C2 leaves each half a step of half the 0.2226 pF unit. It is drawn as a strip of the
@@ -201,9 +203,9 @@ Conditioner loop margin 3 deg lower on the extracted core
    default mode, and its gain margin at slow fell from 10.27 to 10.08 dB against the 10 dB row.
    The extraction puts up to 176 fF more wiring capacitance on the p node in the default mode
    (166 fF of it on the second half's bottom net, which joins the p node through C2's switch) and
-   94 fF more on gn. An NMOS tie alone for the
-   conditioner's halves, which kept that net out of the PMOS rows, gave 52.13 deg and 10.08 dB at
-   tt, no better, and was not kept. The loss is not located yet, and the rows still hold.
+   94 fF more on gn. An NMOS tie alone for the conditioner's halves, which kept that net out of
+   the PMOS rows, gave 52.13 deg and 10.08 dB at tt, no better, and was not kept. The loss is not
+   located yet, and the rows still hold.
 
 Full-scale 9 MHz tone compressed
    The row fullscale_9m_wide misses at tt (-2.74 %, extracted core) and slow (-5.39 %, schematic),
@@ -221,7 +223,8 @@ Stopband floor in the wide mode
    C_X is 0.225 pF (model testbench, tt, extracted core). The ac testbench in the wide mode gives
    44.15 dB at 60 MHz, and 41.36 dB with 0.2 pF added at each X (tt, extracted). If the floor adds
    in phase with the response, as C_X/C1 does, the two runs put the cost of today's C_X at 4.8 dB,
-   beyond the 3 dB that the plan allows before the scaled dummy of the output stage. The row is
+   beyond the 3 dB allowed before the output stage's capacitive current is returned to a scaled
+   dummy. The row is
    met with 3.35 dB to spare at the worst corner, and the dummy, which belongs in the conditioner
    OTA, is the fix for the floor.
 
