@@ -54,12 +54,15 @@ def block(title, body, control):
     return "\n".join(lines) + "\n"
 
 
-def trim_sources(code):
-    """Trim bits at the code, the run's corner mode, and gain code 0."""
+def trim_sources(code, gain=0):
+    """Trim bits at the code, the run's corner mode, and the gain code."""
     mode = wide()
-    return ([f"vt{bit} t{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(4)]
-            + [f"vwd wd 0 {{vdd*{mode}}}", f"vwdb wdb 0 {{vdd*{1 - mode}}}", "vg0 g0 0 0", "vg0b g0b 0 {vdd}",
-               "vg1 g1 0 0", "vg1b g1b 0 {vdd}"])
+    lines = [f"vt{bit} t{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(4)]
+    lines += [f"vwd wd 0 {{vdd*{mode}}}", f"vwdb wdb 0 {{vdd*{1 - mode}}}"]
+    for bit in range(2):
+        state = (gain >> bit) & 1
+        lines += [f"vg{bit} g{bit} 0 {{vdd*{state}}}", f"vg{bit}b g{bit}b 0 {{vdd*{1 - state}}}"]
+    return lines
 
 
 def bias_block(loads):
@@ -115,25 +118,30 @@ def passives(code):
     return checked(output, [*RESISTORS, *BANKS])
 
 
-def mirror_section(code, values):
-    """The mirror's gain-two section, from the DAC current to its output current with R_M and C_M,
-    less the passive pole that the model draws at its input."""
-    body = [*bias_block(["ib2", "ib3", "ib4", "ib5"]), *trim_sources(code),
+def mirror_response(code, values, step=0):
+    """The mirror's gain-two section at gain code `step`, from the DAC current to its output
+    current with R_M and C_M, less the passive pole that the model draws at its input."""
+    body = [*bias_block(["ib2", "ib3", "ib4", "ib5"]), *trim_sources(code, step),
             "vcms cms 0 1.0",
             "idac 0 a dc 0.25m ac 1", f"rdac a 0 {DAC['r_dac']:g} noisy=0", f"cdac a 0 {DAC['c_dac']:g}",
             "vmeas vo vo_s 0", "vvo vo_s 0 dc 1.5",
             "xm vdda 0 a b b vo vcm cms ib1 en enb t0 t1 t2 t3 wd wdb g0 g0b g1 g1b mirror"]
     # the output ends in a source at vcm's level, as v_in sits at vcm; the common-mode sink is
     # set where the output carries no DC current, as the cmfb sets it
+    name = f"model_mirror{step or ''}"
     control = ["op", "let vcm0 = v(vcm)", "alter vvo dc = $&vcm0",
                "dc vcms 0.6 1.4 0.005", "meas dc cms0 when i(vmeas)=0", "print cms0",
                "alter vcms dc = $&cms0", "op", "print v(b)",
-               f"ac dec 40 100k {FIT_TOP:g}", "wrdata model_mirror.txt i(vmeas)"]
-    output = run("model_mirror", block("txfilter model: mirror with its real pole", body, control))
+               f"ac dec 40 100k {FIT_TOP:g}", f"wrdata {name}.txt i(vmeas)"]
+    output = run(name, block("txfilter model: mirror with its real pole", body, control))
     checked(output, ["cms0"])
-    frequency, (current,) = read_complex(folder() / "model_mirror.txt", 1)
+    frequency, (current,) = read_complex(folder() / f"{name}.txt", 1)
     section = current / front(frequency, {**values, **DAC})
-    section *= np.sign(section[0].real)
+    return frequency, section * np.sign(section[0].real)
+
+
+def mirror_section(code, values):
+    frequency, section = mirror_response(code, values)
     try:
         gain, f0, q, tau_zero, error_db = fit_second_order(frequency, section, judged_to=JUDGED_TO)
     except MeasureError as error:
@@ -142,6 +150,16 @@ def mirror_section(code, values):
         sys.exit(f"mirror fit: {error_db:.2f} dB from the block's response up to {JUDGED_TO / 1e6:g} MHz, "
                  f"more than {FIT_LIMIT_DB} dB")
     return {"gain_m": gain, "f_m": f0, "q_m": q, "tau_zm": tau_zero}, error_db
+
+
+def mirror_steps(code, values):
+    """The mirror's in-band gain at 1 MHz at gain codes 1 to 3 against code 0; the model keeps the
+    section's dynamics of code 0 in every step."""
+    levels = {}
+    for step in (0, 1, 2, 3):
+        frequency, section = mirror_response(code, values, step)
+        levels[step] = abs(np.interp(1e6, frequency, section.real) + 1j * np.interp(1e6, frequency, section.imag))
+    return {f"step_{step}": levels[step] / levels[0] for step in (1, 2, 3)}
 
 
 def conditioner_block(code, values, temperature):
@@ -320,6 +338,7 @@ def main():
     values = passives(code)
     scale = BANK_SCALE[0] + BANK_SCALE[1] * code
     mirror, fit_error = mirror_section(code, values)
+    steps = mirror_steps(code, values)
     found = conditioner_block(code, values, temperature)
     taus = enable_settling(code)
 
@@ -329,7 +348,7 @@ def main():
                   "c1_wire": found["c1"] - values["c1"], "c2_bank": values["c2"] / scale,
                   "c2_wire": found["c2"] - values["c2"],
                   **{name: found[name] for name in ("c_p", "c_x", "gain_f", "f_f", "q_f", "tau_zf", "gain_out")},
-                  "i_q": quiescent["i_q"], "en2": found["en2"], "irep2": found["irep2"], **taus}
+                  "i_q": quiescent["i_q"], "en2": found["en2"], "irep2": found["irep2"], **taus, **steps}
     # in the wide mode the measured banks and wiring go to the model's wide-mode parameters
     if wide():
         for name in ("c_m_bank", "c1_bank", "c1_wire", "c2_bank", "c2_wire", "c_p"):

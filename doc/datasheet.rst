@@ -23,6 +23,7 @@ Block diagram
            vddl domain                 |  vdda domain (sg13_hv, 3.3 V)
    en  --> wake_seq --> level_shift -->+--> bias_en, amp_en, out_en
    trim[3:0] -------->  level_shift -->+--> trim bits (C_M, C1, C2 banks)
+   wide, gain[1:0] -->  level_shift -->+--> bank halves, mirror replica groups
                                        |
    inp/inn --> [R_M, C_M] --> mirror (x2, class A/B) --> conditioner --> outp/outn
    (DAC current)  real pole     boosted diode           active-inductor   (mixer)
@@ -79,6 +80,14 @@ Pins
      - in
      - vddl
      - static corner trim of C_M, C1 and C2
+   * - wide
+     - in
+     - vddl
+     - static corner mode: low for the 5 MHz corner (10 MHz channels), high for 10 MHz (20 MHz channels)
+   * - gain[1:0]
+     - in
+     - vddl
+     - static gain step: 0, -6, -12 or -18 dB for codes 0 to 3
    * - ready
      - out
      - vddl
