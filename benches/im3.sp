@@ -16,7 +16,7 @@ vctl_out ctl_out 0 {vddl}
 .control
 save vmix_p#branch vmix_n#branch xdut.vip xdut.xp outp
 save @n.xdut.xmirror_p.xrn.nsg13_hv_nmos[vds] @n.xdut.xmirror_p.xrn.nsg13_hv_nmos[vdss] @n.xdut.xmirror_p.xrnc.nsg13_hv_nmos[vds] @n.xdut.xmirror_p.xrnc.nsg13_hv_nmos[vdss] @n.xdut.xmirror_p.xrp.nsg13_hv_pmos[vds] @n.xdut.xmirror_p.xrp.nsg13_hv_pmos[vdss] @n.xdut.xmirror_p.xrpc.nsg13_hv_pmos[vds] @n.xdut.xmirror_p.xrpc.nsg13_hv_pmos[vdss] @n.xdut.xmirror_n.xrn.nsg13_hv_nmos[vds] @n.xdut.xmirror_n.xrn.nsg13_hv_nmos[vdss] @n.xdut.xmirror_n.xrnc.nsg13_hv_nmos[vds] @n.xdut.xmirror_n.xrnc.nsg13_hv_nmos[vdss] @n.xdut.xmirror_n.xrp.nsg13_hv_pmos[vds] @n.xdut.xmirror_n.xrp.nsg13_hv_pmos[vdss] @n.xdut.xmirror_n.xrpc.nsg13_hv_pmos[vds] @n.xdut.xmirror_n.xrpc.nsg13_hv_pmos[vdss]
-save @n.xdut.xmirror_p.xrpc.nsg13_hv_pmos[ids] @n.xdut.xmirror_p.xrnc.nsg13_hv_nmos[ids] @n.xdut.xmirror_n.xrpc.nsg13_hv_pmos[ids] @n.xdut.xmirror_n.xrnc.nsg13_hv_nmos[ids]
+save @n.xdut.xmirror_p.xrpc.nsg13_hv_pmos[ids] @n.xdut.xmirror_p.xrpc1.nsg13_hv_pmos[ids] @n.xdut.xmirror_p.xrpc2.nsg13_hv_pmos[ids] @n.xdut.xmirror_p.xrpc3.nsg13_hv_pmos[ids] @n.xdut.xmirror_p.xrnc.nsg13_hv_nmos[ids] @n.xdut.xmirror_p.xrnc1.nsg13_hv_nmos[ids] @n.xdut.xmirror_p.xrnc2.nsg13_hv_nmos[ids] @n.xdut.xmirror_p.xrnc3.nsg13_hv_nmos[ids] @n.xdut.xmirror_n.xrpc.nsg13_hv_pmos[ids] @n.xdut.xmirror_n.xrpc1.nsg13_hv_pmos[ids] @n.xdut.xmirror_n.xrpc2.nsg13_hv_pmos[ids] @n.xdut.xmirror_n.xrpc3.nsg13_hv_pmos[ids] @n.xdut.xmirror_n.xrnc.nsg13_hv_nmos[ids] @n.xdut.xmirror_n.xrnc1.nsg13_hv_nmos[ids] @n.xdut.xmirror_n.xrnc2.nsg13_hv_nmos[ids] @n.xdut.xmirror_n.xrnc3.nsg13_hv_nmos[ids]
 tran 4n 12u 0 4n
 meas tran vin_max max v(xdut.vip) from=2u to=12u
 meas tran vin_min min v(xdut.vip) from=2u to=12u
@@ -25,9 +25,9 @@ meas tran x_min min v(xdut.xp) from=2u to=12u
 meas tran out_min min v(outp) from=2u to=12u
 let iout = vmix_n#branch - vmix_p#branch
 wrdata im3_out.txt iout
-* each mirror side sources its P replica's drain current and sinks its N replica's
-let mirror_p = @n.xdut.xmirror_p.xrpc.nsg13_hv_pmos[ids] - @n.xdut.xmirror_p.xrnc.nsg13_hv_nmos[ids]
-let mirror_n = @n.xdut.xmirror_n.xrpc.nsg13_hv_pmos[ids] - @n.xdut.xmirror_n.xrnc.nsg13_hv_nmos[ids]
+* each mirror side sources its P replicas' drain current and sinks its N replicas', four groups each
+let mirror_p = @n.xdut.xmirror_p.xrpc.nsg13_hv_pmos[ids] + @n.xdut.xmirror_p.xrpc1.nsg13_hv_pmos[ids] + @n.xdut.xmirror_p.xrpc2.nsg13_hv_pmos[ids] + @n.xdut.xmirror_p.xrpc3.nsg13_hv_pmos[ids] - @n.xdut.xmirror_p.xrnc.nsg13_hv_nmos[ids] - @n.xdut.xmirror_p.xrnc1.nsg13_hv_nmos[ids] - @n.xdut.xmirror_p.xrnc2.nsg13_hv_nmos[ids] - @n.xdut.xmirror_p.xrnc3.nsg13_hv_nmos[ids]
+let mirror_n = @n.xdut.xmirror_n.xrpc.nsg13_hv_pmos[ids] + @n.xdut.xmirror_n.xrpc1.nsg13_hv_pmos[ids] + @n.xdut.xmirror_n.xrpc2.nsg13_hv_pmos[ids] + @n.xdut.xmirror_n.xrpc3.nsg13_hv_pmos[ids] - @n.xdut.xmirror_n.xrnc.nsg13_hv_nmos[ids] - @n.xdut.xmirror_n.xrnc1.nsg13_hv_nmos[ids] - @n.xdut.xmirror_n.xrnc2.nsg13_hv_nmos[ids] - @n.xdut.xmirror_n.xrnc3.nsg13_hv_nmos[ids]
 let imirror = mirror_p - mirror_n
 wrdata im3_mirror.txt imirror
 * saturation margin, |vds| - |vdsat|, of the mirror replicas and their cascodes, both sides;

@@ -25,11 +25,11 @@ for point in POINTS:
     text = text.replace("set point = quiescent\n", f"set point = {point}\n")
     text = text.replace("\n.end\n", f"\n.param idc_p={positive:g} idc_n={negative:g}\n.end\n")
     # With the 33.6 pF gate capacitor, Newton's method diverged at the quiescent point at tt and
-    # slow from node sets of this deck's own power-up (even from those of its own converged
-    # point), and ngspice's fallbacks spent minutes before giving up, while a cold start converges
-    # by gmin stepping in seconds. At the full-scale peaks it is the other way round. So the
-    # quiescent point starts cold and the peaks from node sets, each with the other as its
-    # fallback, and the drift check below holds every point against a settled transient.
+    # slow from node sets of this deck's own power-up, while a cold start converged by gmin
+    # stepping in seconds. With the gain steps' replica groups the cold start fails at tt and
+    # ends in ngspice's transient fallback after minutes, so every point now starts from node
+    # sets, with a cold start as the fallback, and the drift check below holds every point
+    # against a settled transient.
     def from_nodes():
         nodes = corner_nodes(f"stab_{point}_settle", text, code, moved=point == "quiescent")
         return attempt(f"stab_{point}", with_lines(text, nodes))
@@ -38,7 +38,7 @@ for point in POINTS:
         output = attempt(f"stab_{point}", text)
         return None if output is None or "Transient op started" in output else output
 
-    tries = (cold, from_nodes) if point == "quiescent" else (from_nodes, cold)
+    tries = (from_nodes, cold)
     if all(start() is None for start in tries):
         sys.exit(f"ngspice found no operating point of the stability deck at {point}, see {folder / f'stab_{point}.log'}")
 print(f"trim_code = {code}")

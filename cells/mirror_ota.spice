@@ -43,18 +43,18 @@ xfp2 mirrorn vabp mirrorp vdda sg13_hv_pmos w=4u l=0.4u
 * class A/B bias loops, one ninth of the output devices at 10 uA sets Iq near 90 uA
 xabp vabn vbp vdda vdda sg13_hv_pmos w=4u l=1u           $ 10 uA
 xabn2 vabn vabn abn vss sg13_hv_nmos w=4u l=0.45u
-xabn1 abn abn vss vss sg13_hv_nmos w=3.78u l=0.85u
+xabn1 abn abn vss vss sg13_hv_nmos w=3.737u l=2u
 xabn vabp ib vss vss sg13_hv_nmos w=2u l=1u              $ 10 uA
 xabp2 vabp vabp abp vdda sg13_hv_pmos w=8u l=0.4u
-xabp1 abp abp vdda vdda sg13_hv_pmos w=7.56u l=0.7u
+xabp1 abp abp vdda vdda sg13_hv_pmos w=7.473u l=1.05u
 
 * output stage, Iq 90 uA, 0.3 mA peak each way
 * Half the gate area of the first cut: the gate charge of these devices and of the
 * replicas is what the first stage must deliver at 2 MHz.
-xon outn gn vss vss sg13_hv_nmos w=34u l=0.85u ng=30     $ gm/ID 9, vds 0.5 V, 30 unit fingers
-xop outp gp vdda vdda sg13_hv_pmos w=68u l=0.7u ng=30    $ gm/ID 8, 30 unit fingers
-xonc out casn outn vss sg13_hv_nmos w=72u l=0.675u ng=6  $ long for the replica's output resistance
-xopc out casp outp vdda sg13_hv_pmos w=64u l=0.4u ng=8   $ short and wide, so the output PMOS keeps its vsd at peak current
+xon outn gn vss vss sg13_hv_nmos w=33.63u l=2u ng=59    $ 59 units, gm/ID 6, long for the gain steps' matching
+xop outp gp vdda vdda sg13_hv_pmos w=67.26u l=1.05u ng=59 $ 59 units, gm/ID 6
+xonc out casn outn vss sg13_hv_nmos w=70.8u l=0.675u ng=12 $ long for the replica's output resistance
+xopc out casp outp vdda sg13_hv_pmos w=62.93u l=0.4u ng=8  $ short and wide, so the output PMOS keeps its vsd at peak current
 
 * miller compensation
 * The 4 kOhm puts the zero near 250 MHz. The gp-gn capacitor hands the fast gp path to gn
