@@ -24,15 +24,15 @@ for point in POINTS:
     positive, negative = DAC[point]
     text = text.replace("set point = quiescent\n", f"set point = {point}\n")
     text = text.replace("\n.end\n", f"\n.param idc_p={positive:g} idc_n={negative:g}\n.end\n")
-    # Newton's method from node sets needs more than the default 100 iterations here, and
-    # without them ngspice falls back to gmin stepping and a transient that fails
+    # Every point starts from node sets of this deck's own power-up, with 2000 Newton iterations
+    # and a cold start as the fallback. With the gain steps' replica groups a cold start ended in
+    # ngspice's transient fallback after minutes, and so did Newton's method from the trim
+    # search's node sets of the macro, or with the default 100 iterations. The drift check below
+    # holds every point against a settled transient.
     text = text.replace("\n.end\n", "\n.options itl1=2000\n.end\n")
-    # With the 33.6 pF gate capacitor a cold start converged by gmin stepping at the quiescent
-    # point. With the gain steps' replica groups it ends in ngspice's transient fallback after
-    # minutes, so every point starts from node sets, with a cold start as the fallback, and the
-    # drift check below holds every point against a settled transient.
+
     def from_nodes():
-        nodes = corner_nodes(f"stab_{point}_settle", text, code, moved=point == "quiescent")
+        nodes = corner_nodes(f"stab_{point}_settle", text, code, moved=False)
         return attempt(f"stab_{point}", with_lines(text, nodes))
 
     def cold():

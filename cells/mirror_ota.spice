@@ -49,18 +49,22 @@ xabp2 vabp vabp abp vdda sg13_hv_pmos w=8u l=0.4u
 xabp1 abp abp vdda vdda sg13_hv_pmos w=7.473u l=1.05u
 
 * output stage, Iq 90 uA, 0.3 mA peak each way
-* Half the gate area of the first cut: the gate charge of these devices and of the
-* replicas is what the first stage must deliver at 2 MHz.
+* The gate charge of these devices and of the replicas is what the first stage must deliver
+* at 2 MHz, so the gate area is kept low. The units are longer than that alone would ask,
+* because the gain steps' matching rests on them (2.3 times the N and 1.5 times the P gate area
+* of the 0.85 and 0.7 um fingers before the steps).
 xon outn gn vss vss sg13_hv_nmos w=33.63u l=2u ng=59    $ 59 units, gm/ID 6, long for the gain steps' matching
 xop outp gp vdda vdda sg13_hv_pmos w=67.26u l=1.05u ng=59 $ 59 units, gm/ID 6
 xonc out casn outn vss sg13_hv_nmos w=70.8u l=0.675u ng=12 $ long for the replica's output resistance
 xopc out casp outp vdda sg13_hv_pmos w=62.93u l=0.4u ng=8  $ short and wide, so the output PMOS keeps its vsd at peak current
 
 * miller compensation
-* The 4 kOhm puts the zero near 250 MHz. The gp-gn capacitor hands the fast gp path to gn
+* The 4 kOhm puts the zero near 400 MHz. The gp-gn capacitor hands the fast gp path to gn
 * above the loop crossing, so the slower mirror path costs less gain margin.
-xccn millern gn cap_cmim w=12u l=12u                     $ 0.22 pF
-xccp millerp gp cap_cmim w=12u l=12u
+* 0.1 pF rather than 0.22: the gain steps' longer units slowed the loop, and the model's
+* second-order fit of the mirror then missed its 0.3 dB at slow (0.32 dB with 0.15 pF).
+xccn millern gn cap_cmim w=8u l=8u                       $ 0.1 pF
+xccp millerp gp cap_cmim w=8u l=8u
 xrzn out millern vss rppd w=1u l=16u                     $ 4 kOhm
 xrzp out millerp vss rppd w=1u l=16u
 
