@@ -104,8 +104,8 @@ Results
 Figures are from ``signoff sim`` runs of the ``gain_steps`` and ``im3_step`` testbenches with
 the conditioner extracted, unless marked schematic.
 
-The first table was run with the 0.22 pF Miller capacitors of the mirror OTA (see the design
-notes below). The step is the gain at 1 MHz of code 0 less that of the code, the noise is the
+The tables below were run with the earlier 0.22 pF Miller capacitors of the mirror OTA (see the
+design notes below). The step is the gain at 1 MHz of code 0 less that of the code, the noise is the
 output noise at 30 MHz relative to the step's own full-scale output (2 mA times the measured
 ratio to code 0), and the power is the supply power at the quiescent point of the step's AC
 run.
@@ -218,17 +218,58 @@ every sample against 20 log10 of the nominal ratio is:
      - 0.0127
      - 0.0221
 
-The mirror's loops were checked in every step at tt on the schematic (``stab`` with
+With the 0.1 pF Miller capacitors now drawn, the steps at tt are 6.0242, 12.047 and 18.069 dB,
+and IM3 at code 3 at slow is -66.2 dBc (the mirror's own -73.8 dBc, replica margin 118 mV).
+
+The mirror's loops were checked in every step at tt on the schematic with 0.22 pF (``stab`` with
 ``--at gain=1,2,3``): the worst phase margin is 68.4, 69.0 and 69.4 deg and the worst gain margin
-16.0, 14.0 and 12.6 dB at codes 1, 2 and 3, with the loop's crossing at 64, 75 and 81 MHz, against
-70.1 deg, 18.8 dB and 52 MHz at code 0. The conditioner and common-mode loops keep at least
-66.4 deg and 13.0 dB in those runs. Fewer replica units take gate capacitance off gn and gp, so
-the loop speeds up as the gain falls.
+16.0, 14.0 and 12.6 dB at codes 1, 2 and 3, with the loop's crossing at 64, 75 and 81 MHz,
+against 70.1 deg, 18.8 dB and 52 MHz at code 0. Fewer replica units take gate capacitance off gn
+and gp, so the loop speeds up as the gain falls. With 0.1 pF (extracted conditioner) code 0 keeps
+69.1 deg and 16.8 dB at slow and 58.8 deg and 18.9 dB at fast, and code 3 at tt has 52.7 deg and
+9.85 dB, under the 10 dB that the stability rows ask in the default mode. The conflict with the
+model's mirror fit is recorded in ``doc/attempts/gain_step_mirror_loop.rst``. STEP2
 
 Design notes
 ------------
 
-NOTES
+Mirror loop slowed, model's mirror fit over 0.3 dB
+   The longer units have 2.3 times the N and 1.5 times the P gate area of the earlier fingers
+   and a lower gm/ID (about 6 against 9 and 8), so the mirror loop's crossing fell from 87 to
+   52 MHz at tt (``stab``, schematic, 0.22 pF Miller capacitors). The model testbench's
+   second-order fit of the mirror then missed its 0.3 dB up to 60 MHz at tt (0.30 dB), and at
+   slow with 0.15 pF (0.32 dB, against 0.17 dB before the steps), so the model testbench
+   stopped. The Miller capacitors are now 0.1 pF: fit error 0.262, 0.300 and 0.204 dB and
+   model agreement 0.679, 0.642 and 0.685 dB at tt, slow and fast (``model``, extracted
+   conditioner). The slow fit stands at its limit.
+
+Stability testbench found no quiescent point
+   After the replicas were split into groups, the cold start of the stability deck ended in
+   ngspice's transient fallback after minutes at tt, where it had converged by gmin stepping.
+   Newton's method from the trim search's node sets of the macro diverged too, and from the
+   deck's own power-up it needed more than the default 100 iterations. Each point now starts
+   from its own power-up with 2000 iterations, and the cold start is the fallback. The drift
+   check holds every point against a settled transient (at most 0.053 mV in the runs above).
+
+Power-up transient stopped at 0.39 us
+   With group 2's gate lines returned to group 1's lines at code 3, every power-up transient at
+   tt stopped at 0.39 us on a time step too small at inp, at every step limit that the testbench
+   tries. The same circuit with group 2's switches listed before group 0's failed in the same
+   way. Group 2's lines now return to their rails through a series pair listed after the other
+   switches, and the power-ups pass at tt, slow, fast and in the ten samples.
+
+Mirror IM3 and replica margin
+   More gate charge for the first stage and a higher saturation voltage cost the mirror some
+   linearity and headroom in the 0 dB step. At slow (``im3``, extracted conditioner, 0.22 pF)
+   the chain's IM3 went from -59.2 to -57.7 dBc, the mirror's own from -67.8 to -64.6 dBc and the
+   replica margin from 173 to 110 mV. At tt (schematic) the chain went from -62.0 to -60.3 dBc
+   and the mirror from -72.6 to -67.9 dBc. With the 0.1 pF Miller capacitors the slow figures
+   are -58.2 dBc for the chain, -65.7 dBc for the mirror and 110 mV of margin.
+
+Noise in the lower steps
+   The output noise at 30 MHz comes from the conditioner and stays put while the signal falls,
+   so it is 6 dB a step worse against the step's own full scale (-135.8 dBc/Hz at code 3, tt).
+   No row applies to the lower steps, and the figure is recorded only.
 
 Review cases 28 and 29
 ----------------------
