@@ -228,7 +228,8 @@ against 70.1 deg, 18.8 dB and 52 MHz at code 0. Fewer replica units take gate ca
 and gp, so the loop speeds up as the gain falls. With 0.1 pF (extracted conditioner) code 0 keeps
 69.1 deg and 16.8 dB at slow and 58.8 deg and 18.9 dB at fast, and code 3 at tt has 52.7 deg and
 9.85 dB, under the 10 dB that the stability rows ask in the default mode. The conflict with the
-model's mirror fit is recorded in ``doc/attempts/gain_step_mirror_loop.rst``. STEP2
+model's mirror fit is recorded in ``doc/attempts/gain_step_mirror_loop.rst``. Code 2 at tt
+has 55.2 deg and 11.1 dB (crossing 108 MHz).
 
 Design notes
 ------------
@@ -250,6 +251,13 @@ Stability testbench found no quiescent point
    deck's own power-up it needed more than the default 100 iterations. Each point now starts
    from its own power-up with 2000 iterations, and the cold start is the fallback. The drift
    check holds every point against a settled transient (at most 0.053 mV in the runs above).
+
+Power testbench found no operating point
+   With 0.1 pF Miller capacitors and the extracted conditioner, the power testbench's cold
+   operating point at tt failed through gmin stepping, source stepping and the transient
+   fallback. The testbench now ramps the supplies from zero, lets the DAC in as the other
+   power-ups do, and averages the supply current from 3.5 to 4 us: 8.681 mW at tt, as the
+   gain_steps testbench's operating point gives at code 0.
 
 Power-up transient stopped at 0.39 us
    With group 2's gate lines returned to group 1's lines at code 3, every power-up transient at
