@@ -572,6 +572,121 @@ Crossed corners
    The power-down figure at tt is the same with the 10 um diode (0.47 uA in both runs). The
    gain_typ mismatch samples and the fullscale_4m5 and startup testbenches were not rerun.
 
+Modes
+-----
+
+Default corner 1.5 % low at a fixed code
+   With the banks split, the default mode's corner at code 6 fell from 4.959 to 4.882 MHz (ac
+   testbench, tt, schematic), and the search chose code 5. The banks' capacitance had not moved
+   (0.02 % for C1, 0.13 % for C2 in a hand AC run of each bank at 5 MHz). The cause is C2's
+   switch, which sits on the p node: its resistance is in series with half of C2, which reads as
+   a larger R2 C2, and its junctions add about 80 fF to the p node. A 5.6 um switch gave 4.997 MHz
+   at code 5 and the 22.4 um switch 5.051 MHz, so the switch was kept at 22.4 um and the trim
+   absorbs the rest. Attenuation at 30 MHz moved with the chosen code (44.61 dB at code 5 against
+   45.19 dB at code 6 before the split, tt, schematic).
+
+Default corner 2 to 2.5 % lower at slow and fast on the extracted core
+   The ac testbench on the extracted core chose the same codes as before the split at slow (0) and
+   fast (11), and the corner fell from 5.066 to 4.941 MHz at slow and from 4.912 to 4.814 MHz at
+   fast, with attenuation at 30 MHz up from 45.13 to 45.71 dB and from 44.20 to 44.48 dB. At slow
+   the trim is at the end of its range, so the shift cannot be trimmed away there. The rows hold,
+   but the margin of f3db at fast fell from 5.6 to 3.5 %. The shift has the sign and size of the
+   one that C2's switch gave on the schematic at tt, so the likely cause is the same, with the
+   second half's bottom net adding to it. A switch at the top plate, which would keep both off the
+   p node in the default mode, is the change to try.
+
+C2's step of half a unit
+   Halving C2 leaves each half a step of half the 0.2226 pF unit. It is drawn as a strip of the
+   unit, 12.13 um by 6.07 um, and the schematic gives the same size, so LVS compares equal devices.
+
+Power-up of the wide mode on the extracted core
+   The settling transient that starts every command testbench failed with "timestep too small" at
+   0.325 us at every step limit down to 3 ns (tt, extracted conditioner, wide mode), while the
+   schematic and the default mode passed. The node voltages at 0.324 us matched the schematic run's
+   within 15 mV, so the failure is numerical. A 1 ns limit passes and is tried last, so the
+   default mode's runs are unchanged.
+
+Conditioner loop margin 3 deg lower on the extracted core
+   With the banks split, the schematic loop stayed as it was (60.13 against 60.36 deg at tt), but
+   on the extracted core the conditioner loop lost 3.2 deg at tt and 3.3 deg at slow in the
+   default mode, and its gain margin at slow fell from 10.27 to 10.08 dB against the 10 dB row.
+   The extraction puts up to 176 fF more wiring capacitance on the p node in the default mode
+   (166 fF of it on the second half's bottom net, which joins the p node through C2's switch) and
+   94 fF more on gn. An NMOS tie alone for the conditioner's halves, which kept that net out of
+   the PMOS rows, gave 52.13 deg and 10.08 dB at tt, no better, and was not kept. The loss is not
+   located yet, and the rows still hold.
+
+Full-scale 9 MHz tone compressed
+   The row fullscale_9m_wide misses at tt (-2.74 %, extracted core) and slow (-5.39 %, schematic),
+   and meets at fast (-0.83 %). A tone at 0.1 of full scale read 0.74 % low at tt with the former 2
+   ns step (schematic), part of it the integration's own error, so the compression is a large-signal
+   effect, the band-edge mechanism of the default mode at 4.5 MHz (-1.44 % at tt) at twice the
+   frequency against the same OTA loop. At slow each output device of the OTA falls to 6.9 uA at the
+   crossing. With 30 % more OTA bias current (an ideal 3 uA into each ib, hand run, slow, schematic)
+   the error was -2.89 % against -5.39 %, so the loop's current is the lever, but that current would
+   take the macro far above the 9 mW row at typical, where 88 uA are left. The fix belongs to the
+   conditioner OTA's class A/B control and compensation. HD3 of the same tone meets its row at every
+   corner. Attempt in ``doc/attempts/wide_9m_ota_current.rst``.
+
+Stopband floor in the wide mode
+   C_X is 0.225 pF (model testbench, tt, extracted core). The ac testbench in the wide mode gives
+   44.15 dB at 60 MHz, and 41.36 dB with 0.2 pF added at each X (tt, extracted). If the floor adds
+   in phase with the response, as C_X/C1 does, the two runs put the cost of today's C_X at 4.8 dB,
+   beyond the 3 dB allowed before the output stage's capacitive current is returned to a scaled
+   dummy. The row is
+   met with 3.35 dB to spare at the worst corner, and the dummy, which belongs in the conditioner
+   OTA, is the fix for the floor.
+
+Quiescent power at fast
+   The power testbench at fast gives 15.71 mW (4.36 mA from vdda) in both modes and on the
+   unchanged design before the split (schematic), not the 9.1 mW estimated in review case 31. The
+   wide-mode row is held at typical, and the fast figure is printed by a stretch row.
+
+Mirror loop slowed, model's mirror fit over 0.3 dB
+   The longer units have 2.3 times the N and 1.5 times the P gate area of the earlier fingers
+   and a lower gm/ID (about 6 against 9 and 8), so the mirror loop's crossing fell from 87 to
+   52 MHz at tt (``stab``, schematic, 0.22 pF Miller capacitors). The model testbench's
+   second-order fit of the mirror then missed its 0.3 dB up to 60 MHz at tt (0.30 dB), and at
+   slow with 0.15 pF (0.32 dB, against 0.17 dB before the steps), so the model testbench
+   stopped. The Miller capacitors are now 0.1 pF: fit error 0.262, 0.300 and 0.204 dB and
+   model agreement 0.679, 0.642 and 0.685 dB at tt, slow and fast (``model``, extracted
+   conditioner). The slow fit stands at its limit.
+
+Stability testbench found no quiescent point
+   After the replicas were split into groups, the cold start of the stability deck ended in
+   ngspice's transient fallback after minutes at tt, where it had converged by gmin stepping.
+   Newton's method from the trim search's node sets of the macro diverged too, and from the
+   deck's own power-up it needed more than the default 100 iterations. Each point now starts
+   from its own power-up with 2000 iterations, and the cold start is the fallback. The drift
+   check holds every point against a settled transient (at most 0.053 mV in the runs above).
+
+Power testbench found no operating point
+   With 0.1 pF Miller capacitors and the extracted conditioner, the power testbench's cold
+   operating point at tt failed through gmin stepping, source stepping and the transient
+   fallback. The testbench now ramps the supplies from zero, lets the DAC in as the other
+   power-ups do, and averages the supply current from 3.5 to 4 us: 8.681 mW at tt, as the
+   gain_steps testbench's operating point gives at code 0.
+
+Power-up transient stopped at 0.39 us
+   With group 2's gate lines returned to group 1's lines at code 3, every power-up transient at
+   tt stopped at 0.39 us on a time step too small at inp, at every step limit that the testbench
+   tries. The same circuit with group 2's switches listed before group 0's failed in the same
+   way. Group 2's lines now return to their rails through a series pair listed after the other
+   switches, and the power-ups pass at tt, slow, fast and in the ten samples.
+
+Mirror IM3 and replica margin
+   More gate charge for the first stage and a higher saturation voltage cost the mirror some
+   linearity and headroom in the 0 dB step. At slow (``im3``, extracted conditioner, 0.22 pF)
+   the chain's IM3 went from -59.2 to -57.7 dBc, the mirror's own from -67.8 to -64.6 dBc and the
+   replica margin from 173 to 110 mV. At tt (schematic) the chain went from -62.0 to -60.3 dBc
+   and the mirror from -72.6 to -67.9 dBc. With the 0.1 pF Miller capacitors the slow figures
+   are -58.2 dBc for the chain, -65.7 dBc for the mirror and 110 mV of margin.
+
+Noise in the lower steps
+   The output noise at 30 MHz comes from the conditioner and stays put while the signal falls,
+   so it is 6 dB a step worse against the step's own full scale (-135.8 dBc/Hz at code 3, tt).
+   No row applies to the lower steps, and the figure is recorded only.
+
 Layout
 ------
 

@@ -11,7 +11,8 @@ the changed plan (cases 25 to 29). The mirror's cascode lines were then moved on
 change was reviewed by one more reviewer with only the specification and a description of the change,
 who worked cases with small ngspice decks of assumed sizes (cases 30 to 32). The built macro was
 then read at the band edge, against hand runs of the 4.5 MHz testbench at slow at four levels and at
-tt, and against the plan's input range (cases 33 to 38). Each row names the testbench and figure
+tt, and against the plan's input range (cases 33 to 38). The plan for the corner mode and the gain
+steps came with four cases of its own (cases 39 to 42). Each row names the testbench and figure
 that covers the case.
 
 .. list-table::
@@ -230,3 +231,42 @@ that covers the case.
      - high
      - The input pair, tail and first-stage load are placed for vcm +-0.52 V at slow with 50 mV of margin: the tail keeps 53 mV at vcm - 0.52 V, every other stage at least 164 mV over vcm +-0.55 V, and the pair's gm stays within 1.96 to 2.25 mS.
      - ``benches/block/conditioner_ota_range.sp``; x extremes printed by ``fullscale_4m5`` and ``im3_edge``
+   * - 39
+     - Gain steps by switches in the replicas' sources degenerate each replica unit and not the
+       diode, so the copy ratio moves with the class A/B current. At 30 Ohm a unit the mirror's
+       IM3 reaches -62.6 dBc and the gain falls 0.07 dB, at 100 Ohm -52.3 dBc and 0.24 dB.
+     - medium
+     - Groups of equal units switched at their gates only, off gates on the source rail and the
+       group's cascodes off. The diode and the replicas are built from one unit.
+     - ``im3.im3_dbc`` and ``im3.mirror_im3_dbc`` in the 0 dB step, ``im3_step.im3_dbc`` in the
+       -18 dB step, at tt, slow and fast.
+   * - 40
+     - The -18 dB step uses a single replica unit of the earlier size, with 2.8 times the
+       mismatch of the whole replica, so ten samples would pass a 0.1 dB window with low
+       probability.
+     - high
+     - Each step is taken against the same sample's code 0 (nominal 20 log10(r/2)), 15 units
+       form the -18 dB group, and the unit is lengthened for a code 3 step sigma of 0.027 dB by
+       calculation. Units placed on a common centroid.
+     - ``gain_steps.step_18_db`` (row ``gain_step_18_mismatch``, ten samples at tt, each sample's
+       error printed as ``step_18_error_db``).
+   * - 41
+     - In the wide mode C_X stays while C1 halves, so the stopband floor C_X/C1 doubles; at 0.3 pF
+       the chain would reach 39.3 dB at 60 MHz, and the mirror and OTA loops do not scale with the
+       mode.
+     - medium
+     - The 60 MHz row is taken on the whole chain, whose mirror and OTA loops are simulated. On
+       the extracted core it gives 44.15 dB at tt, and 41.36 dB with 0.2 pF added at each X. The
+       model testbench gives C_X = 0.225 pF (tt, extracted), and a floor in phase with the
+       response that fits both runs costs 4.8 dB at 60 MHz, above the 3 dB at which the output
+       stage's capacitive current is to be returned to a scaled dummy. The dummy is not built
+       yet; the row holds at every corner without it.
+     - ``ac.atten_60m_db`` (row atten_60m_wide) at tt, slow and fast; the record with 0.2 pF
+       added at X (``--at x_added=2e-13``)
+   * - 42
+     - Quiescent power at fast exceeds 9 mW before anything is added, so a 9 mW row in every mode
+       at every corner cannot hold.
+     - medium
+     - The wide-mode power row is held at typical, as the specification's power row is. The wide
+       mode adds no quiescent current (8.708 mW at tt in both modes). Fast is printed.
+     - ``power.quiescent_mw`` (rows power_q_wide at tt, power_q_wide_fast as a stretch row at fast)

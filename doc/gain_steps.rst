@@ -230,83 +230,3 @@ and gp, so the loop speeds up as the gain falls. With 0.1 pF (extracted conditio
 9.85 dB, under the 10 dB that the stability rows ask in the default mode. The conflict with the
 model's mirror fit is recorded in ``doc/attempts/gain_step_mirror_loop.rst``. Code 2 at tt
 has 55.2 deg and 11.1 dB (crossing 108 MHz).
-
-Design notes
-------------
-
-Mirror loop slowed, model's mirror fit over 0.3 dB
-   The longer units have 2.3 times the N and 1.5 times the P gate area of the earlier fingers
-   and a lower gm/ID (about 6 against 9 and 8), so the mirror loop's crossing fell from 87 to
-   52 MHz at tt (``stab``, schematic, 0.22 pF Miller capacitors). The model testbench's
-   second-order fit of the mirror then missed its 0.3 dB up to 60 MHz at tt (0.30 dB), and at
-   slow with 0.15 pF (0.32 dB, against 0.17 dB before the steps), so the model testbench
-   stopped. The Miller capacitors are now 0.1 pF: fit error 0.262, 0.300 and 0.204 dB and
-   model agreement 0.679, 0.642 and 0.685 dB at tt, slow and fast (``model``, extracted
-   conditioner). The slow fit stands at its limit.
-
-Stability testbench found no quiescent point
-   After the replicas were split into groups, the cold start of the stability deck ended in
-   ngspice's transient fallback after minutes at tt, where it had converged by gmin stepping.
-   Newton's method from the trim search's node sets of the macro diverged too, and from the
-   deck's own power-up it needed more than the default 100 iterations. Each point now starts
-   from its own power-up with 2000 iterations, and the cold start is the fallback. The drift
-   check holds every point against a settled transient (at most 0.053 mV in the runs above).
-
-Power testbench found no operating point
-   With 0.1 pF Miller capacitors and the extracted conditioner, the power testbench's cold
-   operating point at tt failed through gmin stepping, source stepping and the transient
-   fallback. The testbench now ramps the supplies from zero, lets the DAC in as the other
-   power-ups do, and averages the supply current from 3.5 to 4 us: 8.681 mW at tt, as the
-   gain_steps testbench's operating point gives at code 0.
-
-Power-up transient stopped at 0.39 us
-   With group 2's gate lines returned to group 1's lines at code 3, every power-up transient at
-   tt stopped at 0.39 us on a time step too small at inp, at every step limit that the testbench
-   tries. The same circuit with group 2's switches listed before group 0's failed in the same
-   way. Group 2's lines now return to their rails through a series pair listed after the other
-   switches, and the power-ups pass at tt, slow, fast and in the ten samples.
-
-Mirror IM3 and replica margin
-   More gate charge for the first stage and a higher saturation voltage cost the mirror some
-   linearity and headroom in the 0 dB step. At slow (``im3``, extracted conditioner, 0.22 pF)
-   the chain's IM3 went from -59.2 to -57.7 dBc, the mirror's own from -67.8 to -64.6 dBc and the
-   replica margin from 173 to 110 mV. At tt (schematic) the chain went from -62.0 to -60.3 dBc
-   and the mirror from -72.6 to -67.9 dBc. With the 0.1 pF Miller capacitors the slow figures
-   are -58.2 dBc for the chain, -65.7 dBc for the mirror and 110 mV of margin.
-
-Noise in the lower steps
-   The output noise at 30 MHz comes from the conditioner and stays put while the signal falls,
-   so it is 6 dB a step worse against the step's own full scale (-135.8 dBc/Hz at code 3, tt).
-   No row applies to the lower steps, and the figure is recorded only.
-
-Review cases 28 and 29
-----------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 40 8 30 18
-
-   * - No.
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - 28
-     - Gain steps by switches in the replicas' sources degenerate each replica unit and not the
-       diode, so the copy ratio moves with the class A/B current. At 30 Ohm a unit the mirror's
-       IM3 reaches -62.6 dBc and the gain falls 0.07 dB, at 100 Ohm -52.3 dBc and 0.24 dB.
-     - medium
-     - Groups of equal units switched at their gates only, off gates on the source rail and the
-       group's cascodes off. The diode and the replicas are built from one unit.
-     - ``im3.im3_dbc`` and ``im3.mirror_im3_dbc`` in the 0 dB step, ``im3_step.im3_dbc`` in the
-       -18 dB step, at tt, slow and fast.
-   * - 29
-     - The -18 dB step uses a single replica unit of the earlier size, with 2.8 times the
-       mismatch of the whole replica, so ten samples would pass a 0.1 dB window with low
-       probability.
-     - high
-     - Each step is taken against the same sample's code 0 (nominal 20 log10(r/2)), 15 units
-       form the -18 dB group, and the unit is lengthened for a code 3 step sigma of 0.027 dB by
-       calculation. Units placed on a common centroid.
-     - ``gain_steps.step_18_db`` (row ``gain_step_18_mismatch``, ten samples at tt, each sample's
-       error printed as ``step_18_error_db``).
