@@ -212,9 +212,10 @@ def at_nominal():
 
 
 SEARCHED = {}
-# the trim banks' switched plates, in the mirror's schematic and the conditioner's extraction
+# the trim banks' switched plates, in the mirror's and conditioner's schematics and the conditioner's
+# extraction, whose nets join the hierarchy with underscores
 BANK_PLATE = re.compile(r"^(xdut\.xmirror_[pn]\.xcm\.x(?:stay|half)\.s|xdut\.xcond\.xc[12]_[pn]\.x(?:stay|half)\.s"
-                        r"|xdut\.xcond\.xc[12]_[pn]_s)(\d)$")
+                        r"|xdut\.xcond\.xc[12]_[pn]_x(?:stay|half)_s)(\d)$")
 NODESET = re.compile(r"^\.nodeset v\((\S+)\)=(\S+)$")
 
 

@@ -74,6 +74,10 @@ def control(code):
             "let gain = (vmix_n#branch - vmix_p#branch) / 2",
             f"wrdata steps{code}_ac.txt gain",
             "destroy all",
+            "ac dec 20 100k 100meg",
+            "let response = (vmix_n#branch - vmix_p#branch) / 2",
+            f"wrdata steps{code}_response.txt response",
+            "destroy all",
             "noise v(outp,outn) idac_p lin 3 29.9meg 30.1meg",
             "setplot noise1",
             # the mixer port is 25 Ohm in parallel with 2 pF, so i = v / |z|

@@ -880,6 +880,14 @@ Power-down current and the convergence shunt
    difference was not traced further. The figure still includes the shunts of the remaining nodes,
    so it errs high.
 
+Trim search's node sets missed the split banks' plates
+   After the banks were split into halves, every trim trial after the first spent about four
+   minutes in ngspice's fallbacks before it settled from a transient (gain_steps testbench, tt,
+   extracted conditioner). The extraction names the halves' plates xc1_p_xhalf_s0 and so on, joined
+   to the hierarchy with underscores, and the pattern that moves the plates of a flipped trim bit
+   knew only the schematic's names. Those plates kept the old code's voltages, and Newton's method
+   diverged from them. The pattern now takes both forms, and each further trial takes about 4 s.
+
 Model
 -----
 

@@ -29,9 +29,11 @@ def test_garbled_wide_pin_stops(monkeypatch, value):
 
 def test_bank_plates_of_both_halves():
     for node, bit in (("xdut.xmirror_p.xcm.xstay.s2", "2"), ("xdut.xmirror_n.xcm.xhalf.s0", "0"),
-                      ("xdut.xcond.xc1_p.xhalf.s3", "3"), ("xdut.xcond.xc2_n_s1", "1")):
+                      ("xdut.xcond.xc1_p.xhalf.s3", "3"), ("xdut.xcond.xc2_n_xstay_s1", "1"),
+                      ("xdut.xcond.xc1_p_xhalf_s0", "0")):
         assert BANK_PLATE.match(node).group(2) == bit
     assert BANK_PLATE.match("xdut.xcond.xc1_p.xhalf.h") is None
+    assert BANK_PLATE.match("xdut.xcond.xc1_p_h") is None
     assert BANK_PLATE.match("xdut.xmirror_p.xcm.s0") is None
 
 
