@@ -8,7 +8,7 @@ subcircuit ``txfilter_model``, which has the ports of ``txfilter`` and drops int
 
 .. code-block:: spice
 
-   xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 txfilter_model
+   xdut vdda vddl 0 inp inn outp outn bias_en amp_en out_en trim0 trim1 trim2 trim3 wide gain0 gain1 txfilter_model
 
 signoff loads the compiled model through ``osdi`` in ``[spice]``. A deck outside signoff loads it
 with ``pre_osdi build/txfilter.osdi`` in its control block.
@@ -33,6 +33,12 @@ Ports
      - 1.2 V logic, high above vddl/2.
    * - trim0 to trim3
      - 1.2 V logic. The code scales C_M, C1 and C2 by 0.815 + 0.03135 code.
+   * - wide
+     - 1.2 V logic. High selects the wide mode's banks and wiring (the ``*_wide`` parameters), each
+       scaled by the same trim factor.
+   * - gain0, gain1
+     - 1.2 V logic. Code 1 to 3 scales the mirror's gain by ``step_1`` to ``step_3``, measured
+       against code 0 from the mirror block at 1 MHz; the mirror's dynamics stay those of code 0.
    * - vdda, vddl, vss
      - vddl sets the logic threshold. The model draws no supply current.
 
