@@ -290,7 +290,20 @@ def build_rows(devices):
     rows["pair"] = row
 
     # bias mirrors, class ab stacks, power-down and trim switches
+    # The second halves' switches and the mode switches stand at the row's far end. Placed
+    # nearer the axis, they push the amplifier's devices outwards, and the spines of nl, f1, f2
+    # and the bias lines with them, which loads the fold and costs the loop its margin.
     row = Row(devices, "n")
+    row.tap()
+    row.segment(11.2, 0.45, ["vss", "c1h"] * 4 + ["vss"], ["wdb"] * 8)
+    row.segment(11.2, 0.45, ["pnode", "c2h", "pnode"], ["wdb"] * 2)
+    row.segment(1, 0.45, ["c1h", "vi", "c2h"], ["wd", "wd"])
+    row.tap()
+    for bottom, prefix, widths in (("c1h", "c1h", (0.7, 1.4)), ("c2h", "c2h", (0.5, 1))):
+        row.segment(widths[0], 0.45, [bottom, f"{prefix}0"], ["t0"])
+        row.segment(widths[1], 0.45, [bottom, f"{prefix}1"], ["t1"])
+        row.segment(widths[1], 0.45, [bottom, f"{prefix}2", bottom], ["t2", "t2"])
+        row.segment(widths[1], 0.45, [bottom, f"{prefix}3", bottom, f"{prefix}3", bottom], ["t3"] * 4)
     row.tap()
     row.device("ib", "ib", "vss", 12, 1)
     row.device("pb", "ib", "vss", 12, 1)
@@ -315,23 +328,16 @@ def build_rows(devices):
     row.segment(2, 0.45, ["vbr", "rc", "vss", "tq"], ["oen", "oenb", "oenb"])
     row.segment(1, 0.45, ["vss", "qe"], ["en"])
     row.tap()
-    # trim switches of each bank's two halves; the second half's go to its own bottom node
-    for bottom, prefix in (("vss", "c1s"), ("c1h", "c1h")):
-        row.segment(0.7, 0.45, [bottom, f"{prefix}0"], ["t0"])
-        row.segment(1.4, 0.45, [bottom, f"{prefix}1"], ["t1"])
-        row.segment(1.4, 0.45, [bottom, f"{prefix}2", bottom], ["t2", "t2"])
-        row.segment(1.4, 0.45, [bottom, f"{prefix}3", bottom, f"{prefix}3", bottom], ["t3"] * 4)
+    # trim switches of the halves kept in both modes
+    row.segment(0.7, 0.45, ["vss", "c1s0"], ["t0"])
+    row.segment(1.4, 0.45, ["vss", "c1s1"], ["t1"])
+    row.segment(1.4, 0.45, ["vss", "c1s2", "vss"], ["t2", "t2"])
+    row.segment(1.4, 0.45, ["vss", "c1s3", "vss", "c1s3", "vss"], ["t3"] * 4)
     row.tap()
-    for bottom, prefix in (("pnode", "c2s"), ("c2h", "c2h")):
-        row.segment(0.5, 0.45, [bottom, f"{prefix}0"], ["t0"])
-        row.segment(1, 0.45, [bottom, f"{prefix}1"], ["t1"])
-        row.segment(1, 0.45, [bottom, f"{prefix}2", bottom], ["t2", "t2"])
-        row.segment(1, 0.45, [bottom, f"{prefix}3", bottom, f"{prefix}3", bottom], ["t3"] * 4)
-    row.tap()
-    # mode switches in series with the second halves, and the n side of their ties
-    row.segment(11.2, 0.45, ["vss", "c1h"] * 4 + ["vss"], ["wdb"] * 8)
-    row.segment(11.2, 0.45, ["pnode", "c2h", "pnode"], ["wdb"] * 2)
-    row.segment(1, 0.45, ["c1h", "vi", "c2h"], ["wd", "wd"])
+    row.segment(0.5, 0.45, ["pnode", "c2s0"], ["t0"])
+    row.segment(1, 0.45, ["pnode", "c2s1"], ["t1"])
+    row.segment(1, 0.45, ["pnode", "c2s2", "pnode"], ["t2", "t2"])
+    row.segment(1, 0.45, ["pnode", "c2s3", "pnode", "c2s3", "pnode"], ["t3"] * 4)
     row.tap()
     rows["bias"] = row
 
@@ -402,7 +408,12 @@ def build_rows(devices):
     rows["output"] = row
 
     # folding sources interleaved, folding cascodes, pmos bias, power-down and trim plate ties
+    # the second halves' ties at the far end, as in the bias row
     row = Row(devices, "p")
+    row.tap(4)
+    for bit in range(4):
+        row.segment(1, 0.4, [f"c1h{bit}", "vi", f"c2h{bit}"], [f"t{bit}", f"t{bit}"])
+    row.segment(1, 0.4, ["c1h", "vi", "c2h"], ["wdb", "wdb"])
     row.tap(4)
     strips = ["vdda", "vdda"]
     for drain in ["f1", "f2", "f2", "f1", "f1", "f2", "f2", "f1"]:
@@ -425,8 +436,6 @@ def build_rows(devices):
     # ties of the off trim steps' bottom plates to vi, one finger for C1's step and one for C2's
     for bit in range(4):
         row.segment(1, 0.4, [f"c1s{bit}", "vi", f"c2s{bit}"], [f"t{bit}", f"t{bit}"])
-        row.segment(1, 0.4, [f"c1h{bit}", "vi", f"c2h{bit}"], [f"t{bit}", f"t{bit}"])
-    row.segment(1, 0.4, ["c1h", "vi", "c2h"], ["wdb", "wdb"])
     row.tap(4)
     rows["fold"] = row
 
@@ -556,14 +565,23 @@ C2_FIXED = {(0, 0): "c2s0", (8, 4): "c2h0", (3, 2): "c2s1", (5, 2): "c2h1", (4, 
 C2_STRIPS = {"c2s0", "c2h0"}
 STRIP = 6.065
 
+# The second halves' spines take columns that no amplifier spine uses, between the vi and vcm
+# spines and beside qc. Next to the kept halves' spines they push xfb, f1, f2 and the bias lines
+# aside, away from their stubs.
+C1_HALF_SPINES = {"c1h0": -84.0, "c1h1": -83.2, "c1h2": -82.4, "c1h3": -81.6, "c1h": -80.8}
+C2_HALF_SPINES = {"c2h0": -95.2, "c2h1": -94.4, "c2h2": -93.6, "c2h3": -92.8, "c2h": -92.0}
+# the trim bits keep their columns, which their gates at the rows' far ends would draw onto x
+TRIM_SPINES = {"t0": -12.8, "t1": -10.4, "t2": -8.8, "t3": -6.4}
+
 
 # unit capacitors on a grid, each group in point-symmetric pairs from the centre outwards
 # Top plates (vi) are joined by TopMetal1 bridges. A bottom plate drops through Via4 to its
 # group's Metal3 bus under its own row, and the buses meet spines between the middle columns.
 
 class UnitArray:
-    def __init__(self, groups, columns, rows, empty, fixed=None, strips=()):
+    def __init__(self, groups, columns, rows, empty, fixed=None, strips=(), moved=None):
         fixed = dict(fixed or {})
+        self.moved = dict(moved or {})
         self.columns, self.rows, self.strips = columns, rows, set(strips)
         self.groups = groups + [(group, 0) for group in dict.fromkeys(fixed.values()) if group not in dict(groups)]
         centre = ((columns - 1) / 2, (rows - 1) / 2)
@@ -589,7 +607,11 @@ class UnitArray:
         self.x = [x0 + c * UNIT_PITCH for c in range(self.columns)]
         self.y = [y0 + r * UNIT_PITCH for r in range(self.rows)]
         middle = self.x[self.columns // 2] + UNIT / 2
-        self.spines = {group: snap(middle + 1.4 + k * SPINE_PITCH) for k, (group, _) in enumerate(self.groups)}
+        # steps in bit order, then the fixed part
+        kept = sorted((group for group, _ in self.groups if group not in self.moved),
+                      key=lambda group: group[-1] if group[-1].isdigit() else "f")
+        self.spines = {group: snap(middle + 1.4 + k * SPINE_PITCH) for k, group in enumerate(kept)}
+        self.spines.update(self.moved)
 
     def draw(self, half, cell, plate, strip_cell=None, strip_plate=None):
         points = {}
@@ -669,14 +691,15 @@ def main():
         row.offset = -1.0 - row.width
 
     # trim arrays on one column grid, C1 above the rows and C2 below them
-    c1 = UnitArray(C1_GROUPS, 11, 15, {(5, 7)})
-    c2 = UnitArray(C2_GROUPS, 9, 5, {(8, 0), (0, 4), (4, 2)}, C2_FIXED, C2_STRIPS)
+    c1 = UnitArray(C1_GROUPS, 11, 15, {(5, 7)}, moved=C1_HALF_SPINES)
+    c2 = UnitArray(C2_GROUPS, 9, 5, {(8, 0), (0, 4), (4, 2)}, C2_FIXED, C2_STRIPS, C2_HALF_SPINES)
     grid = -1.0 - 11 * UNIT_PITCH + (UNIT_PITCH - UNIT)
     c1.place(grid, 0.0)
     c2.place(grid + 2 * UNIT_PITCH, -6.0 - UNIT - 4 * UNIT_PITCH)
     spines = dict(c1.spines)
     spines.update(c2.spines)
     spines["vi"] = snap(c1.x[4] + UNIT / 2 + 3.0)
+    spines.update(TRIM_SPINES)
     taken = list(spines.values())
 
     # amplifier capacitors, terminals kept clear of the fixed spines

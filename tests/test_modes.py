@@ -44,3 +44,16 @@ def test_capacitance_added_at_x(monkeypatch):
         monkeypatch.setenv("SIGNOFF_X_ADDED", value)
         with pytest.raises(SystemExit):
             added_at_x()
+
+
+def test_preset_spines_keep_their_spacing():
+    sys.path.insert(0, str(ROOT / "layout"))
+    import conditioner
+
+    columns = sorted(list(conditioner.C1_HALF_SPINES.values()) + list(conditioner.C2_HALF_SPINES.values())
+                     + list(conditioner.TRIM_SPINES.values()))
+    assert all(right - left >= conditioner.SPINE_PITCH - 1e-6 for left, right in zip(columns, columns[1:]))
+    c1 = {group for group, _ in conditioner.C1_GROUPS}
+    c2 = {group for group, _ in conditioner.C2_GROUPS} | set(conditioner.C2_FIXED.values())
+    assert set(conditioner.C1_HALF_SPINES) == {group for group in c1 if group.startswith("c1h")}
+    assert set(conditioner.C2_HALF_SPINES) == {group for group in c2 if group.startswith("c2h")}
