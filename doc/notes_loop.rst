@@ -32,7 +32,8 @@ each from ``signoff sim signoff/txfilter.toml stab`` at one corner.
 The a985d0e figures are those of ``notes_wide.rst``, and the e0cb55c figure at tt was run again
 from a worktree of that commit. With the restored layout the mirror loop has 72.42 deg and 13.96
 dB and the cmfb loop 77.47 deg and 14.1 dB at tt, and 77.37 deg, 14.61 dB and 76.57 deg,
-13.07 dB at slow. ``signoff run signoff/conditioner.toml`` passes DRC, LVS, PEX, the noise row
+13.07 dB at slow. In the wide mode the ac testbench at tt gives 9.863 MHz and 44.11 dB at 60 MHz
+(code 4, extracted core). ``signoff run signoff/conditioner.toml`` passes DRC, LVS, PEX, the noise row
 and the fault case on the restored layout.
 
 Wiring of the sensitive nets
@@ -100,7 +101,9 @@ Bank wiring is not the cause
    nothing measurable, so neither was moved.
 
 Default corner still low at slow
-   Moving C2's mode switch to the v_in side was not done. The corner shift comes from the switch on
+   On the restored layout the ac testbench at slow gives 4.9225 MHz and 45.62 dB at 30 MHz at
+   code 0 (extracted core), against 4.941 MHz for a985d0e and 5.066 MHz for e0cb55c, so the
+   corner did not come back. Moving C2's mode switch to the v_in side was not done. The corner shift comes from the switch on
    the p node, which the schematic shows as well, and the loop's margin did not need it. The banks'
    schematic is unchanged, so the corner figures of ``notes_wide.rst`` still hold. Swapping the
    terminals of C2's ``mode_bank`` would take the mode and trim switches off the p node, but it
