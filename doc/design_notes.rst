@@ -613,8 +613,39 @@ Conditioner loop margin 3 deg lower on the extracted core
    The extraction puts up to 176 fF more wiring capacitance on the p node in the default mode
    (166 fF of it on the second half's bottom net, which joins the p node through C2's switch) and
    94 fF more on gn. An NMOS tie alone for the conditioner's halves, which kept that net out of
-   the PMOS rows, gave 52.13 deg and 10.08 dB at tt, no better, and was not kept. The loss is not
-   located yet, and the rows still hold.
+   the PMOS rows, gave 52.13 deg and 10.08 dB at tt, no better, and was not kept. The cause was
+   the amplifier's own wiring, as the next entries show.
+
+Loop margin lost to the amplifier's own wiring
+   The rows are drawn from their far end towards the axis and end at the axis, so the second
+   halves' trim switches, mode switches and ties, which were added near the axis end of the bias
+   and fold rows, pushed every amplifier device of those rows about 40 um outwards. The greedy
+   spine assignment then moved nl from -44.0 to -85.6 um, f1 and f2 from about -64 to -81 um and
+   the bias lines with them, and the new bank spines took the columns that xfb, rc, pb and vbp had
+   used. nl, f1, f2 and the bias lines gained 10 to 24 fF of lanes each. The added devices now stand at the far
+   ends of the two rows, the second halves' spines take fixed columns that no amplifier net uses
+   (``C1_HALF_SPINES``, ``C2_HALF_SPINES``), and the trim bits keep theirs (``TRIM_SPINES``). Every
+   amplifier spine is back in its e0cb55c column except en, which moved by one pitch.
+
+Bank wiring is not the cause
+   Three stab runs at tt on the a985d0e extraction, each with one group of capacitors edited in
+   the extracted netlist, ruled out the banks. With every capacitor on the C2 halves' bottom
+   nets removed (240 fF on each side), the loop gave 52.2 deg and 10.12 dB, unchanged. With gn's
+   couplings to vi and the p node scaled back to their e0cb55c values, it gave 51.96 deg and 10.05
+   dB, and with gn's couplings to every bank net removed as well, 51.52 deg and 9.92 dB. The wiring on gn
+   loads the compensated gate and helps slightly, and the extra wiring on the p node costs
+   nothing measurable, so neither was moved.
+
+Default corner still low at slow
+   On the restored layout the ac testbench at slow gives 4.9225 MHz and 45.62 dB at 30 MHz at
+   code 0 (extracted core), against 4.941 MHz for a985d0e and 5.066 MHz for e0cb55c, so the
+   corner did not come back. Moving C2's mode switch to the v_in side was not done. The corner shift comes from the switch on
+   the p node, which the schematic shows as well, and the loop's margin did not need it. The banks'
+   schematic is unchanged, so the corner figures of ``doc/wide_mode.rst`` still hold. Swapping the
+   terminals of C2's ``mode_bank`` would take the mode and trim switches off the p node, but it
+   would tie the off trim steps' plates, and their spines, to the p node instead. A switch at
+   the top plate of the second half alone needs that half on its own TopMetal1 net in the C2
+   array and a topology that C_M and C1 do not share.
 
 Full-scale 9 MHz tone compressed
    The row fullscale_9m_wide misses at tt (-2.74 %, extracted core) and slow (-5.39 %, schematic),

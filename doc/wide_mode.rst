@@ -139,7 +139,7 @@ carries only leakage. The default mode at tt is unchanged within the trim step: 
 core ac gives 5.012 MHz, 44.55 dB at 30 MHz and 12.007 dB (code 4), noise -153.78 dBc/Hz and power
 8.708 mW, against 8.708 mW before the banks were split (schematic).
 
-The stab testbench on the extracted core gives these worst figures of the conditioner loop. At tt
+The stab testbench on the extracted core gives these worst figures of the conditioner loop. The first drawing of the split banks moved the amplifier's devices and spines, and the loop lost 3 deg until they were put back (design notes). At tt
 in the default mode the mirror loop moved by less than 0.1 deg and the cmfb loop by 0.2 deg, and
 in the wide mode the mirror loop has 70.7 deg and 13.96 dB and the cmfb loop 80.3 deg and 21.3 dB.
 
@@ -154,10 +154,14 @@ in the wide mode the mirror loop has 70.7 deg and 13.96 dB and the cmfb loop 80.
      - 55.4 deg, 10.35 dB
      - 56.9 deg, 10.27 dB
      -
-   * - default mode
+   * - default mode, first drawing of the split banks
      - 52.2 deg, 10.13 dB
      - 53.6 deg, 10.08 dB
      - 53.4 deg, 12.26 dB
+   * - default mode, amplifier places restored
+     - 55.4 deg, 10.46 dB
+     - 56.86 deg, 10.37 dB
+     -
    * - wide mode
      - 53.1 deg, 10.32 dB
      - 54.6 deg, 10.24 dB
