@@ -96,6 +96,44 @@ xsq2b vbpc g1 cp2 vdda sg13_hv_pmos w=2u l=0.4u
 xsq2c cp2 g0b sq2 vdda sg13_hv_pmos w=2u l=0.4u
 xsq2d sq2 g1b vdda vdda sg13_hv_pmos w=2u l=0.4u
 
+* gate load dummies
+* Each off group's gates leave gn and gp, and the mirror loop then sped up to 9.85 dB of gain
+* margin at code 3. A MOS capacitor of the group's own size is switched onto gn and gp as the
+* group turns off, so the first stage sees the code 0 load in every step. Its switches are in
+* series only with the dummy, and an unused dummy is held on its rail.
+xdn0 vss dn0 vss vss sg13_hv_nmos w=34.2u l=2u ng=60        $ as xrn
+xdp0 vdda dp0 vdda vdda sg13_hv_pmos w=68.4u l=1.05u ng=60   $ as xrp
+xdn1 vss dn1 vss vss sg13_hv_nmos w=17.1u l=2u ng=30        $ as xrn1
+xdp1 vdda dp1 vdda vdda sg13_hv_pmos w=34.2u l=1.05u ng=30   $ as xrp1
+xdn2 vss dn2 vss vss sg13_hv_nmos w=8.55u l=2u ng=15        $ as xrn2
+xdp2 vdda dp2 vdda vdda sg13_hv_pmos w=17.1u l=1.05u ng=15   $ as xrp2
+
+* dummy 0 on with g0 or g1
+xtn0a gn g0 dn0 vss sg13_hv_nmos w=4u l=0.45u
+xtn0b gn g1 dn0 vss sg13_hv_nmos w=4u l=0.45u
+xtn0c dn0 g0b tn0 vss sg13_hv_nmos w=1u l=0.45u
+xtn0d tn0 g1b vss vss sg13_hv_nmos w=1u l=0.45u
+xtp0a gp g0b dp0 vdda sg13_hv_pmos w=8u l=0.4u
+xtp0b gp g1b dp0 vdda sg13_hv_pmos w=8u l=0.4u
+xtp0c dp0 g0 tp0 vdda sg13_hv_pmos w=2u l=0.4u
+xtp0d tp0 g1 vdda vdda sg13_hv_pmos w=2u l=0.4u
+
+* dummy 1 on with g1
+xtn1 gn g1 dn1 vss sg13_hv_nmos w=4u l=0.45u
+xtn1r dn1 g1b vss vss sg13_hv_nmos w=1u l=0.45u
+xtp1 gp g1b dp1 vdda sg13_hv_pmos w=8u l=0.4u
+xtp1r dp1 g1 vdda vdda sg13_hv_pmos w=2u l=0.4u
+
+* dummy 2 on with g0 and g1
+xtn2a gn g0 tn2 vss sg13_hv_nmos w=2u l=0.45u
+xtn2b tn2 g1 dn2 vss sg13_hv_nmos w=2u l=0.45u
+xtn2c dn2 g0b vss vss sg13_hv_nmos w=1u l=0.45u
+xtn2d dn2 g1b vss vss sg13_hv_nmos w=1u l=0.45u
+xtp2a gp g0b tp2 vdda sg13_hv_pmos w=4u l=0.4u
+xtp2b tp2 g1b dp2 vdda sg13_hv_pmos w=4u l=0.4u
+xtp2c dp2 g0 vdda vdda sg13_hv_pmos w=2u l=0.4u
+xtp2d dp2 g1 vdda vdda sg13_hv_pmos w=2u l=0.4u
+
 * common-mode sink, b is held at vcm so no cascode is needed
 xcms b cms vss vss sg13_hv_nmos w=24u l=1u ng=2          $ 0.24 mA at cms 1.05 V, gm/ID 4.7
 

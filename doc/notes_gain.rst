@@ -98,6 +98,12 @@ through hv NMOS and the P lines (gp, vbpc) through hv PMOS driven by g0, g0b, g1
 always conducts and is tied to gn, gp, vbnc and vbpc directly. Group 0's lines are fed from
 group 1's lines, and group 2's lines return to their rails through a series pair.
 
+Every switched group has a dummy MOS capacitor of its own N and P device size, which is switched
+onto gn and gp when the group turns off and held on its rail while the group conducts. The mirror
+OTA then drives close to the code 0 gate load in every step, and one pair of Miller capacitors
+serves all four. The dummies' switches are in series with the dummies only. The cascode lines
+have no dummies, because they are driven by the mirror's level shifters and not by the OTA.
+
 Results
 -------
 
@@ -220,16 +226,51 @@ every sample against 20 log10 of the nominal ratio is:
 
 With the 0.1 pF Miller capacitors now drawn, the steps at tt are 6.0242, 12.047 and 18.069 dB,
 and IM3 at code 3 at slow is -66.2 dBc (the mirror's own -73.8 dBc, replica margin 118 mV).
+With the dummy gate loads added, the steps at tt are 6.017, 12.037 and 18.056 dB (errors of
+-0.0036, -0.0045 and -0.0059 dB against the nominal ratio), and the quiescent power is 8.68 and
+7.35 mW at codes 0 and 3.
 
-The mirror's loops were checked in every step at tt on the schematic with 0.22 pF (``stab`` with
-``--at gain=1,2,3``): the worst phase margin is 68.4, 69.0 and 69.4 deg and the worst gain margin
-16.0, 14.0 and 12.6 dB at codes 1, 2 and 3, with the loop's crossing at 64, 75 and 81 MHz,
-against 70.1 deg, 18.8 dB and 52 MHz at code 0. Fewer replica units take gate capacitance off gn
-and gp, so the loop speeds up as the gain falls. With 0.1 pF (extracted conditioner) code 0 keeps
-69.1 deg and 16.8 dB at slow and 58.8 deg and 18.9 dB at fast, and code 3 at tt has 52.7 deg and
-9.85 dB, under the 10 dB that the stability rows ask in the default mode. The conflict with the
-model's mirror fit is recorded in ``doc/attempts/gain_step_mirror_loop.rst``. Code 2 at tt
-has 55.2 deg and 11.1 dB (crossing 108 MHz).
+The mirror loop's worst margins over in-phase and antiphase excitation, the quiescent point and
+both full-scale peaks are given below (``stab``, extracted conditioner unless marked schematic).
+The crossing is that of the quiescent point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - compensation
+     - code
+     - corner
+     - phase margin (deg)
+     - gain margin (dB)
+     - crossing (MHz)
+   * - 0.22 pF, no dummies (schematic)
+     - 0, 1, 2, 3
+     - tt
+     - 70.1, 68.4, 69.0, 69.4
+     - 18.8, 16.0, 14.0, 12.6
+     - 52, 64, 75, 81
+   * - 0.1 pF, no dummies
+     - 0
+     - slow, fast
+     - 69.1, 58.8
+     - 16.8, 18.9
+     - not recorded
+   * - 0.1 pF, no dummies
+     - 2, 3
+     - tt
+     - 55.2, 52.7
+     - 11.1, 9.85
+     - 108, 121
+   * - 0.1 pF with dummies
+     - 0, 3
+     - tt
+     - 65.99, 63.6
+     - 16.19, 16.78
+     - 68, 62
+
+Without the dummies, fewer replica units take gate capacitance off gn and gp, so the loop speeds
+up as the gain falls, and code 3 missed the 10 dB that the stability rows ask. The conflict with
+the model's mirror fit that this caused is recorded in ``doc/attempts/gain_step_mirror_loop.rst``.
 
 Design notes
 ------------
@@ -243,6 +284,13 @@ Mirror loop slowed, model's mirror fit over 0.3 dB
    stopped. The Miller capacitors are now 0.1 pF: fit error 0.262, 0.300 and 0.204 dB and
    model agreement 0.679, 0.642 and 0.685 dB at tt, slow and fast (``model``, extracted
    conditioner). The slow fit stands at its limit.
+
+Mirror loop faster in the lower steps
+   The mirror OTA drives the replicas' gates as well as its own output stage, so each group that
+   turned off took its gate capacitance off gn and gp, and code 3 crossed at 121 MHz with 9.85 dB
+   of gain margin (``stab``, tt, extracted conditioner, 0.1 pF). No Miller value held both this
+   margin and the model's mirror fit at slow. Dummy MOS capacitors of each group's size now take
+   the place of the group's gates when it turns off, and code 3 has 63.6 deg and 16.78 dB at tt.
 
 Stability testbench found no quiescent point
    After the replicas were split into groups, the cold start of the stability deck ended in

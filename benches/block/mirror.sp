@@ -4,6 +4,7 @@ mirror block testbench: dc gain, a to vo transfer, 2 MHz full-scale tone, supply
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../../cells/cap_bank.spice
+.include ../../cells/mode_bank.spice
 .include ../../cells/mirror_ota.spice
 .include ../../cells/mirror.spice
 .options method=gear reltol=1e-4
@@ -18,6 +19,15 @@ vt0 t0 0 0
 vt1 t1 0 {vsup}
 vt2 t2 0 {vsup}
 vt3 t3 0 0
+
+* wide 0, gain 0
+vwd wd 0 0
+vwdb wdb 0 {vsup}
+vg0 g0 0 0
+vg0b g0b 0 {vsup}
+vg1 g1 0 0
+vg1b g1b 0 {vsup}
+
 iib 0 ib 10u
 vcms cms 0 1.0
 
@@ -30,7 +40,7 @@ cdac a 0 1p
 vmeas vo vin 0
 vin vin 0 {vsup/2}
 
-xm vdda 0 a b b vo vcm cms ib en enb t0 t1 t2 t3 mirror
+xm vdda 0 a b b vo vcm cms ib en enb t0 t1 t2 t3 wd wdb g0 g0b g1 g1b mirror
 
 .control
 set num_threads=1

@@ -4,6 +4,7 @@ mirror block testbench: 4.5 MHz tone into the conditioner's input load, hd3 of t
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../../cells/cap_bank.spice
+.include ../../cells/mode_bank.spice
 .include ../../cells/bias.spice
 .include ../../cells/mirror_ota.spice
 .include ../../cells/mirror.spice
@@ -19,6 +20,15 @@ vt0 t0 0 {vsup*(code-2*floor(code/2))}
 vt1 t1 0 {vsup*(floor(code/2)-2*floor(code/4))}
 vt2 t2 0 {vsup*(floor(code/4)-2*floor(code/8))}
 vt3 t3 0 {vsup*floor(code/8)}
+
+* wide 0, gain 0
+vwd wd 0 0
+vwdb wdb 0 {vsup}
+vg0 g0 0 0
+vg0b g0b 0 {vsup}
+vg1 g1 0 0
+vg1b g1b 0 {vsup}
+
 vcms cms 0 1.0
 
 * bias and vcm from the macro's own bias block; the other outputs see a diode each
@@ -33,7 +43,7 @@ idac 0 a dc 0.25m sin(0.25m {0.25m*level} 4.5meg)
 rdac a 0 200k noisy=0
 cdac a 0 1p
 
-xm vdda 0 a b b vo vcm cms ib en enb t0 t1 t2 t3 mirror
+xm vdda 0 a b b vo vcm cms ib en enb t0 t1 t2 t3 wd wdb g0 g0b g1 g1b mirror
 
 * conditioner input: R1 to X, C1, and C2 with R2 to vcm; X follows the C2 R2 node as the
 * conditioner's follower holds it (follow=1), or stays at vcm (follow=0)

@@ -22,13 +22,38 @@ only variable tried.
      - 0.279 dB, 0.32 dB (over), not run
      - 67.7 deg, 17.7 dB
      - not run
-   * - 0.1 pF (kept)
+   * - 0.1 pF
      - 0.262, 0.300, 0.204 dB
      - not run at tt; 69.1 deg and 16.8 dB at slow, 58.8 deg and 18.9 dB at fast
      - 52.7 deg, 9.85 dB (under 10 dB), 121 MHz
+   * - 0.1 pF with dummy gate loads (kept)
+     - 0.260, 0.288 dB, not run
+     - 65.99 deg, 16.19 dB, 68 MHz
+     - 63.6 deg, 16.78 dB, 62 MHz
 
 Figures are from ``model`` and ``stab`` with the conditioner extracted, unless marked schematic.
 No single value holds the fit at slow and 10 dB of gain margin at code 3, so 0.1 pF was kept for
 the default mode's locked rows, and the code 3 gain margin stands at 9.85 dB. A capacitance that
 is switched onto gn and gp as the groups switch off, so that the loop sees the same gate load in
-every step, is the change that addresses the cause. It was not built.
+every step, is the change that addresses the cause.
+
+Dummy gate loads
+----------------
+
+The mirror now carries a dummy MOS capacitor for each switched group, of the group's own N and P
+device size, switched onto gn and gp when the group turns off and held on its rail otherwise.
+Dummy 0 (60 units) is on when g0 or g1 is high, dummy 1 (30 units) when g1 is high and dummy 2
+(15 units) when both are. Each dummy's switch is in series with the dummy only, so no
+conducting unit sees it. The cascode lines were left as they are, since the OTA does not drive
+them. With the 0.1 pF Miller capacitors unchanged, the loop at code 3 moved from 52.7 deg,
+9.85 dB and a 121 MHz crossing to 63.6 deg, 16.78 dB and 62 MHz (``stab``, tt, extracted
+conditioner). The dummy in strong inversion at zero drain voltage has the whole channel
+capacitance, against about two thirds for a unit in saturation, so code 3 loads gn and gp a
+little more than code 0 does.
+
+The default mode's model figures held: mirror fit 0.260 dB at tt and 0.288 dB at slow, model
+agreement 0.38 and 0.44 dB (``model``, extracted conditioner). In the wide mode the model
+testbench stopped at the mirror fit at both corners (0.49 dB at tt, 0.52 dB at slow).
+The steps at tt moved by less than 0.011 dB, to 6.017, 12.037 and 18.056 dB (``gain_steps``,
+extracted conditioner).
+WIDEBASE
