@@ -97,10 +97,10 @@ xsq2c cp2 g0b sq2 vdda sg13_hv_pmos w=2u l=0.4u
 xsq2d sq2 g1b vdda vdda sg13_hv_pmos w=2u l=0.4u
 
 * gate load dummies
-* Each off group's gates leave gn and gp, and the mirror loop then sped up to 9.85 dB of gain
-* margin at code 3. A MOS capacitor of the group's own size is switched onto gn and gp as the
-* group turns off, so the first stage sees the code 0 load in every step. Its switches are in
-* series only with the dummy, and an unused dummy is held on its rail.
+* An off group takes its gate capacitance off gn and gp, and without these the mirror loop had
+* 9.85 dB of gain margin at code 3 (stab, tt, extracted conditioner). A MOS capacitor of the
+* group's own size takes its place, so the mirror OTA sees the code 0 load in every step.
+* The switches are in series with the dummy only, and an unused dummy is held on its rail.
 xdn0 vss dn0 vss vss sg13_hv_nmos w=34.2u l=2u ng=60        $ as xrn
 xdp0 vdda dp0 vdda vdda sg13_hv_pmos w=68.4u l=1.05u ng=60   $ as xrp
 xdn1 vss dn1 vss vss sg13_hv_nmos w=17.1u l=2u ng=30        $ as xrn1

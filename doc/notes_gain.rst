@@ -228,11 +228,15 @@ With the 0.1 pF Miller capacitors now drawn, the steps at tt are 6.0242, 12.047 
 and IM3 at code 3 at slow is -66.2 dBc (the mirror's own -73.8 dBc, replica margin 118 mV).
 With the dummy gate loads added, the steps at tt are 6.017, 12.037 and 18.056 dB (errors of
 -0.0036, -0.0045 and -0.0059 dB against the nominal ratio), and the quiescent power is 8.68 and
-7.35 mW at codes 0 and 3.
+7.35 mW at codes 0 and 3. IM3 at code 3 at slow is -62.1 dBc (the mirror's own -66.5 dBc,
+replica margin 118 mV), 4 dB worse than without them. The dummies' gate charge must be delivered
+by the OTA's first stage, as the units' own is at code 0.
 
 The mirror loop's worst margins over in-phase and antiphase excitation, the quiescent point and
 both full-scale peaks are given below (``stab``, extracted conditioner unless marked schematic).
-The crossing is that of the quiescent point.
+The crossing is that of the quiescent point. The block testbench rows are from
+``benches/block/mirror_loop.sp`` at the corner's models, supply and temperature, with the loop
+broken at b.
 
 .. list-table::
    :header-rows: 1
@@ -267,6 +271,12 @@ The crossing is that of the quiescent point.
      - 65.99, 63.6
      - 16.19, 16.78
      - 68, 62
+   * - 0.1 pF with dummies (block testbench, schematic)
+     - 3
+     - slow, fast
+     - 65.1, 63.9
+     - 16.7, 19.0
+     - 78, 44
 
 Without the dummies, fewer replica units take gate capacitance off gn and gp, so the loop speeds
 up as the gain falls, and code 3 missed the 10 dB that the stability rows ask. The conflict with
@@ -291,6 +301,8 @@ Mirror loop faster in the lower steps
    of gain margin (``stab``, tt, extracted conditioner, 0.1 pF). No Miller value held both this
    margin and the model's mirror fit at slow. Dummy MOS capacitors of each group's size now take
    the place of the group's gates when it turns off, and code 3 has 63.6 deg and 16.78 dB at tt.
+   The cost is linearity in the lower steps, where the mirror's own IM3 at code 3 and slow went
+   from -73.8 to -66.5 dBc (``im3_step``), close to the -65.7 dBc of code 0 (``im3``, slow, 0.1 pF).
 
 Stability testbench found no quiescent point
    After the replicas were split into groups, the cold start of the stability deck ended in

@@ -32,8 +32,8 @@ only variable tried.
      - 63.6 deg, 16.78 dB, 62 MHz
 
 Figures are from ``model`` and ``stab`` with the conditioner extracted, unless marked schematic.
-No single value holds the fit at slow and 10 dB of gain margin at code 3, so 0.1 pF was kept for
-the default mode's locked rows, and the code 3 gain margin stands at 9.85 dB. A capacitance that
+Without dummies, no single value held the fit at slow and 10 dB of gain margin at code 3, so
+0.1 pF was kept for the default mode's locked rows, and the code 3 gain margin stood at 9.85 dB. A capacitance that
 is switched onto gn and gp as the groups switch off, so that the loop sees the same gate load in
 every step, is the change that addresses the cause.
 
@@ -47,13 +47,38 @@ Dummy 0 (60 units) is on when g0 or g1 is high, dummy 1 (30 units) when g1 is hi
 conducting unit sees it. The cascode lines were left as they are, since the OTA does not drive
 them. With the 0.1 pF Miller capacitors unchanged, the loop at code 3 moved from 52.7 deg,
 9.85 dB and a 121 MHz crossing to 63.6 deg, 16.78 dB and 62 MHz (``stab``, tt, extracted
-conditioner). The dummy in strong inversion at zero drain voltage has the whole channel
-capacitance, against about two thirds for a unit in saturation, so code 3 loads gn and gp a
-little more than code 0 does.
+conditioner). A dummy at zero drain voltage has the whole channel capacitance, against
+about two thirds for a unit in saturation, so code 3 loads gn and gp a little more than code 0
+does, and its crossing is the lower (62 against 68 MHz).
 
 The default mode's model figures held: mirror fit 0.260 dB at tt and 0.288 dB at slow, model
 agreement 0.38 and 0.44 dB (``model``, extracted conditioner). In the wide mode the model
 testbench stopped at the mirror fit at both corners (0.49 dB at tt, 0.52 dB at slow).
 The steps at tt moved by less than 0.011 dB, to 6.017, 12.037 and 18.056 dB (``gain_steps``,
-extracted conditioner).
-WIDEBASE
+extracted conditioner). IM3 at code 3 at slow went from -66.2 to -62.1 dBc and the mirror's own
+from -73.8 to -66.5 dBc (``im3_step``, extracted conditioner), against the specification's
+-50 dBc. The dummies' gate charge must be delivered by the OTA's first stage, as the units' own
+is at code 0.
+The wide-mode fit miss predates the dummies, since the design before them gives 0.48 dB at tt
+(``model --at wide=1``, extracted conditioner), so the dummies do not cause it.
+
+Code 3 at slow and fast was run only in the mirror's block testbench (``mirror_loop.sp`` with the
+gain pins at code 3, the corner's models, supply and temperature, schematic, loop broken at b).
+Its worst margins over the three DAC currents are given below, and ``stab`` was not run at these
+corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code 0
+     - code 3
+   * - tt
+     - 66.9 deg, 16.3 dB, 69 MHz
+     - 64.9 deg, 17.1 dB, 62 MHz
+   * - slow
+     - 68.7 deg, 14.7 dB, 86 MHz (two of three currents)
+     - 65.1 deg, 16.7 dB, 78 MHz
+   * - fast
+     - 65.3 deg, 18.9 dB, 49 MHz
+     - 63.9 deg, 19.0 dB, 44 MHz
