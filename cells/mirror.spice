@@ -109,13 +109,13 @@ xdn2 vss dn2 vss vss sg13_hv_nmos w=8.55u l=2u ng=15        $ as xrn2
 xdp2 vdda dp2 vdda vdda sg13_hv_pmos w=17.1u l=1.05u ng=15   $ as xrp2
 
 * dummy 0 on with g0 or g1
-xtn0a gn g0 dn0 vss sg13_hv_nmos w=4u l=0.45u
+xtn0a gn g0 dn0 vss sg13_hv_nmos w=4u l=0.45u           $ as xsn1
 xtn0b gn g1 dn0 vss sg13_hv_nmos w=4u l=0.45u
-xtn0c dn0 g0b tn0 vss sg13_hv_nmos w=1u l=0.45u
+xtn0c dn0 g0b tn0 vss sg13_hv_nmos w=1u l=0.45u         $ hold only, as xsn1r
 xtn0d tn0 g1b vss vss sg13_hv_nmos w=1u l=0.45u
-xtp0a gp g0b dp0 vdda sg13_hv_pmos w=8u l=0.4u
+xtp0a gp g0b dp0 vdda sg13_hv_pmos w=8u l=0.4u          $ as xsp1
 xtp0b gp g1b dp0 vdda sg13_hv_pmos w=8u l=0.4u
-xtp0c dp0 g0 tp0 vdda sg13_hv_pmos w=2u l=0.4u
+xtp0c dp0 g0 tp0 vdda sg13_hv_pmos w=2u l=0.4u          $ hold only, as xsp1r
 xtp0d tp0 g1 vdda vdda sg13_hv_pmos w=2u l=0.4u
 
 * dummy 1 on with g1
@@ -125,11 +125,11 @@ xtp1 gp g1b dp1 vdda sg13_hv_pmos w=8u l=0.4u
 xtp1r dp1 g1 vdda vdda sg13_hv_pmos w=2u l=0.4u
 
 * dummy 2 on with g0 and g1
-xtn2a gn g0 tn2 vss sg13_hv_nmos w=2u l=0.45u
+xtn2a gn g0 tn2 vss sg13_hv_nmos w=2u l=0.45u           $ series pair, so twice xsn2a
 xtn2b tn2 g1 dn2 vss sg13_hv_nmos w=2u l=0.45u
 xtn2c dn2 g0b vss vss sg13_hv_nmos w=1u l=0.45u
 xtn2d dn2 g1b vss vss sg13_hv_nmos w=1u l=0.45u
-xtp2a gp g0b tp2 vdda sg13_hv_pmos w=4u l=0.4u
+xtp2a gp g0b tp2 vdda sg13_hv_pmos w=4u l=0.4u          $ series pair, so twice xsp2a
 xtp2b tp2 g1b dp2 vdda sg13_hv_pmos w=4u l=0.4u
 xtp2c dp2 g0 vdda vdda sg13_hv_pmos w=2u l=0.4u
 xtp2d dp2 g1 vdda vdda sg13_hv_pmos w=2u l=0.4u
