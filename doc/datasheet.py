@@ -70,6 +70,7 @@ NAMES = {
     "gain_step_6_mismatch": "gain step of code 1, mismatch samples",
     "gain_step_12_mismatch": "gain step of code 2, mismatch samples",
     "gain_step_18_mismatch": "gain step of code 3, mismatch samples", "im3_step_18": "two-tone IM3 in gain code 3",
+    "pm_mirror_gain3": "mirror loops in gain code 3, phase margin", "gm_mirror_gain3": "mirror loops in gain code 3, gain margin",
 }
 
 

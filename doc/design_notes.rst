@@ -683,6 +683,15 @@ Mirror loop slowed, model's mirror fit over 0.3 dB
    model agreement 0.679, 0.642 and 0.685 dB at tt, slow and fast (``model``, extracted
    conditioner). The slow fit stands at its limit.
 
+Mirror loop faster in the lower steps
+   The mirror OTA drives the replicas' gates as well as its own output stage, so each group that
+   turned off took its gate capacitance off gn and gp, and code 3 crossed at 121 MHz with 9.85 dB
+   of gain margin (``stab``, tt, extracted conditioner, 0.1 pF). No Miller value held both this
+   margin and the model's mirror fit at slow. Dummy MOS capacitors of each group's size now take
+   the place of the group's gates when it turns off, and code 3 has 63.6 deg and 16.78 dB at tt.
+   The cost is linearity in the lower steps, where the mirror's own IM3 at code 3 and slow went
+   from -73.8 to -66.5 dBc (``im3_step``), close to the -65.7 dBc of code 0 (``im3``, slow, 0.1 pF).
+
 Stability testbench found no quiescent point
    After the replicas were split into groups, the cold start of the stability deck ended in
    ngspice's transient fallback after minutes at tt, where it had converged by gmin stepping.
