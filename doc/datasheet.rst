@@ -150,6 +150,31 @@ at every code and corner from ``make records`` (doc/records, model). A code outs
 
 .. include:: trim_table.rst
 
+Modes
+-----
+
+Two static pins, level-shifted like the trim bits, select the reference transmitter's modes
+("A Low Out-of-Band Noise LTE Transmitter with Current-Mode Approach", sections II.A, II.B and
+III). wide halves C_M, C1 and C2 together, which doubles omega0 and the real pole and keeps Q, so
+the corner moves from 5 MHz (10 MHz channels) to 10 MHz (20 MHz channels). The trim code is chosen
+at 27 C for each mode and then held, as in the default mode. gain[1:0] switches groups of the
+mirror's replica units at their gates, so the mirror's ratio falls from 2 to 1, 0.5 and 0.25 and
+each step is a ratio of equal units. A group that turns off leaves a dummy gate load of its own
+size on the mirror amplifier's gate lines, so the mirror loop sees the same load in every step.
+The conditioner, its noise and its loops are the same in every step, so the output noise against
+the step's own full scale rises by 6 dB a step. The quiescent power falls by the replica current
+switched off.
+
+.. include:: modes.rst
+
+.. figure:: modes.png
+
+   Response at tt in both corner modes and in the four gain steps of the default corner (ac and
+   gain_steps testbenches, extracted core, CI run).
+
+The design of each mode, its switches and its testbenches are described in doc/wide_mode.rst and
+doc/gain_steps.rst.
+
 Wake-up and power-down
 ----------------------
 

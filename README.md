@@ -6,11 +6,15 @@ third-order Butterworth low-pass at 5 MHz in the current domain, and delivers a 
 a current-driven power mixer. A passive real pole and a class A/B mirror of gain two are followed by
 an active-inductor biquad, whose class A/B output of NMOS sinks has a differential gain of two, so
 the in-band current gain is four. A 1.2 V wake-up sequencer brings the macro out of a true power-down.
+Two static pins select the reference transmitter's modes: `wide` halves C_M, C1 and C2 for a 10 MHz
+corner (20 MHz channels), and `gain[1:0]` switches groups of the mirror's replica units for in-band
+steps of 0, -6, -12 and -18 dB (doc/wide_mode.rst, doc/gain_steps.rst).
 
 ```
          vddl domain                 |  vdda domain (sg13_hv, 3.3 V)
  en  --> wake_seq --> level_shift -->+--> bias_en, amp_en, out_en
  trim[3:0] -------->  level_shift -->+--> trim bits (C_M, C1, C2 banks)
+ wide, gain[1:0] -->  level_shift -->+--> bank halves, mirror replica groups
                                      |
  inp/inn --> [R_M, C_M] --> mirror (x2, class A/B) --> conditioner (folded 2N + 2P) --> outp/outn
  (DAC current)  real pole     boosted diode             active inductor biquad           (mixer)
@@ -138,4 +142,4 @@ takes about two minutes on two threads and leaves the GDS, databases and logs in
 | measure | measurement code used by the testbenches, tested in `tests` |
 | signoff | the configuration, the locked limits and the pending list |
 | tools | the gm/ID table generator and its tables, the finger merge, the model and transistor record tools |
-| doc | datasheet and its generator, model page, design review, design notes, the 4.5 MHz attempts (`doc/attempts`) and the records of `make records` (`doc/records`) |
+| doc | datasheet and its generator, model page, the corner mode and gain step pages, design review, design notes, the recorded attempts (`doc/attempts`) and the records of `make records` (`doc/records`) |
