@@ -21,41 +21,42 @@ module txfilter_va(vdda, vddl, vss, inp, inn, outp, outn, bias_en, amp_en, out_e
     electrical vi, p, f1, f2, x;
     branch (x, vss) drive;
 
-    // defaults are the typical corner's (tt, 3.3 V, 27 C, trim code 5), from the model testbench's tt run
+    // defaults are the typical corner's (tt, 3.3 V, 27 C, trim code 4), from the model testbench's tt run,
+    // and the wide mode's from its tt run in that mode
 
     // real pole and mirror
     parameter real r_m = 1598.6 from (0:inf);
-    parameter real c_m_bank = 1.9919e-11 from (0:inf);
-    parameter real v_b = 1.6232;
-    parameter real gain_m = 2.0506;
-    parameter real f_m = 1.6533e+08 from (0:inf);
-    parameter real q_m = 0.75177 from (0:inf);
-    parameter real tau_zm = 7.1562e-10;
+    parameter real c_m_bank = 1.9934e-11 from (0:inf);
+    parameter real v_b = 1.6233;
+    parameter real gain_m = 2.068;
+    parameter real f_m = 1.1283e+08 from (0:inf);
+    parameter real q_m = 0.66811 from (0:inf);
+    parameter real tau_zm = 3.0125e-10;
 
     // biquad and output
     parameter real r1 = 900.81 from (0:inf);
     parameter real r2 = 5593.7 from (0:inf);
-    parameter real c1_bank = 2.8423e-11 from (0:inf);
-    parameter real c2_bank = 7.1115e-12 from (0:inf);
-    parameter real c1_wire = 7.2537e-13;
-    parameter real c2_wire = 1.0693e-13;
-    parameter real c_p = 2.7755e-13 from [0:inf);
-    parameter real c_x = 1.6721e-13 from [0:inf);
-    parameter real gain_f = 1.0555;
-    parameter real f_f = 2.6565e+08 from (0:inf);
-    parameter real q_f = 0.37532 from (0:inf);
-    parameter real tau_zf = 1.5407e-09;
-    parameter real gain_out = 1.9925;
-    parameter real i_q = 0.00031457 from [0:inf);
+    parameter real c1_bank = 2.8438e-11 from (0:inf);
+    parameter real c2_bank = 7.128e-12 from (0:inf);
+    parameter real c1_wire = 1.0203e-12;
+    parameter real c2_wire = 1.9496e-13;
+    parameter real c_p = 4.2216e-13 from [0:inf);
+    parameter real c_x = 2.2584e-13 from [0:inf);
+    parameter real gain_f = 1.0338;
+    parameter real f_f = 3.0493e+08 from (0:inf);
+    parameter real q_f = 0.50793 from (0:inf);
+    parameter real tau_zf = 9.9638e-10;
+    parameter real gain_out = 1.9924;
+    parameter real i_q = 0.00033289 from [0:inf);
 
     // noise: OTA input voltage per side, replicas' differential output current
-    parameter real en2 = 2.2857e-17 from [0:inf);
-    parameter real irep2 = 2.7511e-22 from [0:inf);
+    parameter real en2 = 2.0621e-17 from [0:inf);
+    parameter real irep2 = 4.1733e-22 from [0:inf);
 
     // enable settling
-    parameter real tau_bias = 7.593e-08 from (0:inf);
-    parameter real tau_amp = 1.5768e-07 from (0:inf);
-    parameter real tau_out = 1.1391e-08 from (0:inf);
+    parameter real tau_bias = 7.4756e-08 from (0:inf);
+    parameter real tau_amp = 1.4567e-07 from (0:inf);
+    parameter real tau_out = 2.2282e-08 from (0:inf);
     parameter real logic_width = 0.03 from (0:inf);
 
     // wide mode: the banks' halves and their wiring, per unit of the trim scale
@@ -67,9 +68,9 @@ module txfilter_va(vdda, vddl, vss, inp, inn, outp, outn, bias_en, amp_en, out_e
     parameter real c_p_wide = 2.0476e-13 from [0:inf);
 
     // gain steps: the mirror's gain in codes 1 to 3 against code 0
-    parameter real step_1 = 0.5 from (0:1];
-    parameter real step_2 = 0.25 from (0:1];
-    parameter real step_3 = 0.125 from (0:1];
+    parameter real step_1 = 0.50014 from (0:1];
+    parameter real step_2 = 0.25008 from (0:1];
+    parameter real step_3 = 0.12506 from (0:1];
 
     parameter real r_scale = 1e3 from (0:inf);
 
