@@ -336,7 +336,7 @@ def figure_of(folder, name):
 
 def modes(spec, run, out):
     """Corner, gain, power, noise and IM3 in each mode at tt, from one run's testbench folders."""
-    wide = "tt_wide_1.0"
+    wide = "tt_wide_1"
     steps = spec / "gain_steps" / "tt"
     im3_step = figure_of(spec / "im3_step" / "tt", "im3_dbc")
     rows = [["wide 0, gain 0", "5 MHz (LTE10)", figure_of(spec / "ac" / "tt", "f3db_mhz"),
@@ -365,7 +365,7 @@ def modes(spec, run, out):
 def mode_response(spec, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for folder, label, colour in ((spec / "ac" / "tt", "wide 0", "tab:blue"),
-                                  (spec / "ac" / "tt_wide_1.0", "wide 1", "tab:green")):
+                                  (spec / "ac" / "tt_wide_1", "wide 1", "tab:green")):
         frequency, (gain,) = read_complex(folder / "ac_out.txt", 1)
         axes.semilogx(frequency / 1e6, 20 * np.log10(np.abs(gain)), color=colour,
                       label=f"{label}, gain 0, code {trim_code(folder)}")

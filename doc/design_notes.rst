@@ -647,6 +647,16 @@ Default corner still low at slow
    the top plate of the second half alone needs that half on its own TopMetal1 net in the C2
    array and a topology that C_M and C1 do not share.
 
+Band-edge HD3 lost to C2's mode switch at slow
+   The CI run of 2026-12-22 on commit 5522ede gave -37.61 dBc of HD3 for the full-scale 4.5 MHz
+   tone at slow (fullscale_4m5 testbench, extracted conditioner), against -52.11 dBc before the
+   banks were split, with -4.86 % of amplitude and -38.94 dBc of band-edge IM3. In the default
+   mode C2's switch carries half of C2 with its source on the p node, which swings about 0.5 V
+   about 1.5 V at the band edge, and its gate is at vdda, so at 3.0 V and -40 C it nears cut-off
+   at the top of the swing and the signal switches half of C2. A PMOS in parallel, gate on wd,
+   makes the switch a transmission gate: -51.94 dBc and -2.17 % against -35.19 dBc and -5.31 %
+   without it (schematic, slow). The gate is not yet drawn, and the rows stay open.
+
 Full-scale 9 MHz tone compressed
    The row fullscale_9m_wide misses at tt (-2.74 %, extracted core) and slow (-5.39 %, schematic),
    and meets at fast (-0.83 %). A tone at 0.1 of full scale read 0.74 % low at tt with the former 2
