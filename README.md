@@ -41,53 +41,64 @@ change are recorded in doc/design_notes.rst and doc/design_review.rst. outp sink
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), lists every row of the specification and of
 the project's own checks at every corner, with its source and run, and shows the main curves. The
-figures below come from the same run, the CI run of 2026-12-22 on commit a319095 (`.ci/run` in a
-fresh clone, `signoff run` on both configurations). The whole chain is simulated with the
-conditioner extracted from its layout (capacitance only) and the other blocks from their schematics.
-Each testbench chooses the trim code itself at 27 C and nominal supplies (5 at tt, 0 at slow, 11 at
-fast).
+figures below come from the same run, the CI run of 2026-12-22 on commit 5522ede (`.ci/run` in a
+fresh clone with an empty HOME, `signoff run` on both configurations). The whole chain is simulated
+with the conditioner extracted from its layout (capacitance only) and the other blocks from their
+schematics. Each testbench chooses the trim code itself at 27 C and nominal supplies (4 at tt, 0 at
+slow, 11 at fast in the default mode).
+
+That run ended with SIGNOFF PASS for the conditioner and SIGNOFF FAIL for txfilter, 41 of 49 rows
+met and the three fault cases caught, in 44.5 minutes. Three rows that it missed were not yet on the
+pending list: hd3_4m5 and hd3_9m_wide at slow, where the wide mode's C2 switch nears cut-off (design
+notes), and wake_peak at fast (1.0001 against 1.0). They were added to `signoff/pending` with their
+causes after the run, and no CI run has been made since.
 
 | row | limit | tt | slow | fast | testbench |
 |---|---|---|---|---|---|
-| in-band gain at 1 MHz | 11.79 to 12.29 dB | 12.01; ten mismatch samples (gain_typ) 11.86 to 12.18 | 12.08 | 11.86 | ac |
-| -3 dB corner (f3db) | 4.65 to 5.35 MHz | 4.94 | 5.07 | 4.91 | ac |
-| attenuation at 30 MHz | at least 40 dB | 44.8 | 45.1 | 44.2 | ac |
-| output noise at 30 MHz | at most -150 dBc/Hz | -153.80 | -155.67 | -151.80 | noise |
-| two-tone IM3 | at most -50 dBc | -60.8; five mismatch samples -70.7 to -58.4 | -59.2 | -63.2 | im3 |
-| quiescent power | at most 9 mW | 8.71 | | | power |
-| power-down current at 125 C | at most 2 uA | 0.49 | 0.41 | 0.68 | pd |
+| in-band gain at 1 MHz | 11.79 to 12.29 dB | 12.02; ten mismatch samples (gain_typ) 11.90 to 12.18 | 12.09 | 11.87 | ac |
+| -3 dB corner (f3db) | 4.65 to 5.35 MHz | 5.03 | 4.96 | 4.82 | ac |
+| attenuation at 30 MHz | at least 40 dB | 44.6 | 45.8 | 44.2 | ac |
+| output noise at 30 MHz | at most -150 dBc/Hz | -153.79 | -155.65 | -151.81 | noise |
+| two-tone IM3 | at most -50 dBc | -59.2; five mismatch samples -62.1 to -55.5 | -57.2 | -61.9 | im3 |
+| quiescent power | at most 9 mW | 8.68 | | | power |
+| power-down current at 125 C | at most 2 uA | 0.74 | 0.63 | 0.97 | pd |
 | wake-up to 1% | at most 3 us | 2.40 | 2.42 | 2.38 | wake |
-| full-scale 2 MHz amplitude | 1.88 to 2.12 mA | 1.987 | 2.003 | 1.951 | fullscale |
-| mirror loops, phase and gain margin | 45 deg, 10 dB | 72.5, 14.0 | 77.4, 14.6 | 66.6, 14.7 | stab |
-| conditioner loops | 45 deg, 10 dB | 55.4, 10.4 | 56.9, 10.3 | 55.3, 12.1 | stab |
-| common-mode loop | 45 deg, 10 dB | 77.4, 13.7 | 76.6, 13.0 | 78.7, 14.6 | stab |
+| full-scale 2 MHz amplitude | 1.88 to 2.12 mA | 1.994 | 2.007 | 1.956 | fullscale |
+| mirror loops, phase and gain margin | 45 deg, 10 dB | 66.0, 16.2 | 69.1, 16.9 | 58.7, 18.9 | stab |
+| conditioner loops | 45 deg, 10 dB | 55.4, 10.5 | 56.9, 10.4 | 55.4, 12.3 | stab |
+| common-mode loop | 45 deg, 10 dB | 77.4, 13.9 | 76.4, 12.9 | 78.6, 14.6 | stab |
 | bias start-up to 95% | at most 1 us | 0.38 | 0.41 | 0.37 | startup |
-| model against transistors, attenuation at 30 MHz | at most 1.5 dB | 0.53 | 0.54 | 0.59 | model |
-| sequencer testbench, failed checks | 0 | 0 of 59 | | | logic |
-| sequencer reset test, unknown outputs | 0 | 0 | | | logic |
-| sequencer layout: route violations, worst setup and hold slack | 0, at least 0 ns | 0, 28.96 ns, 0.113 ns | | | flow |
-| full-scale 4.5 MHz tone, HD3 (hd3_4m5) | at most -50 dBc | -54.3 | -52.1 | -56.9 | fullscale_4m5 |
-| full-scale 4.5 MHz tone, amplitude against the AC response (fullscale_4m5) | within 2 % | -1.44 | -2.56 (open) | -0.41 | fullscale_4m5 |
-| two tones at 4.0 and 4.4 MHz, IM3 (im3_edge) | at most -50 dBc | -48.6 (open); five mismatch samples -50.8 to -47.1 (open) | -47.3 (open) | -54.0 | im3_edge |
-| output noise at 30 MHz, drawn conditioner's configuration | at most -150 dBc/Hz | -153.80 | -155.67 | -151.80 | noise |
+| model against transistors, attenuation at 30 MHz | at most 1.5 dB | 0.35 | 0.40 | 0.39 | model |
+| sequencer testbench, reset test, layout | 0 failures, 0 unknowns, 0 violations | 0, 0, 0 (slack 28.96 and 0.113 ns) | | | logic, flow |
+| full-scale 4.5 MHz tone, HD3 (hd3_4m5) | at most -50 dBc | -52.5 | -37.6 (open) | -57.2 | fullscale_4m5 |
+| full-scale 4.5 MHz tone, amplitude (fullscale_4m5) | within 2 % | -1.73 | -4.86 (open) | -0.51 | fullscale_4m5 |
+| two tones at 4.0 and 4.4 MHz, IM3 (im3_edge) | at most -50 dBc | -46.9 (open); five samples -47.1 to -45.9 (open) | -38.9 (open) | -52.6 | im3_edge |
+| wake-up, largest output against the settled crest (wake_peak) | at most 1.0 | 1.0000 | 0.9989 | 1.0001 (open) | wake |
+| output noise at 30 MHz, drawn conditioner's configuration | at most -150 dBc/Hz | -153.79 | -155.65 | -151.81 | noise |
 
-The Verilog-A model (doc/model.rst) gives 45.32, 45.66 and 44.79 dB of attenuation at 30 MHz and
--153.86, -155.73 and -151.85 dBc/Hz of noise at 30 MHz at tt, slow and fast, beside the
-transistors' figures above (model testbench of `make records` on commit d731cb0, whose circuit is
-the same). The records of doc/records come from the same `make records`. The flow's slack is
-the worst of the slow and fast Liberty corners.
+The modes, from the same run:
 
-The project's own rows, from the same run: the operating points of the noise and stability
-testbenches move by at most 0.18 mV when left to settle for 2 us (noise_op, stab_op, at most 5 mV);
-the output's error at ready's rise is at most 0.021% (wake_ready, at most 1%); the largest output
-current during the wake-up is at most 1.0000 of the settled crest (wake_peak, at most 1.0). Three
-band-edge rows stay open in `signoff/pending`: the amplitude of the full-scale 4.5 MHz tone at slow
-and the two-tone IM3 at 4.0 and 4.4 MHz at tt and slow, with their four attempts in doc/attempts.
-The mirror's own IM3 inside the chain is -72.6, -67.8 and -77.8 dBc at tt, slow and fast, with its
-replicas at least 173 mV in saturation at the peaks (slow), and its own HD3 of the full-scale
-4.5 MHz tone -70.2, -64.4 and -80.3 dBc. HD3 and amplitude against frequency and
-level, the input impedance, the output compliance and the supply current by block are records of
-`make records` in doc/records.
+| row | limit | tt | slow | fast | testbench |
+|---|---|---|---|---|---|
+| wide mode: -3 dB corner (f3db_wide) | 9.3 to 10.7 MHz | 10.03 | 10.00 | 9.79 | ac |
+| wide mode: attenuation at 60 MHz | at least 40 dB | 44.9 | 47.1 | 43.1 | ac |
+| wide mode: output noise at 80 MHz | at most -150 dBc/Hz | -154.41 | -156.94 | -152.10 | noise |
+| wide mode: IM3 at 3.8 and 4.2 MHz | at most -50 dBc | -53.5 | -51.1 | -56.5 | im3 |
+| wide mode: full-scale 9 MHz HD3 (hd3_9m_wide) | at most -50 dBc | -56.8 | -47.9 (open) | -66.3 | fullscale_4m5 |
+| wide mode: full-scale 9 MHz amplitude (fullscale_9m_wide) | within 2 % | -2.88 (open) | -5.02 (open) | -1.19 | fullscale_4m5 |
+| wide mode: quiescent power | at most 9 mW at tt | 8.68 | | 15.40 (figure) | power |
+| wide mode: wake-up | at most 3 us | 2.40 | 2.40 | 2.38 | wake |
+| wide mode: model against transistors at 60 MHz | at most 1.5 dB | not measured (open) | not measured (open) | not measured (open) | model |
+| gain steps of codes 1, 2, 3 | 6.02, 12.04, 18.06 dB within 0.1 dB | 6.017, 12.04, 18.06; ten samples 5.998 to 6.039, 12.01 to 12.07, 18.02 to 18.09 | 6.015, 12.03, 18.05 | 6.018, 12.04, 18.06 | gain_steps |
+| IM3 in gain code 3 | at most -50 dBc | -67.6 | -62.2 | -73.4 | im3_step |
+| mirror loops in gain code 3 | 45 deg, 10 dB | 63.6, 16.8 | 66.6, 18.0 | 56.6, 19.3 | stab |
+
+The mode table of the datasheet gives the corner, gain, power, noise and IM3 in each mode at tt. The
+output noise at 30 MHz against each gain step's own full scale is -153.8, -147.8, -141.8 and
+-135.8 dBc/Hz for codes 0 to 3 at tt, and the quiescent power 8.68, 7.92, 7.54 and 7.35 mW.
+HD3 and amplitude against frequency and level, the input impedance, the output compliance and the
+supply current by block are records of `make records` in doc/records, made on an earlier circuit
+(commit d731cb0) and not rerun for the modes.
 
 The slow corner is ss, 3.0 V, -40 C with wcs passives, and the fast corner ff, 3.6 V, 125 C with bcs
 passives. The crossed corners of the specification's ranges are recorded in doc/design_notes.rst.
