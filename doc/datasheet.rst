@@ -144,7 +144,7 @@ The trim bits switch binary steps of the three capacitor banks together, so
 C(code) = C (0.815 + 0.03135 code) for C_M, C1 and C2 alike, and the corner frequency scales as
 1/C(code). The code is chosen once per part at 27 C and nominal supplies and then held over supply
 and temperature. The testbenches choose it the same way, by the code whose -3 dB corner lies
-nearest 5 MHz, and pick 5 at tt, 0 at slow and 12 at fast. The table gives the model's -3 dB corner
+nearest 5 MHz (10 MHz in the wide mode), and pick 4 at tt, 0 at slow and 11 at fast in the default mode. The table gives the model's -3 dB corner
 at every code and corner from ``make records`` (doc/records, model). A code outside 4.65 to
 5.35 MHz at its corner misses the f3db row.
 
@@ -220,14 +220,15 @@ Electrical characteristics
 Every row of the specification and of the project's own checks is listed with its limit and its
 figure at the three corners: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast
 (ff, 3.6 V, 125 C, bcs passives). All figures come from one run, the CI run of 2026-12-22 on commit
-a319095 (``signoff run`` on signoff/txfilter.toml and signoff/conditioner.toml). The power-down
+5522ede (``signoff run`` on signoff/txfilter.toml and signoff/conditioner.toml). The power-down
 current is taken at 125 C at every process corner. "Extracted core" means the whole chain with the
 conditioner simulated from its extracted layout (capacitance only) and the other blocks from their
 schematics. Rows with samples list the range of the mismatch samples at tt. The sequencer's
 testbench and flow run once, with no corner, and the flow's slack is the worst of the kit's slow
-(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. Three band-edge rows
-are open: the amplitude of the full-scale 4.5 MHz tone at slow and the two-tone IM3 at 4.0 and
-4.4 MHz at tt and slow, with their attempts in doc/attempts. The model's own figures beside the
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. The rows still open
+are listed in signoff/pending with their causes: the band-edge rows at slow, where the wide mode's
+C2 switch nears cut-off and adds to the follower's band-edge error, the 9 MHz rows of the wide mode,
+wake_peak at fast, and the model's wide-mode row, which its mirror fit stops. The model's own figures beside the
 transistors' are in doc/model.rst.
 
 .. include:: characteristics.rst
