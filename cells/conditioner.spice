@@ -15,8 +15,8 @@ xr2_n pn vcm vss rppd w=1u l=21.5u
 * followers, each output stage absorbs its R1 current
 * x is the output stage alone and xfb the R1 end with the inverting input; the top ties
 * them, so the loop can be opened between them and both feedback paths are seen
-xota_p vdda vss pp xfbp xp gn_p gp_p ib_p en enb conditioner_ota
-xota_n vdda vss pn xfbn xn gn_n gp_n ib_n en enb conditioner_ota
+xota_p vdda vss pp xfbp xp gn_p gp_p ib_p en enb pb_p conditioner_ota
+xota_n vdda vss pn xfbn xn gn_n gp_n ib_n en enb pb_n conditioner_ota
 
 * folded output
 * Each output sinks 2 x the n current of one side and 2 x the p current of the other,
@@ -41,7 +41,8 @@ xqo qc oen vdda vdda sg13_hv_pmos w=2u l=0.4u ng=2           $ p cascodes off un
 
 * turnarounds, p current of side p into outp and of side n into outn
 * The diode and the output device see the same current through equal cascodes, so their
-* drains match at every level; a shared cascode with the n replica would not.
+* drains match while both cascodes are saturated; a shared cascode with the n replica would not.
+* At low current the diode's cascode has only tq - tm across it and leaves saturation first.
 xmt_p tm_p tq_p vss vss sg13_hv_nmos w=100u l=1u ng=10
 xmtc_p tq_p rc_p tm_p vss sg13_hv_nmos w=200u l=0.45u ng=20
 xmu_p su_p tq_p vss vss sg13_hv_nmos w=100u l=1u ng=10
@@ -57,17 +58,16 @@ xtq_n tq_n oenb vss vss sg13_hv_nmos w=2u l=0.45u
 
 * replica cascode gates
 * A copy of the amplifier's output cascode gate line sets each, so the replica and the output
-* nmos get nearly the same drain voltage at every corner.
-xsr0_p vr_p enb vdda vdda sg13_hv_pmos w=2u l=0.4u
-xsr1_p vr_p vbr_p vss rppd w=0.5u l=315u                   $ 160 kOhm, about 10 uA
+* nmos get nearly the same drain voltage at every corner. The copy takes its current from pb,
+* as xmb9 does, so it also tracks the amplifier's line over supply and temperature.
+xsr0_p vbr_p pb_p vdda vdda sg13_hv_pmos w=4u l=1u         $ as xmb9, 11 uA
 xsr2_p vbr_p vbr_p dr_p vss sg13_hv_nmos w=14u l=0.45u        $ xdc2
 xsr3_p dr_p vss vss rppd w=0.5u l=108u                     $ xrc
 xsr4_p vbr_p vss cap_cmim w=18u l=18u
 xsw1_p rc_p oen vbr_p vss sg13_hv_nmos w=2u l=0.45u
 xsw2_p rc_p oenb vss vss sg13_hv_nmos w=2u l=0.45u         $ replica off unless oen
 
-xsr0_n vr_n enb vdda vdda sg13_hv_pmos w=2u l=0.4u
-xsr1_n vr_n vbr_n vss rppd w=0.5u l=315u
+xsr0_n vbr_n pb_n vdda vdda sg13_hv_pmos w=4u l=1u
 xsr2_n vbr_n vbr_n dr_n vss sg13_hv_nmos w=14u l=0.45u
 xsr3_n dr_n vss vss rppd w=0.5u l=108u
 xsr4_n vbr_n vss cap_cmim w=18u l=18u

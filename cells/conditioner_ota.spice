@@ -1,9 +1,9 @@
-.subckt conditioner_ota vdda vss inp inm out gn gp ib en enb
+.subckt conditioner_ota vdda vss inp inm out gn gp ib en enb pb
 
 * bias lines
 xmb0 ib ib vss vss sg13_hv_nmos w=12u l=1u               $ 10 uA in, low density for the tail's vdsat
 xmb1 pb ib vss vss sg13_hv_nmos w=12u l=1u              $ 10 uA
-xmb2 pb pb vdda vdda sg13_hv_pmos w=4u l=1u              $ 11 uA, reference of the folding sources
+xmb2 pb pb vdda vdda sg13_hv_pmos w=4u l=1u              $ 11 uA, reference of the folding sources and the replica lines
 xmb3 vcp ib vss vss sg13_hv_nmos w=12u l=1u
 xmb4 vcp vcp vdda vdda sg13_hv_pmos w=0.8u l=1u          $ folding nodes 0.45 V below vdda, xm3 and xm4 out of triode
 xmb5 vcn pb vdda vdda sg13_hv_pmos w=4u l=1u

@@ -47,7 +47,8 @@ ROW_SOURCES = {"logic_reset": "RTL"}
 
 NAMES = {
     "noise_30m": "output noise at 30 MHz", "atten_30m": "attenuation at 30 MHz", "f3db": "-3 dB corner",
-    "im3": "two-tone IM3", "im3_mismatch": "two-tone IM3, mismatch samples", "power_q": "quiescent power",
+    "im3": "two-tone IM3", "im3_mismatch": "two-tone IM3, mismatch samples",
+    "im3_low_hot": "two-tone IM3 at 3.0 V and 125 C", "power_q": "quiescent power",
     "pd_current": "power-down current at 125 C", "wake": "wake-up to 1%", "im3_stretch": "two-tone IM3, stretch",
     "noise_30m_stretch": "output noise at 30 MHz, stretch", "gain_typ": "in-band gain at 1 MHz, mismatch samples",
     "fullscale": "full-scale 2 MHz amplitude", "pm_mirror": "mirror loops, phase margin",

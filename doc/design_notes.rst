@@ -195,6 +195,31 @@ Conditioner loop at 46.6 deg at the full-scale peaks
    120 um, which gives 60.6 deg on the schematic against 51.8 deg, and the tail's headroom comes
    from its lower density instead (above).
 
+IM3 -48.5 dBc at ss, 3.0 V and 125 C
+   The crossing of the low supply and the hot end on ss with wcs passives gave -48.5 dBc (im3
+   testbench, extracted core, trim code 0), against -51.1 dBc at tt and -53.9 dBc at ff at the
+   same supply and temperature. On ss at 125 C the schematic gave -48.8 dBc at 3.0 V and -53.6 dBc
+   at 3.3 V. The row im3_low_hot now runs the crossing on every process corner. With the conditioner alone moved to 3.3 V (a hand run of the
+   testbench's deck on the schematic) IM3 fell from -48.8 to -51.6 dBc, while the mirror, bias,
+   cmfb or level shifters moved alone changed it by 1 dB or less. Saving every device's current in
+   that deck showed where. The R1 current carried -53.7 dBc of intermodulation against the output
+   tone, and the N replicas' error against twice the output NMOS another -57.1 dBc, in phase with
+   it. The replica's drain sat at 0.40 to 0.60 V over the swing and the output NMOS's at 0.63 to
+   0.87 V. The replica cascode gate line took its current through a 160 kOhm rppd from vdda, so it
+   fell with the supply and the wcs resistors, while the amplifier's own line follows the bias
+   current, which rises at 125 C. The copy is now fed by a PMOS equal to xmb9 on the amplifier's
+   pb, so both lines carry the same current. In the same deck the replica follows the output NMOS
+   within 20 mV, its error falls to -75.8 dBc and IM3 reads -54.4 dBc. On the extracted core
+   (``signoff sim signoff/txfilter.toml im3``, each corner) the crossing reads -54.0 dBc at slow,
+   -56.8 dBc at tt and -59.1 dBc at fast. The plain rows moved by about 1 dB the other way (-58.6,
+   -56.2 and -60.2 dBc at tt, slow and fast), because the old replica error had partly cancelled
+   the R1 current's own products at those corners. The rest of the supply dependence lies in the
+   mirror, whose N replica enters triode by 77 mV at v_in's valley of 0.88 V at the crossing, so
+   the mirror's own IM3 is -58.1 dBc there against -63.7 dBc at 3.3 V. The wake testbench's peak
+   share, open at fast with 1.0001, reads 0.9996 at fast, 0.9992 at tt and 0.9983 at slow after the
+   change. The copy line now takes 0.2 to 0.3 us after out_en to bring the replica ratio within 1 %
+   (reduced testbench of the output stage), which may soften the turn-on, but that was not traced.
+
 Bias, cmfb and level shifter
 ----------------------------
 
@@ -425,8 +450,8 @@ Sequencer in d_cosim runs once
    trim search, the settled reference and the wake-up in separate ngspice processes.
 
 Crossed corners
-   Run once outside CI on 2026-12-21, with the mirror of this revision and the extracted
-   conditioner, by ``signoff sim`` on a scratch copy of ``signoff/txfilter.toml`` that adds six
+   Run once outside CI on 2026-12-21 on commit f055fc9, with the extracted conditioner, by
+   ``signoff sim`` on a scratch copy of ``signoff/txfilter.toml`` that adds six
    corners: sf and fs (3.3 V, 27 C, typical passives), ss with bcs passives (3.0 V, -40 C), ff with
    wcs passives (3.6 V, 125 C), ff at 3.0 V and 125 C with bcs passives (ff low) and ss at 3.6 V and
    -40 C with wcs passives (ss high). The testbenches were ac, stab, im3 (the plain deck with its
@@ -473,7 +498,8 @@ Crossed corners
 
    Margins are in degrees and dB, the worst over the quiescent point and both full-scale peaks;
    every operating point moved by less than 1 uV in its 2 us check. Every row of the
-   specification holds at every crossed corner. What failed: first, the fs runs of ac and stab
+   specification held at every crossed corner on that commit. These six crossings have not been
+   run since the band-edge work, the modes and the gain steps. What failed: first, the fs runs of ac and stab
    stopped when a power-up transient's time step collapsed at inp; the same power-up over 4 us in
    place of 6 us passed (by hand), so the settling runs now try three step limits, and later trim
    trials start from the first trial's state, with a power-up only where that stalls. Second, at ff low the stability testbench stopped: the
@@ -490,9 +516,11 @@ Crossed corners
    the limit but short of the 3 dB target; the mirror's share is -61.1 dBc there, so the
    conditioner's class A/B law sets it.
 
-   A seventh crossing, ss at 3.0 V and 125 C with wcs passives, was run afterwards with the trim
-   plate ties (im3 testbench, extracted conditioner, ``signoff sim`` on a scratch configuration
-   with that corner added): IM3 -51.4 dBc, the mirror's own -61.9 dBc, and the mirror replicas'
+   A seventh crossing, ss at 3.0 V and 125 C with wcs passives, is now the im3_low_hot row, which
+   the sign-off run takes on every process corner. Its figures on the circuit as it stands are in
+   the datasheet and below. On 2026-12-21, before commit b0daf12 and with the trim plate ties
+   (im3 testbench, extracted conditioner, ``signoff sim`` on a scratch configuration with that
+   corner added), it gave IM3 -51.4 dBc, the mirror's own -61.9 dBc, and the mirror replicas'
    margin 42 mV, under the 50 mV design target. The five mismatch samples that the testbench's
    sampled row adds there gave -52.5 to -49.99 dBc in the first run, the worst with a 23 mV
    margin, and -53.1 to -50.7 dBc with 23 to 45 mV when rerun just before the fix below.
@@ -505,9 +533,9 @@ Crossed corners
    vcm and the replica's source saved). The diode now has 5 um. The quiescent vbnc then sits 16 mV
    over vcm at the crossing and 18 mV over at fast (operating points of the im3 decks), and 22 mV
    over at tt (the ac testbench's settled node sets), so xrn takes headroom that xrnc did not need.
-   The unchanged P replica xrp now sets the margin at the crossing, and xrnc at fast. One attempt
-   was made. Figures from the im3 testbench (extracted conditioner), before from this revision's
-   runs except at tt and fast, which come from the sign-off run in the README:
+   The unchanged P replica xrp then set the margin at the crossing, and xrnc at fast. One attempt
+   was made. Figures from the im3 testbench (extracted conditioner) on commit b0daf12, before from
+   that commit's own runs except at tt and fast, which come from the sign-off run of that day:
 
    .. list-table::
       :header-rows: 1
@@ -531,7 +559,7 @@ Crossed corners
         - -57.0 (-76.2) dBc, at least 150 mV
         - -57.0 (-76.4) dBc, 238 mV
 
-   The other rows after the change (``signoff sim`` on this revision, extracted conditioner):
+   The other rows after the change (``signoff sim`` on commit b0daf12, extracted conditioner):
 
    .. list-table::
       :header-rows: 1
@@ -571,6 +599,15 @@ Crossed corners
 
    The power-down figure at tt is the same with the 10 um diode (0.47 uA in both runs). The
    gain_typ mismatch samples and the fullscale_4m5 and startup testbenches were not rerun.
+
+   The gain steps' longer replica units have since taken that margin back. On the circuit as it
+   stands the mirror's N replica xrn enters triode by 77 mV at v_in's valley of 0.88 V at the
+   crossing, and the mirror's own IM3 is -58.1 dBc there, while the macro's IM3 at the crossing
+   reads -54.0 dBc at slow, -56.8 dBc at tt and -59.1 dBc at fast (im3 testbench, extracted
+   conditioner, ``signoff sim`` after the replica line change of "IM3 -48.5 dBc at ss, 3.0 V and
+   125 C"). Five mismatch samples at the slow crossing give -55.6 to -52.9 dBc,
+   with that replica 81 to 92 mV into triode. The wide mode at the same crossing gives -50.5 dBc at
+   slow (-46.5 dBc before the change), and no row holds the wide mode there.
 
 Modes
 -----

@@ -267,7 +267,6 @@ def build_rows(devices):
     # resistors; R1 and R2 sit in the centre block
     row = Row(devices, "r")
     row.space(1.0)
-    row.resistor("vr", "vbr", 0.5, 315, segments=15)
     row.resistor("dr", "vss", 0.5, 108, segments=6)
     row.resistor("dc", "vss", 0.5, 108, segments=6)
     row.resistor("gn", "gnz", 2, 1.4)
@@ -430,7 +429,7 @@ def build_rows(devices):
     row.segment(1, 0.4, ["pb", "vdda"], ["en"])
     row.segment(1, 0.4, ["vcp", "vdda", "vbp"], ["en", "en"])
     row.segment(2, 0.4, ["vdda", "gp"], ["en"])
-    row.segment(2, 0.4, ["vdda", "vr"], ["enb"])
+    row.segment(4, 1, ["vdda", "vbr"], ["pb"])
     row.segment(1, 0.4, ["vdda", "qc"], ["oen"])
     row.tap(4)
     # ties of the off trim steps' bottom plates to vi, one finger for C1's step and one for C2's

@@ -34,29 +34,29 @@ module txfilter_va(vdda, vddl, vss, inp, inn, outp, outn, bias_en, amp_en, out_e
     parameter real tau_zm = 3.0125e-10;
 
     // biquad and output
-    parameter real r1 = 900.81 from (0:inf);
+    parameter real r1 = 900.8 from (0:inf);
     parameter real r2 = 5593.7 from (0:inf);
     parameter real c1_bank = 2.8438e-11 from (0:inf);
     parameter real c2_bank = 7.128e-12 from (0:inf);
-    parameter real c1_wire = 1.0203e-12;
-    parameter real c2_wire = 1.9496e-13;
-    parameter real c_p = 4.2216e-13 from [0:inf);
-    parameter real c_x = 2.2584e-13 from [0:inf);
-    parameter real gain_f = 1.0338;
-    parameter real f_f = 3.0493e+08 from (0:inf);
-    parameter real q_f = 0.50793 from (0:inf);
-    parameter real tau_zf = 9.9638e-10;
-    parameter real gain_out = 1.9924;
-    parameter real i_q = 0.00033289 from [0:inf);
+    parameter real c1_wire = 1.0205e-12;
+    parameter real c2_wire = 1.9433e-13;
+    parameter real c_p = 4.2049e-13 from [0:inf);
+    parameter real c_x = 2.2642e-13 from [0:inf);
+    parameter real gain_f = 1.0337;
+    parameter real f_f = 3.0559e+08 from (0:inf);
+    parameter real q_f = 0.50926 from (0:inf);
+    parameter real tau_zf = 9.9348e-10;
+    parameter real gain_out = 1.9953;
+    parameter real i_q = 0.00033353 from [0:inf);
 
     // noise: OTA input voltage per side, replicas' differential output current
-    parameter real en2 = 2.0621e-17 from [0:inf);
-    parameter real irep2 = 4.1733e-22 from [0:inf);
+    parameter real en2 = 2.0624e-17 from [0:inf);
+    parameter real irep2 = 4.1773e-22 from [0:inf);
 
     // enable settling
-    parameter real tau_bias = 7.4756e-08 from (0:inf);
-    parameter real tau_amp = 1.4567e-07 from (0:inf);
-    parameter real tau_out = 2.2282e-08 from (0:inf);
+    parameter real tau_bias = 7.4505e-08 from (0:inf);
+    parameter real tau_amp = 1.4616e-07 from (0:inf);
+    parameter real tau_out = 3.0686e-08 from (0:inf);
     parameter real logic_width = 0.03 from (0:inf);
 
     // wide mode: the banks' halves and their wiring, per unit of the trim scale

@@ -13,7 +13,7 @@ venb enb 0 0
 
 * follower, R1 noiseless so only the amplifier is seen
 vinp inp 0 1.5 ac 1
-xota vdda 0 inp out out gn gp ib en enb conditioner_ota
+xota vdda 0 inp out out gn gp ib en enb pb conditioner_ota
 rl out vi 900 noisy=0
 cl vi 0 28.3p
 

@@ -17,7 +17,7 @@ venb enb 0 0
 * At the x extremes of a tone the stage current crosses zero, so the sweep runs unloaded;
 * iload adds a steady sink current for the peaks.
 vinp inp 0 {vcm}
-xota vdda 0 inp out out gn gp ib en enb conditioner_ota
+xota vdda 0 inp out out gn gp ib en enb pb conditioner_ota
 iout out 0 {iload}
 xmr sr gn 0 0 sg13_hv_nmos w=100u l=0.5u ng=10
 vsr sr 0 0.55
