@@ -220,7 +220,7 @@ Electrical characteristics
 Every row of the specification and of the project's own checks is listed with its limit and its
 figure at the three corners: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast
 (ff, 3.6 V, 125 C, bcs passives). All figures come from one run, the CI run of 2026-12-22 on commit
-5522ede (``signoff run`` on signoff/txfilter.toml and signoff/conditioner.toml). The power-down
+c14d79d (``signoff run`` on signoff/txfilter.toml and signoff/conditioner.toml). The power-down
 current is taken at 125 C at every process corner. The quiescent power is the power drawn from
 vdda and vddl. It does not include the dc current that outp and outn sink from the mixer's supply
 at the quiescent point. "Extracted core" means the whole chain with the
@@ -230,7 +230,8 @@ testbench and flow run once, with no corner, and the flow's slack is the worst o
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. The rows still open
 are listed in signoff/pending with their causes: the band-edge rows at slow, where the wide mode's
 C2 switch nears cut-off and adds to the follower's band-edge error, the 9 MHz rows of the wide mode,
-wake_peak at fast, and the model's wide-mode row, which its mirror fit stops. The model's own figures beside the
+and the model's wide-mode row, which its mirror fit stops. The row im3_low_hot takes the two-tone
+test at 3.0 V and 125 C on each process corner with its passives. The model's own figures beside the
 transistors' are in doc/model.rst.
 
 .. include:: characteristics.rst
@@ -288,4 +289,5 @@ Layout
 
 .. figure:: conditioner_layout.png
 
-   The conditioner, both halves with their OTAs, trim banks and replicas (``make layout``), about 0.145 mm^2.
+   The conditioner, both halves with their OTAs, trim banks and replicas (``make layout``), 0.160 mm^2
+   (``conditioner.area_um2``, CI run).

@@ -197,28 +197,29 @@ Conditioner loop at 46.6 deg at the full-scale peaks
 
 IM3 -48.5 dBc at ss, 3.0 V and 125 C
    The crossing of the low supply and the hot end on ss with wcs passives gave -48.5 dBc (im3
-   testbench, extracted core, trim code 0), against -51.1 dBc at tt and -53.9 dBc at ff at the
-   same supply and temperature. On ss at 125 C the schematic gave -48.8 dBc at 3.0 V and -53.6 dBc
-   at 3.3 V. The row im3_low_hot now runs the crossing on every process corner. With the conditioner alone moved to 3.3 V (a hand run of the
-   testbench's deck on the schematic) IM3 fell from -48.8 to -51.6 dBc, while the mirror, bias,
-   cmfb or level shifters moved alone changed it by 1 dB or less. Saving every device's current in
-   that deck showed where. The R1 current carried -53.7 dBc of intermodulation against the output
-   tone, and the N replicas' error against twice the output NMOS another -57.1 dBc, in phase with
-   it. The replica's drain sat at 0.40 to 0.60 V over the swing and the output NMOS's at 0.63 to
-   0.87 V. The replica cascode gate line took its current through a 160 kOhm rppd from vdda, so it
-   fell with the supply and the wcs resistors, while the amplifier's own line follows the bias
-   current, which rises at 125 C. The copy is now fed by a PMOS equal to xmb9 on the amplifier's
-   pb, so both lines carry the same current. In the same deck the replica follows the output NMOS
-   within 20 mV, its error falls to -75.8 dBc and IM3 reads -54.4 dBc. On the extracted core
-   (``signoff sim signoff/txfilter.toml im3``, each corner) the crossing reads -54.0 dBc at slow,
-   -56.8 dBc at tt and -59.1 dBc at fast. The plain rows moved by about 1 dB the other way (-58.6,
-   -56.2 and -60.2 dBc at tt, slow and fast), because the old replica error had partly cancelled
-   the R1 current's own products at those corners. The rest of the supply dependence lies in the
-   mirror, whose N replica enters triode by 77 mV at v_in's valley of 0.88 V at the crossing, so
-   the mirror's own IM3 is -58.1 dBc there against -63.7 dBc at 3.3 V. The wake testbench's peak
-   share, open at fast with 1.0001, reads 0.9996 at fast, 0.9992 at tt and 0.9983 at slow after the
-   change. The copy line now takes 0.2 to 0.3 us after out_en to bring the replica ratio within 1 %
-   (reduced testbench of the output stage), which may soften the turn-on, but that was not traced.
+   testbench, extracted core, trim code 0), against -51.1 dBc at tt and -53.9 dBc at ff at the same
+   supply and temperature. On ss at 125 C the schematic gave -48.8 dBc at 3.0 V and -53.6 dBc at
+   3.3 V. The row im3_low_hot now runs the crossing on every process corner. With the conditioner
+   alone moved to 3.3 V (a hand run of the testbench's deck on the schematic) IM3 fell from -48.8 to
+   -51.6 dBc, while the mirror, bias, cmfb or level shifters moved alone changed it by 1 dB or less.
+   Saving every device's current in that deck showed where. The R1 current carried -53.7 dBc of
+   intermodulation against the output tone, and the N replicas' error against twice the output NMOS
+   another -57.1 dBc, adding nearly in phase. The replica's drain sat at 0.40 to 0.60 V over the
+   swing and the output NMOS's at 0.63 to 0.87 V. The replica cascode gate line took its current
+   through a 160 kOhm rppd from vdda, so it fell with the supply and the wcs resistors, while the
+   amplifier's own line follows the bias current, which rises at 125 C. The copy is now fed by a
+   PMOS equal to xmb9 on the amplifier's pb, so both lines carry the same current. In the same deck
+   the replica follows the output NMOS within 20 mV, its error falls to -75.8 dBc and IM3 reads
+   -54.4 dBc. On the extracted core (``signoff sim signoff/txfilter.toml im3``, each corner, and the
+   same in the CI run of 2026-12-22 on commit c14d79d) the crossing reads -54.0 dBc at slow, -56.8 dBc at tt and -59.1 dBc at fast. The plain rows moved by
+   about 1 dB the other way (-58.6, -56.2 and -60.2 dBc at tt, slow and fast), because the old
+   replica error had partly cancelled the R1 current's own products at those corners. The rest of
+   the supply dependence lies in the mirror, whose N replica enters triode by 77 mV at v_in's valley
+   of 0.88 V at the crossing, so the mirror's own IM3 is -58.1 dBc there against -63.7 dBc at 3.3 V
+   (schematic). The wake testbench's peak share, open at fast with 1.0001, reads 0.9996 at fast,
+   0.9992 at tt and 0.9983 at slow after the change. The copy line now takes 0.2 to 0.3 us after
+   out_en to bring the replica ratio within 1 % (the review's reduced testbench of the output
+   stage), which may soften the turn-on, but that was not traced.
 
 Bias, cmfb and level shifter
 ----------------------------
@@ -600,14 +601,15 @@ Crossed corners
    The power-down figure at tt is the same with the 10 um diode (0.47 uA in both runs). The
    gain_typ mismatch samples and the fullscale_4m5 and startup testbenches were not rerun.
 
-   The gain steps' longer replica units have since taken that margin back. On the circuit as it
-   stands the mirror's N replica xrn enters triode by 77 mV at v_in's valley of 0.88 V at the
-   crossing, and the mirror's own IM3 is -58.1 dBc there, while the macro's IM3 at the crossing
-   reads -54.0 dBc at slow, -56.8 dBc at tt and -59.1 dBc at fast (im3 testbench, extracted
-   conditioner, ``signoff sim`` after the replica line change of "IM3 -48.5 dBc at ss, 3.0 V and
-   125 C"). Five mismatch samples at the slow crossing give -55.6 to -52.9 dBc,
-   with that replica 81 to 92 mV into triode. The wide mode at the same crossing gives -50.5 dBc at
-   slow (-46.5 dBc before the change), and no row holds the wide mode there.
+   The margin has since fallen, and the gain steps' longer replica units, which cost 63 mV of it at
+   slow (Mirror IM3 and replica margin), are one known cause. On the circuit as it stands the
+   mirror's N replica xrn enters triode by 77 mV at v_in's valley of 0.88 V at the crossing, and the
+   mirror's own IM3 is -58.1 dBc there, while the macro's IM3 at the crossing reads -54.0 dBc at
+   slow, -56.8 dBc at tt and -59.1 dBc at fast (im3 testbench, extracted conditioner, CI run of
+   2026-12-22 on commit c14d79d). Five mismatch samples at the slow crossing (``signoff sim`` with
+   ``--samples 5``) give -55.6 to -52.9 dBc, with that replica 81 to 92 mV into triode. The wide
+   mode at the same crossing gives -50.5 dBc at slow (-46.5 dBc before the change), and no row holds
+   the wide mode there.
 
 Modes
 -----

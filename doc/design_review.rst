@@ -193,11 +193,11 @@ that covers the case.
      - With a PMOS line generator whose follower is the smaller device, vbpc sits 73 to 107 mV above vcm rather than below it, and at ss, 125 C, 3.0 V the P replica enters triode (-43 mV) at 0.55 mA.
      - medium
      - The generator as built has follower and diode of equal size at equal current (8u/1u, 5 uA each). The chain's operating points put vbpc 46, 87 and 20 mV below vcm at tt, slow and fast (ac testbench node sets, CI run of 2026-12-21).
-     - ``im3.mirror_sat_margin_v`` (204, 109 and 238 mV at tt, slow and fast, and -77, -26 and +21 mV at 3.0 V and 125 C, ``signoff sim`` after case 43's change)
+     - ``im3.mirror_sat_margin_v`` (204, 109 and 238 mV at tt, slow and fast, and -77, -26 and +21 mV at 3.0 V and 125 C, CI run of 2026-12-22 on commit c14d79d)
    * - 31
      - The NMOS line sits up to 70 mV below vcm at ss, 125 C, 3.0 V, which leaves the N replica +79 mV at 0.55 mA and under 50 mV above 0.61 mA at v_in = 0.79 V; the description gave no peak replica current.
      - low
-     - Peak replica current is about 0.55 mA at full scale (183 uA quiescent). The N line's diode xln3 has 5 um in place of 10, which put vbnc 16 mV above vcm at that crossing and gave 83 mV of margin on commit b0daf12. The gain steps' longer replica units have since taken that margin: xrn is now 77 mV into triode at v_in = 0.88 V there, with the mirror's own IM3 at -58.1 dBc and the macro's at -54.0 dBc (design notes, crossed corners).
+     - Peak replica current is about 0.55 mA at full scale (183 uA quiescent). The N line's diode xln3 has 5 um in place of 10, which put vbnc 16 mV above vcm at that crossing and gave 83 mV of margin on commit b0daf12. The margin has since fallen (the gain steps' longer replica units cost 63 mV of it at slow): xrn is now 77 mV into triode at v_in = 0.88 V there, with the mirror's own IM3 at -58.1 dBc and the macro's at -54.0 dBc (CI run of 2026-12-22 on commit c14d79d; design notes, crossed corners).
      - ``im3.mirror_sat_margin_v`` and ``im3.im3_dbc`` at ss, 125 C, 3.0 V (row im3_low_hot)
    * - 32
      - If vcm came from a divider left on in power-down, 200 kOhm to vss would draw 18 uA at 3.6 V, and the OTA and both cascode lines wait for vcm at wake-up.
@@ -281,5 +281,5 @@ that covers the case.
    * - 44
      - With the replica line on pb, rc rises from 1.34 to 1.50 V at ss, 3.0 V, 125 C. The turnaround diode's cascode xmtc then keeps 3 mV at 8.4 uA, the drains of xmt and xmu differ by 0.20 V (0.08 V before) and the turnaround copies 2.5 % high (1.0 % before, 1.5 % at tt), against 0.05 % at 423 uA. A reduced testbench of the output stage gives the P path's HD3 of a full-scale 4.5 MHz tone as -54.6 dBc against -57.5 dBc before.
      - low
-     - None built. A gate line for xmtc and xmuc about 0.25 V under rc mends it in the reduced testbench (-58.3 dBc). At the crossing's 1 mA peak such a line would sit under the old rc of 1.34 V, with which xmt was already 36 mV into triode (whole chain, schematic), so the turnaround needs a cascode bias of its own design. In the whole chain at the crossing xmtc falls to 9 mV at 60 uA and the turnaround's share of IM3 moves from -71.4 to -69.2 dBc against the output tone (schematic). Band-edge figures at fast after the change are in the datasheet.
+     - None built. A gate line for xmtc and xmuc about 0.25 V under rc mends it in the reduced testbench (-58.3 dBc). At the crossing's 1 mA peak such a line would sit under the old rc of 1.34 V, with which xmt was already 36 mV into triode (whole chain, schematic), so the turnaround needs a cascode bias of its own design. In the whole chain at the crossing xmtc falls to 9 mV at 60 uA and the turnaround's share of IM3 moves from -71.4 to -69.2 dBc against the output tone (schematic). At fast, where the band-edge rows hold, hd3_4m5 went from -57.21 to -55.65 dBc, hd3_9m_wide from -66.33 to -56.40 dBc and im3_edge from -52.58 to -51.45 dBc (CI runs of 5522ede and c14d79d). How much of those moves this case makes was not traced.
      - ``im3_edge.im3_dbc`` and ``fullscale_4m5.hd3_dbc`` at tt, slow and fast; ``im3.im3_dbc`` (row im3_low_hot)
