@@ -211,15 +211,17 @@ IM3 -48.5 dBc at ss, 3.0 V and 125 C
    PMOS equal to xmb9 on the amplifier's pb, so both lines carry the same current. In the same deck
    the replica follows the output NMOS within 20 mV, its error falls to -75.8 dBc and IM3 reads
    -54.4 dBc. On the extracted core (``signoff sim signoff/txfilter.toml im3``, each corner, and the
-   same in the CI run of 2026-12-22 on commit c14d79d) the crossing reads -54.0 dBc at slow, -56.8 dBc at tt and -59.1 dBc at fast. The plain rows moved by
-   about 1 dB the other way (-58.6, -56.2 and -60.2 dBc at tt, slow and fast), because the old
-   replica error had partly cancelled the R1 current's own products at those corners. The rest of
-   the supply dependence lies in the mirror, whose N replica enters triode by 77 mV at v_in's valley
-   of 0.88 V at the crossing, so the mirror's own IM3 is -58.1 dBc there against -63.7 dBc at 3.3 V
-   (schematic). The wake testbench's peak share, open at fast with 1.0001, reads 0.9996 at fast,
-   0.9992 at tt and 0.9983 at slow after the change. The copy line now takes 0.2 to 0.3 us after
-   out_en to bring the replica ratio within 1 % (the review's reduced testbench of the output
-   stage), which may soften the turn-on, but that was not traced.
+   same in the CI run of 2026-12-22 on commit c14d79d) the crossing reads -54.0 dBc at slow,
+   -56.8 dBc at tt and -59.1 dBc at fast. The plain rows moved by about 1 dB the other way (-58.6,
+   -56.2 and -60.2 dBc at tt, slow and fast), because the old replica error had partly cancelled the
+   R1 current's own products at those corners. Part of the remaining supply dependence lies in the
+   mirror, whose N replica enters triode by 77 mV at v_in's valley of 0.88 V at the crossing
+   (extracted core), and whose own IM3 on the schematic is -58.1 dBc there against -63.7 dBc at
+   3.3 V. The wake testbench's peak share, open at fast with 1.0001, reads 0.9996 at fast, 0.9992 at
+   tt and 0.9983 at slow after the change (extracted core, ``signoff sim`` and the same CI run). The
+   copy line now takes 0.2 to 0.3 us after out_en to bring the replica ratio within 1 % (the
+   review's reduced testbench of the output stage), which may soften the turn-on, but that was not
+   traced.
 
 Bias, cmfb and level shifter
 ----------------------------
@@ -452,11 +454,11 @@ Sequencer in d_cosim runs once
 
 Crossed corners
    Run once outside CI on 2026-12-21 on commit f055fc9, with the extracted conditioner, by
-   ``signoff sim`` on a scratch copy of ``signoff/txfilter.toml`` that adds six
-   corners: sf and fs (3.3 V, 27 C, typical passives), ss with bcs passives (3.0 V, -40 C), ff with
-   wcs passives (3.6 V, 125 C), ff at 3.0 V and 125 C with bcs passives (ff low) and ss at 3.6 V and
-   -40 C with wcs passives (ss high). The testbenches were ac, stab, im3 (the plain deck with its
-   in-run trim search), startup and pd, without mismatch samples.
+   ``signoff sim`` on a scratch copy of ``signoff/txfilter.toml`` that adds six corners: sf and fs (3.3 V,
+   27 C, typical passives), ss with bcs passives (3.0 V, -40 C), ff with wcs passives (3.6 V,
+   125 C), ff at 3.0 V and 125 C with bcs passives (ff low) and ss at 3.6 V and -40 C with wcs
+   passives (ss high). The testbenches were ac, stab, im3 (the plain deck with its in-run trim
+   search), startup and pd, without mismatch samples.
 
    .. list-table::
       :header-rows: 1
@@ -498,33 +500,33 @@ Crossed corners
         - 0.36 us, 0.76 uA
 
    Margins are in degrees and dB, the worst over the quiescent point and both full-scale peaks;
-   every operating point moved by less than 1 uV in its 2 us check. Every row of the
-   specification held at every crossed corner on that commit. These six crossings have not been
-   run since the band-edge work, the modes and the gain steps. What failed: first, the fs runs of ac and stab
+   every operating point moved by less than 1 uV in its 2 us check. Every row of the specification
+   held at every crossed corner on that commit. These six crossings have not been run since the
+   band-edge work, the modes and the gain steps. What failed: first, the fs runs of ac and stab
    stopped when a power-up transient's time step collapsed at inp; the same power-up over 4 us in
    place of 6 us passed (by hand), so the settling runs now try three step limits, and later trim
-   trials start from the first trial's state, with a power-up only where that stalls. Second, at ff low the stability testbench stopped: the
-   conditioner's common-mode loop gain at the negative full-scale peak, read from side p's cut
-   alone, started at -183 deg at 10 kHz, which the margin reader refuses as positive feedback. The
-   whole sign-off run then met the same stop at fast. At a peak the two sides carry unequal bias,
-   so one side's cut sees only part of a common-mode or differential loop; the testbench now
-   records both sides' cuts and reduces them to the injected mode, (p + s n) / 2 with s = +1 or -1
-   (``measure.loop.mode_loop_gain``). Rerun that way, ff low and ss with bcs passives give the
-   figures marked "mode read", and the fast corner 66.6/14.5, 60.7/12.6 and 78.6/14.1. The other
-   crossed rows were read from side p alone; at the quiescent point, where both sides match, the
-   two reads agree. Third, the cmfb gain margin at ss with bcs passives is 10.8 dB, inside the
-   limit but short of the 12 dB design target, and IM3 at ff with wcs passives is -51.6 dBc, inside
-   the limit but short of the 3 dB target; the mirror's share is -61.1 dBc there, so the
-   conditioner's class A/B law sets it.
+   trials start from the first trial's state, with a power-up only where that stalls. Second, at ff
+   low the stability testbench stopped: the conditioner's common-mode loop gain at the negative
+   full-scale peak, read from side p's cut alone, started at -183 deg at 10 kHz, which the margin
+   reader refuses as positive feedback. The whole sign-off run then met the same stop at fast. At a
+   peak the two sides carry unequal bias, so one side's cut sees only part of a common-mode or
+   differential loop; the testbench now records both sides' cuts and reduces them to the injected
+   mode, (p + s n) / 2 with s = +1 or -1 (``measure.loop.mode_loop_gain``). Rerun that way, ff low
+   and ss with bcs passives give the figures marked "mode read", and the fast corner 66.6/14.5,
+   60.7/12.6 and 78.6/14.1. The other crossed rows were read from side p alone; at the quiescent
+   point, where both sides match, the two reads agree. Third, the cmfb gain margin at ss with bcs
+   passives is 10.8 dB, inside the limit but short of the 12 dB design target, and IM3 at ff with
+   wcs passives is -51.6 dBc, inside the limit but short of the 3 dB target; the mirror's share is
+   -61.1 dBc there, so the conditioner's class A/B law sets it.
 
    A seventh crossing, ss at 3.0 V and 125 C with wcs passives, is now the im3_low_hot row, which
    the sign-off run takes on every process corner. Its figures on the circuit as it stands are in
-   the datasheet and below. On 2026-12-21, before commit b0daf12 and with the trim plate ties
-   (im3 testbench, extracted conditioner, ``signoff sim`` on a scratch configuration with that
-   corner added), it gave IM3 -51.4 dBc, the mirror's own -61.9 dBc, and the mirror replicas'
-   margin 42 mV, under the 50 mV design target. The five mismatch samples that the testbench's
-   sampled row adds there gave -52.5 to -49.99 dBc in the first run, the worst with a 23 mV
-   margin, and -53.1 to -50.7 dBc with 23 to 45 mV when rerun just before the fix below.
+   the datasheet and below. On 2026-12-21, before commit b0daf12 and with the trim plate ties (im3
+   testbench, extracted conditioner, ``signoff sim`` on a scratch configuration with that corner
+   added), it gave IM3 -51.4 dBc, the mirror's own -61.9 dBc, and the mirror replicas' margin 42 mV,
+   under the 50 mV design target. The five mismatch samples that the testbench's sampled row adds
+   there gave -52.5 to -49.99 dBc in the first run, the worst with a 23 mV margin, and -53.1 to
+   -50.7 dBc with 23 to 45 mV when rerun just before the fix below.
 
    The N replica xrn set that margin. Its drain sits at vbnc less the cascode's vgs, and the N
    line's diode xln3 (10 um against the follower's 4 um, 1 um long, 5 uA each) held vbnc 50 mV under

@@ -279,7 +279,7 @@ that covers the case.
      - Line fed from pb: -54.0 dBc.
      - row im3_low_hot
    * - 44
-     - With the replica line on pb, rc rises from 1.34 to 1.50 V at ss, 3.0 V, 125 C. The turnaround diode's cascode xmtc then keeps 3 mV at 8.4 uA, the drains of xmt and xmu differ by 0.20 V (0.08 V before) and the turnaround copies 2.5 % high (1.0 % before, 1.5 % at tt), against 0.05 % at 423 uA. A reduced testbench of the output stage gives the P path's HD3 of a full-scale 4.5 MHz tone as -54.6 dBc against -57.5 dBc before.
+     - In a reduced testbench of the output stage (bias lines, output pair, N replica and turnaround, ideal class A/B currents), the replica line on pb raises rc from 1.34 to 1.50 V at ss, 3.0 V, 125 C. The turnaround diode's cascode xmtc then keeps 3 mV at 8.4 uA, the drains of xmt and xmu differ by 0.20 V (0.08 V before) and the turnaround copies 2.5 % high (1.0 % before, 1.5 % at tt), against 0.05 % at 423 uA. The same testbench gives the P path's HD3 of a full-scale 4.5 MHz tone as -54.6 dBc against -57.5 dBc before.
      - low
      - None built. A gate line for xmtc and xmuc about 0.25 V under rc mends it in the reduced testbench (-58.3 dBc). At the crossing's 1 mA peak such a line would sit under the old rc of 1.34 V, with which xmt was already 36 mV into triode (whole chain, schematic), so the turnaround needs a cascode bias of its own design. In the whole chain at the crossing xmtc falls to 9 mV at 60 uA and the turnaround's share of IM3 moves from -71.4 to -69.2 dBc against the output tone (schematic). At fast, where the band-edge rows hold, hd3_4m5 went from -57.21 to -55.65 dBc, hd3_9m_wide from -66.33 to -56.40 dBc and im3_edge from -52.58 to -51.45 dBc (CI runs of 5522ede and c14d79d). How much of those moves this case makes was not traced.
      - ``im3_edge.im3_dbc`` and ``fullscale_4m5.hd3_dbc`` at tt, slow and fast; ``im3.im3_dbc`` (row im3_low_hot)
