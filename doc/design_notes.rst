@@ -894,6 +894,14 @@ Latch-up spacing in the output pair
    of 18 fingers and two dummies on either side of an n tap. Each piece holds the pattern q x q
    three times, so both pieces are in common centroid.
 
+Latch-up spacing in the tail source
+   The tail source xmt is two pieces of 18 fingers and two dummies on either side of a p tap.
+   As one piece of 36 fingers it was 52.7 um wide with p taps only at its ends, so its middle
+   lay 26 um from the nearest tie, past the 20 um of LU.b. The kit's LU.b deck passes a piece of
+   N+ active when any part of it is near a tie, and signoff's DRC ran clean on it. A KLayout
+   script that takes the p taps grown by 20 um from the N+ active outside the n well (run by hand,
+   not in CI) finds no part left on the current layout, and no P+ active left for LU.a either.
+
 Sequencer flow
 --------------
 

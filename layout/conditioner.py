@@ -284,8 +284,11 @@ def build_rows(devices):
         gates += 2 * ["xfb" if drain == "f1" else "pnode"]
     row.segment(10, 0.45, strips + ["tail"], gates + ["tail"])
     row.tap()
-    row.device("tail", "ib", "vss", 10, 1, fingers=36, dummies=True)
-    row.tap()
+    # The tail source is split in two around a p tap, because one piece of 36 fingers leaves
+    # its middle more than 20 um from a substrate tie (LU.b).
+    for _ in range(2):
+        row.device("tail", "ib", "vss", 10, 1, fingers=18, dummies=True)
+        row.tap()
     rows["pair"] = row
 
     # bias mirrors, class ab stacks, power-down and trim switches
