@@ -29,7 +29,11 @@ for point in POINTS:
     # ngspice's transient fallback after minutes, and so did Newton's method from the trim
     # search's node sets of the macro, or with the default 100 iterations. The drift check below
     # holds every point against a settled transient.
-    text = text.replace("\n.end\n", "\n.options itl1=2000\n.end\n")
+    # pivrel=1e-2 in place of ngspice's 1e-3: the mirror's off gain steps leave nodes between two
+    # open switches (sn2, sc2, tn2) that only leakage and rshunt hold, and at slow (-40 C) Newton's
+    # method from the settled power-up went to NaN with the default pivots and converged at once
+    # with 1e-2 (and with KLU, which the operating points elsewhere avoid).
+    text = text.replace("\n.end\n", "\n.options itl1=2000 pivrel=1e-2\n.end\n")
 
     def from_nodes():
         nodes = corner_nodes(f"stab_{point}_settle", text, code, moved=False)
