@@ -219,8 +219,8 @@ Electrical characteristics
 
 Every row of the specification and of the project's own checks is listed with its limit and its
 figure at the three corners: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast
-(ff, 3.6 V, 125 C, bcs passives). All figures come from one run, the CI run of 2026-12-22 on commit
-c14d79d (``signoff run`` on signoff/txfilter.toml and signoff/conditioner.toml). The power-down
+(ff, 3.6 V, 125 C, bcs passives). All figures come from one run, the CI run of 2026-12-24 on commit
+2ef617f (``signoff run`` on signoff/txfilter.toml and signoff/conditioner.toml). The power-down
 current is taken at 125 C at every process corner. The quiescent power is the power drawn from
 vdda and vddl. It does not include the dc current that outp and outn sink from the mixer's supply
 at the quiescent point. "Extracted core" means the whole chain with the

@@ -895,12 +895,17 @@ Latch-up spacing in the output pair
    three times, so both pieces are in common centroid.
 
 Latch-up spacing in the tail source
-   The tail source xmt is two pieces of 18 fingers and two dummies on either side of a p tap.
-   As one piece of 36 fingers it was 52.7 um wide with p taps only at its ends, so its middle
-   lay 26 um from the nearest tie, past the 20 um of LU.b. The kit's LU.b deck passes a piece of
-   N+ active when any part of it is near a tie, and signoff's DRC ran clean on it. A KLayout
-   script that takes the p taps grown by 20 um from the N+ active outside the n well (run by hand,
-   not in CI) finds no part left on the current layout, and no P+ active left for LU.a either.
+   The tail source xmt is two pieces of 18 fingers and two dummies on either side of a p tap, so
+   no part of its N+ active lies more than 20 um from a substrate tie (LU.b). One piece of 36
+   fingers is 52.7 um wide with ties only at its ends, and its middle lies 26 um from the nearest
+   one. The kit's LU.b deck flags a piece of N+ active only when no part of it is near a tie, so
+   signoff's DRC passes both drawings. A KLayout script run by hand on the current layout (not in
+   CI), which takes the p taps grown by 20 um from the N+ active outside the n well and the n taps
+   grown by 20 um from the P+ active inside it, leaves nothing of either.
+   The split lengthens the tail's wiring, and the conditioner loops' phase margin reads about
+   1 deg lower than with one piece (54.23, 55.67 and 54.56 deg at tt, slow and fast in the CI run
+   of 2026-12-24 on commit 2ef617f, against 55.15, 56.62 and 55.21 on commit c14d79d, extracted
+   core).
 
 Sequencer flow
 --------------

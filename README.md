@@ -41,55 +41,55 @@ change are recorded in doc/design_notes.rst and doc/design_review.rst. outp sink
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), lists every row of the specification and of
 the project's own checks at every corner, with its source and run, and shows the main curves. The
-figures below come from the same run, the CI run of 2026-12-22 on commit c14d79d (`.ci/run` in a
+figures below come from the same run, the CI run of 2026-12-24 on commit 2ef617f (`.ci/run` in a
 fresh clone with an empty HOME, `signoff run` on both configurations). The whole chain is simulated
 with the conditioner extracted from its layout (capacitance only) and the other blocks from their
 schematics. Each testbench chooses the trim code itself at 27 C and nominal supplies (4 at tt, 0 at
 slow, 11 at fast in the default mode).
 
 That run ended with SIGNOFF PASS for the conditioner and SIGNOFF OPEN for txfilter, 43 of 50 rows
-met, every miss on the pending list, and the three fault cases caught, in 39 minutes.
+met, every miss on the pending list, and the three fault cases caught, in 47 minutes.
 
 | row | limit | tt | slow | fast | testbench |
 |---|---|---|---|---|---|
-| in-band gain at 1 MHz | 11.79 to 12.29 dB | 12.03; ten mismatch samples (gain_typ) 11.91 to 12.11 | 12.03 | 12.00 | ac |
+| in-band gain at 1 MHz | 11.79 to 12.29 dB | 12.03; ten mismatch samples (gain_typ) 11.90 to 12.21 | 12.03 | 12.00 | ac |
 | -3 dB corner (f3db) | 4.65 to 5.35 MHz | 5.03 | 4.97 | 4.82 | ac |
 | attenuation at 30 MHz | at least 40 dB | 44.6 | 45.7 | 44.3 | ac |
 | output noise at 30 MHz | at most -150 dBc/Hz | -153.78 | -155.69 | -151.74 | noise |
-| two-tone IM3 | at most -50 dBc | -58.6; five mismatch samples -63.1 to -57.2 | -56.2 | -60.2 | im3 |
+| two-tone IM3 | at most -50 dBc | -58.6; five mismatch samples -61.7 to -56.2 | -56.2 | -60.2 | im3 |
 | two-tone IM3 at 3.0 V and 125 C (im3_low_hot) | at most -50 dBc | -56.8 | -54.0 | -59.1 | im3 |
 | quiescent power | at most 9 mW | 8.68 | | | power |
 | power-down current at 125 C | at most 2 uA | 0.74 | 0.63 | 0.97 | pd |
 | wake-up to 1% | at most 3 us | 2.42 | 2.44 | 2.38 | wake |
 | full-scale 2 MHz amplitude | 1.88 to 2.12 mA | 1.996 | 1.994 | 1.982 | fullscale |
 | mirror loops, phase and gain margin | 45 deg, 10 dB | 66.0, 16.2 | 69.1, 16.9 | 58.7, 18.9 | stab |
-| conditioner loops | 45 deg, 10 dB | 55.2, 10.4 | 56.6, 10.3 | 55.2, 12.2 | stab |
+| conditioner loops | 45 deg, 10 dB | 54.2, 10.3 | 55.7, 10.2 | 54.6, 12.0 | stab |
 | common-mode loop | 45 deg, 10 dB | 77.4, 13.9 | 76.4, 12.9 | 78.6, 14.6 | stab |
 | bias start-up to 95% | at most 1 us | 0.38 | 0.41 | 0.37 | startup |
 | model against transistors, attenuation at 30 MHz | at most 1.5 dB | 0.36 | 0.41 | 0.38 | model |
 | sequencer testbench, reset test, layout | 0 failures, 0 unknowns, 0 violations | 0, 0, 0 (slack 28.96 and 0.113 ns) | | | logic, flow |
 | full-scale 4.5 MHz tone, HD3 (hd3_4m5) | at most -50 dBc | -52.0 | -37.7 (open) | -55.7 | fullscale_4m5 |
 | full-scale 4.5 MHz tone, amplitude (fullscale_4m5) | within 2 % | -1.72 | -4.73 (open) | -0.60 | fullscale_4m5 |
-| two tones at 4.0 and 4.4 MHz, IM3 (im3_edge) | at most -50 dBc | -46.8 (open); five samples -48.0 to -45.8 (open) | -39.0 (open) | -51.5 | im3_edge |
-| wake-up, largest output against the settled crest (wake_peak) | at most 1.0 | 0.9992 | 0.9983 | 0.9996 | wake |
+| two tones at 4.0 and 4.4 MHz, IM3 (im3_edge) | at most -50 dBc | -46.8 (open); five samples -47.6 to -46.0 (open) | -39.0 (open) | -51.4 | im3_edge |
+| wake-up, largest output against the settled crest (wake_peak) | at most 1.0 | 0.9992 | 0.9984 | 0.9996 | wake |
 | output noise at 30 MHz, drawn conditioner's configuration | at most -150 dBc/Hz | -153.78 | -155.69 | -151.74 | noise |
 
 The modes, from the same run:
 
 | row | limit | tt | slow | fast | testbench |
 |---|---|---|---|---|---|
-| wide mode: -3 dB corner (f3db_wide) | 9.3 to 10.7 MHz | 10.04 | 10.01 | 9.78 | ac |
-| wide mode: attenuation at 60 MHz | at least 40 dB | 44.8 | 47.0 | 43.2 | ac |
-| wide mode: output noise at 80 MHz | at most -150 dBc/Hz | -154.39 | -156.97 | -152.17 | noise |
+| wide mode: -3 dB corner (f3db_wide) | 9.3 to 10.7 MHz | 10.04 | 10.02 | 9.78 | ac |
+| wide mode: attenuation at 60 MHz | at least 40 dB | 44.8 | 47.0 | 43.3 | ac |
+| wide mode: output noise at 80 MHz | at most -150 dBc/Hz | -154.36 | -156.94 | -152.15 | noise |
 | wide mode: IM3 at 3.8 and 4.2 MHz | at most -50 dBc | -53.5 | -51.0 | -55.7 | im3 |
-| wide mode: full-scale 9 MHz HD3 (hd3_9m_wide) | at most -50 dBc | -57.1 | -47.6 (open) | -56.4 | fullscale_4m5 |
-| wide mode: full-scale 9 MHz amplitude (fullscale_9m_wide) | within 2 % | -2.83 (open) | -4.82 (open) | -1.23 | fullscale_4m5 |
+| wide mode: full-scale 9 MHz HD3 (hd3_9m_wide) | at most -50 dBc | -57.0 | -47.6 (open) | -56.3 | fullscale_4m5 |
+| wide mode: full-scale 9 MHz amplitude (fullscale_9m_wide) | within 2 % | -2.83 (open) | -4.83 (open) | -1.23 | fullscale_4m5 |
 | wide mode: quiescent power | at most 9 mW at tt | 8.68 | | 15.43 (figure) | power |
 | wide mode: wake-up | at most 3 us | 2.42 | 2.44 | 2.38 | wake |
 | wide mode: model against transistors at 60 MHz | at most 1.5 dB | not measured (open) | not measured (open) | not measured (open) | model |
-| gain steps of codes 1, 2, 3 | 6.02, 12.04, 18.06 dB within 0.1 dB | 6.017, 12.04, 18.06; ten samples 5.997 to 6.039, 12.01 to 12.07, 18.03 to 18.10 | 6.015, 12.03, 18.05 | 6.018, 12.04, 18.06 | gain_steps |
+| gain steps of codes 1, 2, 3 | 6.02, 12.04, 18.06 dB within 0.1 dB | 6.017, 12.04, 18.06; ten samples 5.997 to 6.039, 12.01 to 12.07, 18.03 to 18.09 | 6.015, 12.03, 18.05 | 6.018, 12.04, 18.06 | gain_steps |
 | IM3 in gain code 3 | at most -50 dBc | -67.5 | -62.7 | -72.2 | im3_step |
-| mirror loops in gain code 3 | 45 deg, 10 dB | 63.6, 16.8 | 66.6, 18.0 | 56.6, 19.3 | stab |
+| mirror loops in gain code 3 | 45 deg, 10 dB | 63.6, 16.8 | 66.6, 18.0 | 56.6, 19.4 | stab |
 
 The mode table of the datasheet gives the corner, gain, power, noise and IM3 in each mode at tt. The
 output noise at 30 MHz against each gain step's own full scale is -153.8, -147.8, -141.8 and
